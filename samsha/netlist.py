@@ -1,0 +1,46 @@
+import argparse
+import sys
+from pathlib import Path
+
+from samsha import sizing
+
+PORTS = {
+    "tg": ["a", "b", "en", "enb", "vdd", "vss"],
+    "guardring": ["ring", "d", "g", "s"],
+}
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def subcircuit(kind, name, params):
+    lines = [f"* {name}: written by samsha.netlist from sizing/primitives.toml", f".subckt {name} {' '.join(PORTS[kind])}"]
+    if kind == "tg":
+        fingers = params["fingers"]
+        lines.append(f"XMN a en b vss sg13_lv_nmos w={_um(params['wn'])} l=0.13u ng={fingers} m=1")
+        lines.append(f"XMP a enb b vdd sg13_lv_pmos w={_um(params['wp'])} l=0.13u ng={fingers} m=1")
+    elif kind == "guardring":
+        lines.append("XMT d g s ring sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    else:
+        raise ValueError(f"no schematic for cell kind '{kind}'")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m samsha.netlist")
+    parser.add_argument("--sizing", default="primitives")
+    parser.add_argument("--out", default="cells")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for kind, name, params in sizing.cells(args.sizing):
+        path = folder / f"{name}.spice"
+        path.write_text(subcircuit(kind, name, params))
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
