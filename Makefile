@@ -1,0 +1,62 @@
+PYTHON ?= .venv/bin/python
+KIT = $(PDK_ROOT)/ihp-sg13g2
+MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+SIGNOFF ?= signoff
+
+.PHONY: all gds netlists views lef xschem extract update-views test check clean
+
+all: gds netlists views extract
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+gds: .venv/installed
+	rm -rf build/gds
+	$(PYTHON) -m samsha.build gds --out build/gds
+
+netlists: .venv/installed
+	$(PYTHON) -m samsha.netlist --out cells
+
+views: lef xschem
+
+# magic writes no origin line, so the generator is named in a lef comment
+lef: gds
+	rm -rf build/lef && mkdir -p build/lef
+	for gds in build/gds/*.gds; do \
+	  cell=$$(basename $$gds .gds); \
+	  $(MAGIC) scripts/lef.tcl $$gds $$cell build/lef > build/lef/$$cell.log 2>&1 || exit 1; \
+	  { echo "# $$cell: written by scripts/lef.tcl (Magic) from the layout of samsha.build"; cat build/lef/$$cell.lef; } > build/lef/$$cell.tmp; \
+	  mv build/lef/$$cell.tmp build/lef/$$cell.lef; \
+	done
+
+xschem: netlists
+	$(PYTHON) -m samsha.views --out build/xschem
+
+extract: gds
+	rm -rf build/pex && mkdir -p build/pex
+	for gds in build/gds/*.gds; do \
+	  cell=$$(basename $$gds .gds); \
+	  mkdir -p build/pex/$$cell; \
+	  $(MAGIC) scripts/extract.tcl $$gds $$cell build/pex/$$cell > build/pex/$$cell/magic.log 2>&1 || exit 1; \
+	  test -s build/pex/$$cell/$$cell.spice || { echo "extract: no netlist for $$cell"; exit 1; }; \
+	done
+
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/xschem/*.sym xschem/
+
+test: .venv/installed
+	$(PYTHON) -m pytest -q
+
+check: all test
+	status=0; \
+	$(SIGNOFF) run signoff/primitives.toml || status=1; \
+	$(SIGNOFF) run signoff/shaper.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
