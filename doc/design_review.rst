@@ -1,0 +1,289 @@
+Design review
+=============
+
+The plan of the shaper was reviewed against the requirements before any design
+work began. Every finding below is a concrete case worked through the plan
+(headroom, range, settling, corners, start-up and the budgets, with real loads
+and parasitics) and was shown by reading the plan, by small Python charge
+models or by short ngspice runs on the kit's models. The plan was changed for
+each of R1 to R13. Equation numbers refer to A Charge-Sharing IIR Filter With
+Linear Interpolation and High Stopband Rejection, called the reference paper
+below.
+
+No test or run that covers a finding exists yet, and each row is listed in
+signoff/pending until its covering test runs. Of the parts built so far, the
+switch characterisation bench bears on R4 in part, and the guard-ring check of
+the own layout rule bears on none of the rows.
+
+Findings of the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Sizing from equation (10) of the reference paper (section II-D) treats
+       the incremental capacitors as feed-forward. In the circuit CH and CIH1
+       to CIH3 share charge, so the low-frequency history capacitance is
+       CH + 3 CIH. With CH = 0.9 Cs and CIH = 1.9 Cs an exact charge model
+       gives 118 to 120 kHz instead of 500 kHz, and code zero reaches only
+       147 kHz.
+     - high
+     - Ratios come from an exact charge-conservation model with one sharing
+       matrix per sub-phase. The first sizing (CIH near 0.2 Cs, CH near
+       0.43 Cs) gives 500 kHz and 34 to 37 dB at 3 MHz, which leaves 4 to
+       7 dB over the specification's 30 dB row. The bandwidth code switches
+       the total history capacitance.
+     - Not built yet. The ideal-switch bench of the proof study will hold the
+       exact model within 0.1 dB up to 3 MHz, and the shaper sign-off will
+       carry tf at three corners and the Cs-doubled fault, which must fail
+       the bandwidth row (804 to 807 kHz). The row is listed in
+       signoff/pending.
+   * - R2
+     - pis1 to pis3 were high only inside phase 1, so the switched two thirds
+       of Cs never carried charge to CH2 to CH4 and were never reset. The gain
+       rose by 9.5 dB and the bandwidth fell to 181 kHz.
+     - high
+     - pis1 and pis3 are low only in sub-phases 2 to 4 of phase 1 and pis2
+       only in sub-phase 3, and all three are high for the rest of the
+       period. One table in samsha.schedule drives the models, the ideal
+       benches and the signed-off benches.
+     - Not built yet. The ideal-switch bench of the proof study will hold the
+       DC gain to gm/(Cs fs) within 0.1 dB, and a unit test of samsha.schedule
+       will render the table and check every edge and gap. The row is listed
+       in signoff/pending.
+   * - R3
+     - A pMOS mirror fed from an rppd resistor loses 2.9 to 3.1 dB of gm at ss
+       (1.08 V, 85 C, res wcs). MIM wcs adds 10 % to Cs, switch parasitics on
+       the Cs node add another 12 to 19 %, and the gm-cell output resistance
+       costs 0.6 dB. The ss gain comes out at 5 to 7 dB against the
+       specification's 9 dB row.
+     - high
+     - The gm-cell current is referenced to a switched MIM unit clocked at fs
+       (a constant-gm reference with a start-up branch), so gm follows
+       Cs fs over the corners. The Cs-node parasitics are counted in Cs. The
+       ss gain is budgeted from a corner run of the gm-cell bench with at
+       least 1 dB of margin after extraction.
+     - Not built yet. The gm-cell part will carry its own bench and a
+       power-up bench at three corners, and the shaper sign-off will carry
+       tf gain at ss after extraction and the gm-halved fault, which must
+       fail the gain row. The row is listed in signoff/pending.
+   * - R4
+     - A 10/20 um TG is 1.41 to 1.47 kOhm at mid-rail at ss and moves from
+       0.30 to 1.41 kOhm over the signal swing. With the first sizing the
+       pih window settles for 2.2 to 3.3 time constants and the last pis
+       window (3.5 ns, two switches in series) for 1.7, which leaves a
+       signal-dependent error of several percent.
+     - high
+     - Switches are sized for at least 7 time constants in the worst window,
+       the last pis sub-phase at ss and mid-rail with the final capacitors,
+       and are drawn as fingers. The driver current at ff is budgeted again
+       from the resulting gate load.
+     - Not built yet. The block's settling bench at ss, which reports the
+       residual of every sub-phase, and the current row at ff will carry it.
+       The switch characterisation bench (on-resistance at three corners)
+       covers the switch alone and not the settling of the block. The row is
+       listed in signoff/pending.
+   * - R5
+     - One shaper sign-off is about 70 runs (3 corners, 40 mismatch samples,
+       codes, alias, noise, thd and three faults). A half-sized model ran at
+       6.6 s per simulated us, so a 12 us run of the whole block takes near
+       160 s and the sign-off near 95 minutes on 2 cores, and CI would time
+       out on every landing.
+     - high
+     - The first shaper bench times one run of the whole extracted block
+       before the bench form is fixed, and the plan keeps a table of run
+       count times measured time. Runs are made cheaper without dropping a
+       sample or a row (a band-limited pulse read by DFT, one driver per
+       phase, capacitance-only extraction). S3 shows that the budget is
+       still exceeded.
+     - Not built yet. The recorded timing of the first shaper bench and the
+       CI time of each landing will carry it. The row is listed in
+       signoff/pending.
+   * - R6
+     - The THD allocation of -56, -58 and -60 dBc was summed as power. The
+       gm-cell HD3 and the output-resistance term are third harmonics at the
+       same node and add as phasors, to 3.84e-3 or -48.3 dBc, over the
+       specification's -50 dBc row.
+     - medium
+     - The allocations become -60 dBc (gm-cell), -62 dBc (output resistance)
+       and -64 dBc (switches), with a linear sum of -52.3 dBc. S2 shows that
+       the output-resistance share is exceeded for the plan as written.
+     - Not built yet. The gm-cell THD bench and thd at three corners in the
+       shaper sign-off will carry it. The row is listed in signoff/pending.
+   * - R7
+     - The own layout rule grouped capacitor units by top-plate net. Bits
+       are switched at the bottom plate, so every active unit shares one top
+       net, and a 4-bit array whose MSB fills the left half passes with its
+       centroid a full pitch off centre.
+     - medium
+     - Units are grouped by the bit's bottom plate. The tolerance is half a
+       unit pitch, and equality is treated the same way in every test.
+     - Not built yet. The capacitor-array check of the own layout rule will
+       carry it, with its tests and a generator patch that moves the MSB off
+       centre and must fail. The guard-ring check that exists does not touch
+       it. The row is listed in signoff/pending.
+   * - R8
+     - At alpha = 0.9 and alpha_o = 0.5, equation (7) of the reference paper
+       (section II-C) is 7.2 dB from an exact ideal-switch model at 50 kHz,
+       14 dB at 100 kHz and 16 dB at 1 MHz, because its recursion for v1
+       omits the charge that the incremental capacitors return. Equation
+       (11) agrees within 0.14 dB, and equation (3) is exact when read as
+       vn3/vn.
+     - high
+     - The comparison is run as the requirement states it. A miss of
+       equation (7) is kept as a listed miss with its measured difference and
+       its analysis, and is never tuned away. The exact model is compared
+       with the same benches.
+     - Not built yet. The proof study tests will hold equations (3) and (11)
+       and the exact model within 0.5 dB and list equation (7) as a miss. The
+       row is listed in signoff/pending.
+   * - R9
+     - A least-squares fit over 10 us after 2 us of settling reads the 50 kHz
+       tone 0.25 dB low and 500 kHz 0.32 dB low, because the input high-pass
+       (corner under 10 kHz, time constant near 16 us) is still settling.
+     - low
+     - The coupling capacitors start at their steady-state charge, or the fit
+       carries the high-pass decay, or the bench uses a band-limited pulse.
+       The fitted gain is compared once with a long run.
+     - Not built yet. The cross-check of the tf measure against a long run
+       will carry it. The row is listed in signoff/pending.
+   * - R10
+     - gm = 3.5 Cs fs with Cs = 1 pF is 35 uS a half, and the gm-cell channel
+       noise alone is 25.1 nV/rtHz differential at 27 C, over the
+       specification's 20 nV/rtHz stretch row before any kT/C.
+     - low
+     - Noise enters the budget, and Cs and gm are chosen on the NSGA-II front
+       with the other rows. The channel noise alone needs 55 uS or more a
+       half.
+     - Not built yet. The noise bench at three corners in the shaper
+       sign-off will carry it. The row is listed in signoff/pending.
+   * - R11
+     - Wider switches and the 50 MHz pih rate raise the driver current from
+       119 uA at ff for the first sizing to 178 to 476 uA at 7 time
+       constants, over the 250 uA allocated to the drivers.
+     - medium
+     - The smaller capacitors of R1 shrink the switches. The drivers are
+       budgeted from the gate load that R4 sets, and drivers, gm-cell,
+       reference and CMFB together stay under 500 uA at ff.
+     - Not built yet. The current row at ff and the driver current printed
+       by the tf bench will carry it. The row is listed in signoff/pending.
+   * - R12
+     - Whether the CMFB fault fails the THD row or crashes ngspice depends on
+       the device that the patch removes, and a crash is not a catch.
+     - low
+     - The patch deletes the output device of the CMFB amplifier and keeps a
+       DC path on the nMOS gate bias, so the run completes and THD is
+       measured.
+     - Not built yet. The CMFB fault entry of the shaper sign-off and its
+       patch in tests/faults will carry it. The row is listed in
+       signoff/pending.
+   * - R13
+     - An exact charge model of the corrected schedule (CH = 0.43 Cs,
+       CIH = 0.2 Cs) gives 40.3 dB of rejection at fs + 100 kHz with the
+       staircase and 40.2 dB with a constant Cs. CH1 integrates the gm
+       current for the whole period and every part rejoins it, so the window
+       stays a rectangle one period long.
+     - medium (stretch row)
+     - An alias study compares connections in which a disengaged part's
+       charge leaves the group, weighed against gain and noise, and is
+       reported whichever way it falls. The same model run reproduced R1
+       (117.6 kHz before, 498 kHz and 34.2 dB at 3 MHz after), R2 (+9.3 dB,
+       180 kHz) and the Cs-doubled fault (804 kHz).
+     - Not built yet. The alias bench with and without the staircase and the
+       ideal-switch window bench of the proof study will carry it. The row is
+       listed in signoff/pending.
+
+Second review of the plan
+-------------------------
+
+A second review of the corrected plan gave cases S1 to S3. They were found by
+reading the plan, and nothing was simulated in that review. For this record
+their arithmetic was recomputed in Python, and the CH1 swing of S2 was also run
+through an ideal charge model of the first stage of one half, with the pis and
+pih windows of the plan's phase schedule. The check column gives the figures
+obtained. All three concern parts that are not built yet, and the plan does not
+yet carry their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 24 7 20 17
+
+   * - id
+     - failing case
+     - check
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - outp and outn are the bare top plates of CH4, and neither the port
+       table nor any bench gives them a load. At 55 uS and 13 dB, Cs is about
+       1.2 pF. A next stage that samples each output onto 0.5 pF and resets
+       it every period removes CL v4 per period, so at low frequency
+       Cs (v3 - v4) = CL v4 and v4 = v3 / (1 + CL/Cs). A block signed off at
+       10 dB then delivers 7 dB, under the specification's 9 dB row. A static
+       load adds to CH4 and lowers the bandwidth instead. Sign-off sees only
+       the unloaded output, so every row still passes.
+     - Holds. Cs = 55 uS / (10 MHz x 10^(13/20)) = 1.23 pF. The loss is
+       20 log(1 + 0.5/1.2) = 3.03 dB (2.96 dB at 1.23 pF), so 10 dB becomes
+       6.97 to 7.04 dB. The bandwidth loss from a static load was not
+       computed.
+     - high
+     - The port table and the datasheet of the shaper must state the largest
+       static and sampled load capacitance, and every shaper bench must
+       connect that load. A buffer is added if a row then fails.
+     - Not built yet. The shaper benches of the block's sign-off will carry
+       it. The case is listed in signoff/pending.
+   * - S2
+     - At 12 dB of gain and 200 mVpp differential input each output half
+       swings +-0.2 V. The gm-cell drives CH1 for the whole period, but Cs
+       loads it only in phase 1, so in the other 80 ns 0.8 of the period's
+       charge (Cs x 0.2 V) lands on CH + 3 CIH = 1.03 Cs and CH1 swings
+       wider than the output before phase 1. A cubic output-resistance error
+       grows with that swing, and with the gm-cell at -60 dBc and the
+       switches at -64 dBc the linear sum misses the specification's -50 dBc
+       row before any device leaves saturation. The sizing bench loads the
+       gm-cell with 1/(Cs fs), which hides this until the whole block is
+       simulated.
+     - Holds, and by a little more than the case states. The half swing is
+       0.199 V and CH1 peaks at 0.199 + 0.8 x 0.199 / 1.03 = 0.354 V (1.78
+       times the output), not 0.34 V. The charge model gives 0.356 V. At
+       1.08 V with a vdd/2 common mode CH1 spans 0.19 to 0.89 V (0.20 to
+       0.88 V follows only from 0.34 V). The period mean of the cubed
+       CH1-to-output ratio rises 8.0 dB (7.2 dB at 0.34 V), so -62 dBc
+       becomes -54 dBc. The linear sum is -49.3 dBc with the case's -55 dBc
+       and -48.8 dBc with -54 dBc. At the plan's 13 dB target CH1 peaks at
+       0.40 V.
+     - high
+     - The gm-cell must be sized with the real CH1, CIH and switched Cs as
+       its load. Headroom and THD are budgeted for the peak CH1 voltage, and
+       the 13 dB gain target is lowered or CH1 is enlarged to suit.
+     - Not built yet. The gm-cell bench with the switched load and thd at
+       three corners in the shaper sign-off will carry it. The case is
+       listed in signoff/pending.
+   * - S3
+     - The simulation budget of the plan counts 49 tf runs of 5 us, 6 thd and
+       3 alias runs of 12 us and 6 codes runs of 5 us, at 16.3 s per
+       simulated us, against the 35 minutes that CI gives the shaper. The
+       pulse method also needs each pulse run repeated without the pulse,
+       and mismatch makes that offset differ in every sample, so the
+       reference runs cannot be shared. Noise runs, extracted parasitics and
+       the real gm-cell come on top.
+     - Holds. The runs total 245 + 108 + 30 = 383 us, or 104 core-minutes
+       and 52 minutes on 2 cores. The 55 reference runs add 275 us, so
+       658 us take 179 core-minutes, 89 minutes on 2 cores. Fitting 70
+       core-minutes needs 6.4 s per simulated us.
+     - high
+     - The shaper sign-off must count its reference runs. Before block
+       layout the total must fit 70 core-minutes (6.4 s per simulated us at
+       658 us) on a netlist with estimated parasitics, by shorter records or
+       fewer transistors.
+     - Not built yet. The timing of the first shaper bench on the whole
+       block and the CI time of each landing will carry it. The case is
+       listed in signoff/pending.

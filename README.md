@@ -1,0 +1,51 @@
+# samsha
+
+samsha (Sampled Analog Macros for SHaping) is a Python library of layout primitives for the IHP SG13G2 1.2 V CMOS process, and the discrete-time shaper built from them. The shaper is the fourth-order charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz. Every cell is drawn on the kit's SG13_dev PCells with klayout.db, checked against the kit's own DRC deck, matched against a schematic written from its sizes, extracted, and measured again on the extracted netlist.
+
+## Building and checking
+
+```
+make
+make check
+```
+
+`make` builds every layout, netlist and view from source for the default profile (profiles/shaper.toml). `make check` installs what the tests need into .venv, builds, runs pytest, and runs both sign-off configurations (signoff/primitives.toml and signoff/shaper.toml) whole on what was just built. It prints signoff/pending, the list of what is not met or not built yet, and fails when either sign-off run fails. CI runs .ci/run, which calls `make check`.
+
+Sign-off is the command `signoff`, which the project needs installed on the machine. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at every corner of the specification and holds each figure against its limit. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| IHP SG13G2 kit at $PDK_ROOT/ihp-sg13g2 | PCells, layer table, rules, ngspice models, Magic technology |
+| Python 3.11 with venv | the package; make installs numpy, scipy, jinja2, optuna, pymoo, matplotlib, klayout and pytest from PyPI |
+| Magic | LEF and the project's own extraction |
+| ngspice | benches |
+| signoff | the project's sign-off |
+
+Every Python package that the project names is served by PyPI, so none is replaced.
+
+## Cells
+
+| cell | kind | ports | drawn size |
+|---|---|---|---|
+| tg_n4p8 | transmission gate | a b en enb vdd vss | nMOS 4 um, pMOS 8 um, L 0.13 um, 4 fingers |
+| tg_n12p24 | transmission gate | a b en enb vdd vss | nMOS 12 um, pMOS 24 um, L 0.13 um, 8 fingers |
+| guardring_ptap | guard ring around a test nMOS | ring d g s | 10 um by 10 um inside |
+
+The sizes are set in sizing/primitives.toml. The schematics in cells/ are written from them by `python -m samsha.netlist`, never from the layout. The LEF views in lef/ and the xschem symbols in xschem/ are generated, committed, and compared with a fresh build at every sign-off. After a change to a cell, `make update-views` copies the fresh views over the committed ones.
+
+| folder | contents |
+|---|---|
+| samsha/ | the package: kit, profile, layout generators, netlists, views, own layout rules |
+| profiles/ | block profiles |
+| sizing/ | drawn sizes, the source of every layout and schematic |
+| cells/ | schematic subcircuits |
+| benches/ | ngspice decks and their post scripts |
+| scripts/ | Magic Tcl for LEF and extraction |
+| signoff/ | sign-off configurations, the specification's locked limits and the pending list |
+| lef/, xschem/ | committed views |
+| doc/ | reference manual, datasheets, design review |
+| tests/ | pytest; cases/ holds inputs written here, fixtures/ files from elsewhere, faults/ deliberate-bug patches |
+
+Built files go to build/: GDS in build/gds, fresh views in build/lef and build/xschem, the project's own extracted netlists in build/pex, and the sign-off reports in build/signoff.
