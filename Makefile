@@ -3,7 +3,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlists views lef xschem extract update-views test check clean
+.PHONY: all gds netlists views lef xschem extract update-views rules test check clean
 
 all: gds netlists views extract
 
@@ -48,10 +48,13 @@ update-views: views
 	cp build/lef/*.lef lef/
 	cp build/xschem/*.sym xschem/
 
+rules: gds
+	$(PYTHON) -m samsha.rules guard build/gds/*.gds
+
 test: .venv/installed
 	$(PYTHON) -m pytest -q
 
-check: all test
+check: all rules test
 	status=0; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
 	$(SIGNOFF) run signoff/shaper.toml || status=1; \
