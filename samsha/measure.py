@@ -1,0 +1,110 @@
+import math
+import re
+from pathlib import Path
+
+import numpy
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# figures
+
+def figures(text, names):
+    """Read the 'name = number' lines that ngspice printed for each of names."""
+    wanted = {name.lower(): name for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].lower() in wanted:
+            found.setdefault(match[1].lower(), []).append(match[2])
+    values = {}
+    for name in names:
+        printed = found.get(name.lower())
+        if not printed:
+            raise MeasureError(f"{name} was not printed")
+        if len(printed) > 1:
+            raise MeasureError(f"{name} was printed {len(printed)} times")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise MeasureError(f"{name} = {printed[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {printed[0]} is not finite")
+        values[name] = value
+    return values
+
+
+def relative_difference(first, second):
+    """|first - second| over the smaller of the two, so the order does not matter."""
+    if not (math.isfinite(first) and math.isfinite(second)) or first <= 0 or second <= 0:
+        raise MeasureError(f"{first} and {second} must both be positive")
+    return abs(first - second) / min(first, second)
+
+
+# waveforms
+
+def waveform(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number} has {len(words)} columns, not {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not numeric") from None
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def fit_time_constant(time, drive, response, lower=0.1, upper=0.9, least_points=20, least_r2=0.995):
+    """Time constant of a first-order response to a step in drive.
+
+    The step's levels are the drive's first and last samples, and it starts where the drive
+    crosses half way. ln(1 - settled fraction) is fitted over the samples after the start
+    whose settled fraction lies between lower and upper.
+    """
+    time, drive, response = (numpy.asarray(values, dtype=float) for values in (time, drive, response))
+    if time.ndim != 1 or time.shape != drive.shape or time.shape != response.shape:
+        raise MeasureError("time, drive and response must be one-dimensional and of one length")
+    if time.size < 2 or not numpy.all(numpy.isfinite(numpy.concatenate([time, drive, response]))):
+        raise MeasureError("the waveform is empty or not finite")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not 0 < lower < upper < 1:
+        raise MeasureError(f"the window {lower} to {upper} is not inside 0 to 1")
+
+    low, high = drive[0], drive[-1]
+    span = high - low
+    if span == 0:
+        raise MeasureError("the drive has no step")
+    # the first sample is at fraction 0 and the last at 1, so the crossing is always inside
+    index = numpy.flatnonzero((drive - low) / span >= 0.5)[0]
+    start = numpy.interp(0.5, (drive[index - 1 : index + 1] - low) / span, time[index - 1 : index + 1])
+
+    fraction = (response - low) / span
+    chosen = (time > start) & (fraction >= lower) & (fraction <= upper)
+    if numpy.count_nonzero(chosen) < least_points:
+        raise MeasureError(f"{numpy.count_nonzero(chosen)} samples between {lower} and {upper} of the step, fewer than {least_points}")
+
+    x, y = time[chosen], numpy.log(1 - fraction[chosen])
+    slope, offset = numpy.polyfit(x, y, 1)
+    if slope >= 0:
+        raise MeasureError("the response does not settle towards the drive")
+    residual = y - (slope * x + offset)
+    spread = numpy.sum((y - y.mean()) ** 2)
+    r2 = 1 - numpy.sum(residual**2) / spread
+    if r2 < least_r2:
+        raise MeasureError(f"the response is not exponential (r2 {r2:.4f} under {least_r2})")
+    return -1 / slope
