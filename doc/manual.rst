@@ -79,6 +79,11 @@ Guard ring
 
 The standalone cell ``guardring_ptap`` is a ptap ring around a single 1 um by 0.13 um nMOS whose body is the ring (port ring). The test transistor gives LVS a device whose body connection runs through the ring, so that LVS sees the tie.
 
+Own layout rule
+---------------
+
+``samsha.rules`` checks on the GDS what RC extraction cannot see. The guard-ring part requires every device to lie inside a closed tap ring of the right kind, and is described in the guard ring datasheet, section Own layout rule. ``make rules`` runs it on every built cell, and ``make check`` runs it before the tests. The capacitor-array part (common centroid and dummy ring) is not built yet.
+
 Views
 -----
 
@@ -107,3 +112,23 @@ Views
 The symbol's pins follow the port order of the subcircuit, because xschem builds @pinlist in pin order.
 
 The sign-off command makes its own extraction, and its figures are the signed-off ones. The project's own extraction serves the sizing loop. On tg_n4p8 the two do not agree yet: the project's extraction with coupling gives 30 fF between a and b and 188 fF between a and vdd, where the sign-off's gives 2.1 fF and 0.5 fF (both run on the same GDS). Until the cause is found, the project's extraction is not used for any figure, and the comparison stays on the pending list.
+
+Sign-off
+--------
+
+Two configurations are signed off by ``make check``. signoff/primitives.toml covers every drawn primitive, at the corners of the locked primitives limits, with the switch bench and the guard-ring fault. signoff/shaper.toml covers the shaper against the specification's rows, at the corners of the locked shaper limits. Both include their locked limits files, which are exact copies and never edited.
+
+signoff/pending lists every row that is not met and every cell, study, fault and review finding that is not built yet, each with its reason. A row under which nothing fails is removed once its part is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - verdict at commit 0f859cd
+     - time on 8 cores
+   * - primitives
+     - SIGNOFF PASS
+     - 21 s
+   * - shaper
+     - SIGNOFF OPEN, every binding row pending
+     - under 1 s
