@@ -209,7 +209,8 @@ their arithmetic was recomputed in Python, and the CH1 swing of S2 was also run
 through an ideal charge model of the first stage of one half, with the pis and
 pih windows of the plan's phase schedule. The check column gives the figures
 obtained. All three concern parts that are not built yet, and the plan does not
-yet carry their fixes.
+yet carry their fixes. The rules that follow from them are given in the Shaper
+page of the reference manual.
 
 .. list-table::
    :header-rows: 1

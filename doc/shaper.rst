@@ -1,0 +1,19 @@
+Shaper
+======
+
+The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its schematic, layout and benches are not built yet, and every row of the specification stands in signoff/pending. This page holds the rules that the design must follow once it is built, from the cases S1 to S3 of the design review.
+
+Output load
+-----------
+
+outp and outn are the bare top plates of CH4. A next stage that samples an output onto CL and resets it every period takes away part of the output charge, so the low-frequency gain drops by 20 log(1 + CL/Cs), and a static load adds to CH4 and lowers the bandwidth. The port table and the datasheet of the shaper must therefore state the largest static and the largest sampled load capacitance on each output, and every shaper bench must connect that load. Where a row then fails, an output buffer is added.
+
+gm-cell load
+------------
+
+The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings about 1.8 times the output before phase 1. The gm-cell must be sized with the real CH1, incremental capacitors and switched Cs as its load, not with the resistor 1/(Cs fs), and its headroom and THD are budgeted for the peak CH1 voltage at the ss supply of 1.08 V.
+
+Simulation budget
+-----------------
+
+Every pulse-response run needs a reference run without the pulse, and under mismatch each sample needs its own. The run count of the shaper sign-off must include these reference runs, and before the block is laid out the whole sign-off must fit 70 core-minutes on a netlist with estimated parasitics, so that CI ends within 60 minutes on 2 cores.
