@@ -111,7 +111,7 @@ Views
 
 The symbol's pins follow the port order of the subcircuit, because xschem builds @pinlist in pin order.
 
-The sign-off command makes its own extraction, and its figures are the signed-off ones. The project's own extraction serves the sizing loop. On tg_n4p8 the two do not agree yet: the project's extraction with coupling gives 30 fF between a and b and 188 fF between a and vdd, where the sign-off's gives 2.1 fF and 0.5 fF (both run on the same GDS). Until the cause is found, the project's extraction is not used for any figure, and the comparison stays on the pending list.
+The sign-off command makes its own extraction, and its figures are the signed-off ones. The project's own extraction is meant to serve the sizing loop, and the two were compared on tg_n4p8 at the net pair en and enb, which touches no diffusion: both read 7.46 aF. On every pair that touches a source, drain or well the project's extraction reads far more (71 fF between a and b and 150 fF between a and vdd, against 2.1 fF and 0.5 fF). The likely cause, not yet confirmed, is that Magic with the kit's extraction rules also reports junction and gate-overlap capacitance, which the transistor model already carries. Until the cause is found and removed, the project's extraction serves no figure, and the comparison stays on the pending list. A hierarchical extraction read 4.3 aF between en and enb, so the script flattens the cell first.
 
 Sign-off
 --------

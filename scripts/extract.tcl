@@ -7,6 +7,12 @@ gds readonly true
 gds flatten true
 gds read $gds
 load $cell
+
+# flat, because a hierarchical run missed part of the coupling between the top cell and the PCell subcells
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
 select top cell
 port makeall
 
