@@ -84,6 +84,8 @@ def tg_cell(layout, name, size):
     finger_p = size.wp / size.fingers
     strips = source_drain_strips(nmos)
     gates = _gates(nmos)
+    if [(b[0], b[2]) for b in source_drain_strips(pmos)] != [(b[0], b[2]) for b in strips]:
+        raise ValueError("nmos and pmos strips do not line up, so the buses cannot share straps")
     active_right = max(b[2] for b in draw.boxes_on(nmos, "Activ.drawing"))
     gate_overhang = gates[0][3] - finger_n
     a_strips = list(range(0, len(strips), 2))
@@ -112,9 +114,9 @@ def tg_cell(layout, name, size):
     ring_bottom = well_bottom + kit.rule("NW_e") + 0.06 + width
     pmos_y = ring_bottom + CLEARANCE
     draw.place(cell, pmos, 0.0, pmos_y)
-    enb_bar = gate_bar(cell, [(g[0], 0, g[2], 0) for g in gates], pmos_y + finger_p + gate_overhang, below=False)
-    p_b = _bus(cell, strips_at(strips, pmos_y, finger_p), b_strips, pmos_y + 0.25 * finger_p, first_b_x, b_strap[1])
-    p_a = _bus(cell, strips_at(strips, pmos_y, finger_p), a_strips, pmos_y + 0.75 * finger_p, a_strap[0], last_a_x)
+    enb_bar = gate_bar(cell, _gates(pmos), pmos_y + finger_p + gate_overhang, below=False)
+    p_b = _bus(cell, strips, b_strips, pmos_y + 0.25 * finger_p, first_b_x, b_strap[1])
+    p_a = _bus(cell, strips, a_strips, pmos_y + 0.75 * finger_p, a_strap[0], last_a_x)
     ntap_inner = (
         -CLEARANCE,
         ring_bottom,
@@ -146,7 +148,3 @@ def tg_cell(layout, name, size):
     draw.label(cell, "Metal1", "vdd", ntap_outer[0], ntap_outer[1], ntap_outer[2], ntap_outer[1] + width)
     draw.label(cell, "Metal1", "vss", ptap_outer[0], ptap_outer[1], ptap_outer[2], ptap_outer[1] + width)
     return cell
-
-
-def strips_at(strips, y, finger):
-    return [(left, y, right, y + finger) for left, _, right, _ in strips]
