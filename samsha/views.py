@@ -18,7 +18,7 @@ def ports_of(spice_text, name):
     return match.group(1).split()
 
 
-def symbol(name, ports, source):
+def symbol(ports, source):
     """xschem symbol with supplies on the right; pins keep the subcircuit's order, which @pinlist follows."""
     left = [port for port in ports if port not in RIGHT_SIDE]
     right = [port for port in ports if port in RIGHT_SIDE]
@@ -67,7 +67,7 @@ def main(argv=None):
         source = Path(args.cells) / f"{name}.spice"
         ports = ports_of(source.read_text(), name)
         path = out / f"{name}.sym"
-        path.write_text(symbol(name, ports, f"cells/{name}.spice"))
+        path.write_text(symbol(ports, source.as_posix()))
         print(path)
     return 0
 

@@ -16,7 +16,7 @@ def test_symbol_pins_follow_the_subcircuit(kind, name, params):
     spice = netlist.subcircuit(kind, name, params)
     ports = views.ports_of(spice, name)
     assert ports == netlist.PORTS[kind]
-    pins = re.findall(r"^B 5 .*\{name=(\w+) ", views.symbol(name, ports, "x"), re.MULTILINE)
+    pins = re.findall(r"^B 5 .*\{name=(\w+) ", views.symbol(ports, "x"), re.MULTILINE)
     assert pins == ports
 
 
