@@ -3,7 +3,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlists views lef xschem extract update-views rules test check clean
+.PHONY: all gds netlists views lef xschem extract pexcheck update-views rules test check clean
 
 all: gds netlists views extract
 
@@ -44,6 +44,11 @@ extract: gds
 	  test -s build/pex/$$cell/$$cell.spice || { echo "extract: no netlist for $$cell"; exit 1; }; \
 	done
 
+# the own extraction against the sign-off's, pair by pair, on what make extract left
+pexcheck:
+	$(SIGNOFF) extract signoff/primitives.toml
+	$(PYTHON) -m samsha.pexcheck signoff/primitives.toml
+
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/xschem/*.sym xschem/
@@ -57,6 +62,7 @@ test: .venv/installed
 check: all rules test
 	status=0; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
+	$(MAKE) --no-print-directory pexcheck || status=1; \
 	$(SIGNOFF) run signoff/shaper.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -111,7 +111,90 @@ Views
 
 The symbol's pins follow the port order of the subcircuit, because xschem builds @pinlist in pin order.
 
-The sign-off command makes its own extraction, and its figures are the signed-off ones. The project's own extraction is meant to serve the sizing loop, and the two were compared on tg_n4p8 at the net pair en and enb, which touches no diffusion: both read 7.46 aF. On every pair that touches a source, drain or well the project's extraction reads far more (71 fF between a and b and 150 fF between a and vdd, against 2.1 fF and 0.5 fF). The likely cause, not yet confirmed, is that Magic with the kit's extraction rules also reports junction and gate-overlap capacitance, which the transistor model already carries. Until the cause is found and removed, the project's extraction serves no figure, and the comparison stays on the pending list. A hierarchical extraction read 4.3 aF between en and enb, so the script flattens the cell first.
+Extraction
+----------
+
+The sign-off command makes its own extraction, and its figures are the signed-off ones. The project's own extraction (scripts/extract.tcl) serves the sizing loop. It reads the GDS into Magic with the kit's technology, flattens the cell as the sign-off extraction does, extracts with every Magic option on except resistance, and writes a flat ngspice netlist with the ports of the top cell.
+
+``make pexcheck`` compares the two extractions of every cell of signoff/primitives.toml, and ``make check`` runs it after the primitives sign-off. It sums the coupling capacitance of every pair of nets in each netlist, where the sign-off extraction's pieces of a net (NET__PIECE) count as that net, and a pair found in one netlist only is read as 0 fF in the other. Each pair must agree within 10 % of the larger figure or 0.5 fF, whichever is larger. A missing or unreadable netlist fails the check. Nothing of either extraction is committed.
+
+The first version of the script turned every option off with ``extract no all`` and turned capacitance, coupling and local files back on. The coupling it wrote was far too large, for example 71.37 fF between a and b of tg_n4p8 against 2.06 fF from the sign-off extraction, while the pair en and enb agreed at 7.46 aF. The tries on tg_n4p8 below located the cause. The large figures were already in the .ext file, so ext2spice was not the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - try
+     - a to b
+     - en to enb
+   * - first script: flat, ``extract no all``, then capacitance, coupling and local
+     - 71.37 fF
+     - 7.46 aF
+   * - the same without ``gds readonly``
+     - 71.37 fF
+     - 7.46 aF
+   * - the same, hierarchical (no flattening)
+     - 29.95 fF
+     - 4.27 aF
+   * - first script with adjust, lumped, labelcheck, aliases, length, resistance or unique turned back on, one at a time and all together
+     - 71.37 fF
+     - 7.46 aF
+   * - first script with ``extract do all`` after ``extract no all``
+     - 2.056 fF
+     - 7.46 aF
+   * - Magic's default options, flat
+     - 2.056 fF
+     - 7.46 aF
+   * - Magic's default options, hierarchical
+     - 2.056 fF
+     - 7.46 aF
+   * - sign-off extraction
+     - 2.056 fF
+     - 7.46 aF
+
+``extract do`` lists the same option settings after the try with every option turned back on as after ``extract do all``, yet the two give different coupling. Magic's extractor keeps one more option bit, the distributed fringe (halo) of coupling capacitance. It belongs to ``all`` but has no name of its own (``extract do halo``, ``fringe`` and ``fringehalo`` are refused), so ``extract no all`` clears it and only ``extract do all`` sets it again. Why the coupling grows so much without it was not studied further. The script therefore runs with every option on and never with ``extract no all``. The earlier note that a hierarchical extraction misses part of the coupling had the same cause. With every option on, the hierarchical and the flat extraction give the same figures, and the script stays flat because the sign-off extraction is flat.
+
+The table below is the per-pair comparison of the three cells before and after the fix, from ``make extract`` and ``python -m samsha.pexcheck signoff/primitives.toml`` on the layouts of commit 4013bba, with the first and with the fixed scripts/extract.tcl. After the fix every pair agrees to the printed 0.1 aF.
+
+.. csv-table::
+   :header: cell, nets, before (fF), after (fF), sign-off (fF)
+   :widths: 18, 14, 12, 12, 12
+
+   tg_n4p8, a b, 71.3719, 2.0561, 2.0561
+   tg_n4p8, a en, 25.2060, 0.1090, 0.1090
+   tg_n4p8, a enb, 40.4048, 0.1343, 0.1343
+   tg_n4p8, a vdd, 150.4900, 0.5063, 0.5063
+   tg_n4p8, a vss, 41.2763, 0.4042, 0.4042
+   tg_n4p8, b en, 19.8908, 0.1134, 0.1134
+   tg_n4p8, b enb, 32.6290, 0.1425, 0.1425
+   tg_n4p8, b vdd, 118.5800, 0.2444, 0.2444
+   tg_n4p8, b vss, 19.4015, 0.1593, 0.1593
+   tg_n4p8, en enb, 0.0075, 0.0075, 0.0075
+   tg_n4p8, en vdd, 59.2615, 0.0484, 0.0484
+   tg_n4p8, en vss, 10.0319, 0.4965, 0.4965
+   tg_n4p8, enb vdd, 128.4000, 0.6630, 0.6630
+   tg_n4p8, enb vss, 2.8302, 0.0482, 0.0482
+   tg_n4p8, vdd vss, 114.9600, 0.6770, 0.6770
+   tg_n12p24, a b, 217.1000, 4.7324, 4.7324
+   tg_n12p24, a en, 69.5437, 0.2737, 0.2737
+   tg_n12p24, a enb, 113.7500, 0.3494, 0.3494
+   tg_n12p24, a vdd, 246.4500, 0.7505, 0.7505
+   tg_n12p24, a vss, 56.7907, 0.5706, 0.5706
+   tg_n12p24, b en, 58.4955, 0.2572, 0.2572
+   tg_n12p24, b enb, 98.2232, 0.3446, 0.3446
+   tg_n12p24, b vdd, 212.3500, 0.3945, 0.3945
+   tg_n12p24, b vss, 15.4946, 0.1781, 0.1781
+   tg_n12p24, en enb, 0.0138, 0.0138, 0.0138
+   tg_n12p24, en vdd, 154.9400, 0.0872, 0.0872
+   tg_n12p24, en vss, 17.1659, 1.0047, 1.0047
+   tg_n12p24, enb vdd, 279.5800, 1.3874, 1.3874
+   tg_n12p24, enb vss, 1.4230, 0.0848, 0.0848
+   tg_n12p24, vdd vss, 138.0600, 0.8450, 0.8450
+   guardring_ptap, d g, 2.2750, 0.0149, 0.0149
+   guardring_ptap, d ring, 2.7873, 0.0485, 0.0485
+   guardring_ptap, d s, 2.0647, 0.1023, 0.1023
+   guardring_ptap, g ring, 6.4343, 0.1575, 0.1575
+   guardring_ptap, g s, 2.2750, 0.0149, 0.0149
+   guardring_ptap, ring s, 2.7873, 0.0485, 0.0485
 
 Sign-off
 --------

@@ -8,7 +8,7 @@ gds flatten true
 gds read $gds
 load $cell
 
-# flat, because a hierarchical run missed part of the coupling between the top cell and the PCell subcells
+# flat, as the sign-off extraction reads the cell
 flatten ${cell}_flat
 load ${cell}_flat
 cellname delete $cell
@@ -18,9 +18,10 @@ port makeall
 
 # .ext files land beside the netlist, never in the source tree
 cd $out
-extract no all
-extract do capacitance
-extract do coupling
+# never "extract no all": it also clears the distributed fringe (halo) flag, which no single
+# "extract do" option sets again, and without it coupling came out 17 to 1800 times too large
+extract do all
+extract no resistance
 extract do local
 extract all
 

@@ -1,0 +1,2 @@
+[library]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,2 @@
+[library]
+cells = ["switch"]
