@@ -1,7 +1,12 @@
+import ast
+from pathlib import Path
+
 import pytest
 
 from samsha import build, netlist, sizing
 from samsha.layout import draw, tg
+
+LAYOUT = Path(__file__).resolve().parent.parent / "samsha" / "layout"
 
 
 def labels(cell):
@@ -30,3 +35,101 @@ def test_tg_sizes_are_checked():
 def test_unknown_kind_fails():
     with pytest.raises(ValueError, match="nocell"):
         build.draw_cell("nocell", "x", {})
+
+
+# import graph
+
+def layout_imports(path):
+    """Names of the samsha.layout modules that one file imports, at any depth in the file."""
+    tree = ast.parse(path.read_bytes(), filename=str(path))
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            found.update(alias.name.split(".")[2] for alias in node.names if alias.name.startswith("samsha.layout."))
+        elif isinstance(node, ast.ImportFrom):
+            module = node.module or ""
+            if (node.level, module) in ((0, "samsha.layout"), (1, "")):
+                found.update(alias.name for alias in node.names)
+            elif node.level == 0 and module.startswith("samsha.layout."):
+                found.add(module.split(".")[2])
+            elif node.level == 1:
+                found.add(module.split(".")[0])
+    return found
+
+
+def find_cycle(graph):
+    """First circle in {module: set(imports)}, as a list that starts and ends on the same module, or None."""
+    path = []
+    done = set()
+
+    def visit(module):
+        if module in path:
+            return path[path.index(module):] + [module]
+        if module in done:
+            return None
+        path.append(module)
+        for target in sorted(graph.get(module, ())):
+            cycle = visit(target)
+            if cycle:
+                return cycle
+        path.pop()
+        done.add(module)
+        return None
+
+    for module in sorted(graph):
+        cycle = visit(module)
+        if cycle:
+            return cycle
+    return None
+
+
+def test_layout_modules_import_no_circle():
+    graph = {path.stem: layout_imports(path) for path in sorted(LAYOUT.glob("*.py"))}
+    assert {"draw", "guardring", "mos", "tg"} <= set(graph)
+    graph = {module: imports & set(graph) for module, imports in graph.items()}
+    cycle = find_cycle(graph)
+    assert cycle is None, "samsha/layout modules import each other in a circle: " + " -> ".join(cycle)
+
+
+def test_every_import_form_is_read(tmp_path):
+    path = tmp_path / "sample.py"
+    path.write_text(
+        "import os\n"
+        "import samsha.layout.alpha\n"
+        "from samsha import kit\n"
+        "from samsha.layout.beta import thing\n"
+        "from samsha.layout import gamma, delta as renamed\n"
+        "from . import zeta\n"
+        "from .eta import other\n"
+        "\n"
+        "def late():\n"
+        "    from samsha.layout import epsilon\n"
+    )
+    assert layout_imports(path) == {"alpha", "beta", "gamma", "delta", "epsilon", "zeta", "eta"}
+
+
+def test_unparsable_module_fails(tmp_path):
+    path = tmp_path / "broken.py"
+    path.write_text("from samsha.layout import (draw\n")
+    with pytest.raises(SyntaxError):
+        layout_imports(path)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_two_module_circle_in_either_order(order):
+    imports = {"a": {"b"}, "b": {"a"}}
+    graph = {module: imports[module] for module in order}
+    assert list(graph) == list(order)
+    assert find_cycle(graph) == ["a", "b", "a"]
+
+
+def test_three_module_circle():
+    assert find_cycle({"a": {"b"}, "b": {"c"}, "c": {"a"}}) == ["a", "b", "c", "a"]
+
+
+def test_self_import():
+    assert find_cycle({"a": {"a"}, "b": set()}) == ["a", "a"]
+
+
+def test_graph_without_circle():
+    assert find_cycle({"a": {"b", "c"}, "b": {"c", "os"}, "c": set()}) is None

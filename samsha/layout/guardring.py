@@ -1,5 +1,5 @@
 from samsha import kit
-from samsha.layout import draw
+from samsha.layout import draw, mos
 
 IMPLANT_MARGIN = 0.1
 
@@ -50,8 +50,6 @@ def ring(cell, kind, inner, width=None):
 
 def guardring_cell(layout, name, kind, inner_width, inner_height, port="ring"):
     """A standalone ring around one small test transistor whose body is the ring, so LVS sees the tie."""
-    from samsha.layout import tg
-
     if kind != "ptap":
         raise ValueError("the standalone guard ring cell is drawn as ptap only")
     cell = layout.create_cell(name)
@@ -66,8 +64,8 @@ def guardring_cell(layout, name, kind, inner_width, inner_height, port="ring"):
     x, y = draw.snap((inner_width - device_width) / 2), draw.snap(inner_height / 2 - 0.5)
     draw.place(cell, device, x, y)
     gates = [(g[0] + x, g[1] + y, g[2] + x, g[3] + y) for g in draw.boxes_on(device, "GatPoly.drawing")]
-    gate_bar = tg.gate_bar(cell, gates, gates[0][1], below=True)
-    strips = [(s[0] + x, s[1] + y, s[2] + x, s[3] + y) for s in tg.source_drain_strips(device)]
+    gate_bar = mos.gate_bar(cell, gates, gates[0][1], below=True)
+    strips = [(s[0] + x, s[1] + y, s[2] + x, s[3] + y) for s in mos.source_drain_strips(device)]
     draw.label(cell, "Metal1", "d", *strips[0])
     draw.label(cell, "Metal1", "s", *strips[-1])
     draw.label(cell, "Metal1", "g", *gate_bar)

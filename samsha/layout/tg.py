@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 
 from samsha import kit
-from samsha.layout import draw, guardring
+from samsha.layout import draw, guardring, mos
 
-BUS_HEIGHT = 0.28
 STRAP_WIDTH = 0.4
 CLEARANCE = 0.6
 
@@ -23,68 +22,15 @@ class TgSize:
                 raise ValueError("tg fingers must be 1 um wide or more to hold both bus rows")
 
 
-def _device(layout, model, size, width):
-    return kit.pcell(layout, model, w=f"{width:g}u", l=f"{size.length:g}u", ng=size.fingers)
-
-
-def source_drain_strips(device):
-    """Source and drain Metal1 strips of a PCell transistor, left to right."""
-    bottom = min(b[1] for b in draw.boxes_on(device, "Activ.drawing"))
-    strips = [b for b in draw.boxes_on(device, "Metal1.drawing") if b[1] <= bottom + 1e-6]
-    return sorted(set(strips))
-
-
-def _gates(device):
-    return sorted(set(draw.boxes_on(device, "GatPoly.drawing")))
-
-
-def gate_bar(cell, gates, y_edge, below):
-    """Poly bar joining every gate end at y_edge, contacted to a Metal1 bar; return the Metal1 box."""
-    cut = kit.rule("Cnt_a")
-    poly_enclosure = kit.rule("Cnt_c")
-    height = cut + 2 * poly_enclosure
-    left = gates[0][0] - 0.1
-    right = gates[-1][2] + 0.1
-    if below:
-        poly = (left, y_edge - height, right, y_edge)
-    else:
-        poly = (left, y_edge, right, y_edge + height)
-    draw.box(cell, "GatPoly.drawing", *poly)
-    centre_y = (poly[1] + poly[3]) / 2
-    for gate in gates:
-        x = (gate[0] + gate[2]) / 2
-        draw.box(cell, "Cont.drawing", x - cut / 2, centre_y - cut / 2, x + cut / 2, centre_y + cut / 2)
-    metal_height = cut + 0.1
-    grow = max(0.0, (kit.rule("M1_d") + 0.02) / metal_height - (right - left)) / 2
-    metal = (left - grow, centre_y - metal_height / 2, right + grow, centre_y + metal_height / 2)
-    draw.box(cell, "Metal1.drawing", *metal)
-    return metal
-
-
-def _bus(cell, strips, chosen, y, x_from, x_to):
-    """Metal2 bus at height y, with a via on each chosen strip; return the Metal2 box."""
-    via = kit.rule("V1_a")
-    pad_x = via / 2 + kit.rule("V1_c")
-    pad_y = via / 2 + kit.rule("V1_c1")
-    for index in chosen:
-        left, _, right, _ = strips[index]
-        x = (left + right) / 2
-        draw.box(cell, "Metal1.drawing", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
-        draw.box(cell, "Via1.drawing", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
-    metal = (x_from, y - BUS_HEIGHT / 2, x_to, y + BUS_HEIGHT / 2)
-    draw.box(cell, "Metal2.drawing", *metal)
-    return metal
-
-
 def tg_cell(layout, name, size):
     cell = layout.create_cell(name)
-    nmos = _device(layout, "nmos", size, size.wn)
-    pmos = _device(layout, "pmos", size, size.wp)
+    nmos = mos.device(layout, "nmos", size.wn, size.length, size.fingers)
+    pmos = mos.device(layout, "pmos", size.wp, size.length, size.fingers)
     finger_n = size.wn / size.fingers
     finger_p = size.wp / size.fingers
-    strips = source_drain_strips(nmos)
-    gates = _gates(nmos)
-    if [(b[0], b[2]) for b in source_drain_strips(pmos)] != [(b[0], b[2]) for b in strips]:
+    strips = mos.source_drain_strips(nmos)
+    gates = mos.gates(nmos)
+    if [(b[0], b[2]) for b in mos.source_drain_strips(pmos)] != [(b[0], b[2]) for b in strips]:
         raise ValueError("nmos and pmos strips do not line up, so the buses cannot share straps")
     active_right = max(b[2] for b in draw.boxes_on(nmos, "Activ.drawing"))
     gate_overhang = gates[0][3] - finger_n
@@ -104,9 +50,9 @@ def tg_cell(layout, name, size):
 
     # nmos at the origin, en bar below
     draw.place(cell, nmos)
-    en_bar = gate_bar(cell, gates, -gate_overhang, below=True)
-    n_a = _bus(cell, strips, a_strips, 0.25 * finger_n, a_strap[0], last_a_x)
-    n_b = _bus(cell, strips, b_strips, 0.75 * finger_n, first_b_x, b_strap[1])
+    en_bar = mos.gate_bar(cell, gates, -gate_overhang, below=True)
+    n_a = mos.bus(cell, strips, a_strips, 0.25 * finger_n, a_strap[0], last_a_x)
+    n_b = mos.bus(cell, strips, b_strips, 0.75 * finger_n, first_b_x, b_strap[1])
 
     # well ring and pmos above, enb bar on top
     width = guardring.ring_width()
@@ -114,9 +60,9 @@ def tg_cell(layout, name, size):
     ring_bottom = well_bottom + kit.rule("NW_e") + 0.06 + width
     pmos_y = ring_bottom + CLEARANCE
     draw.place(cell, pmos, 0.0, pmos_y)
-    enb_bar = gate_bar(cell, _gates(pmos), pmos_y + finger_p + gate_overhang, below=False)
-    p_b = _bus(cell, strips, b_strips, pmos_y + 0.25 * finger_p, first_b_x, b_strap[1])
-    p_a = _bus(cell, strips, a_strips, pmos_y + 0.75 * finger_p, a_strap[0], last_a_x)
+    enb_bar = mos.gate_bar(cell, mos.gates(pmos), pmos_y + finger_p + gate_overhang, below=False)
+    p_b = mos.bus(cell, strips, b_strips, pmos_y + 0.25 * finger_p, first_b_x, b_strap[1])
+    p_a = mos.bus(cell, strips, a_strips, pmos_y + 0.75 * finger_p, a_strap[0], last_a_x)
     ntap_inner = (
         -CLEARANCE,
         ring_bottom,
