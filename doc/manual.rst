@@ -109,7 +109,7 @@ Views
      - scripts/extract.tcl in Magic
      - build/pex/CELL/CELL.spice (never committed)
 
-The symbol's pins follow the port order of the subcircuit, because xschem builds @pinlist in pin order.
+The symbol's pins follow the port order of the subcircuit, because xschem builds @pinlist in pin order. The GDS is written without timestamps, so two builds of one source are byte-equal.
 
 Extraction
 ----------

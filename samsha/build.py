@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import pya
+
 from samsha import kit, sizing
 from samsha.layout import guardring, tg
 
@@ -21,7 +23,11 @@ def write_gds(kind, name, params, folder):
     layout, cell = draw_cell(kind, name, params)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
-    layout.write(str(path))
+
+    # no build time in the headers, so that two builds of one source are byte-equal
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
     return path
 
 
