@@ -33,7 +33,7 @@ class Pair:
 
     @property
     def agrees(self):
-        # an exact tie at the tolerance agrees, so the judgement does not turn on rounding below 1 aF
+        # a tie at the tolerance agrees, whatever floating-point noise under 1e-6 fF says
         return round(self.difference, 6) <= round(self.tolerance, 6)
 
 
@@ -57,15 +57,15 @@ def coupling(path, pieces=False):
     if not path.is_file():
         raise NetlistError(f"{path}: file is missing")
     lines = []
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1][1] += " " + line[1:]
         else:
-            lines.append(line)
+            lines.append([number, line])
 
     totals = {}
     subcircuits = 0
-    for number, line in enumerate(lines, start=1):
+    for number, line in lines:
         words = line.split("$")[0].split()
         if not words:
             continue

@@ -69,6 +69,12 @@ def test_garbled_netlist_fails(tmp_path, body):
         coupling(write(tmp_path, body))
 
 
+def test_error_names_the_first_line_of_a_continued_capacitor(tmp_path):
+    body = "* x\n.subckt x a b\nC0 a b\n+ two_femto\n.ends\n"
+    with pytest.raises(NetlistError, match="line 3"):
+        coupling(write(tmp_path, body))
+
+
 # tolerance
 
 @pytest.mark.parametrize("own, signoff, agrees", [
