@@ -58,12 +58,12 @@ def guardring_cell(layout, name, kind, inner_width, inner_height, port="ring"):
     draw.label(cell, "Metal1", port, outer[0], outer[1], outer[0] + width, outer[3])
 
     # test transistor at the centre
-    device = kit.pcell(layout, "nmos", w="1u", l="0.13u", ng=1)
+    device = mos.device(layout, "nmos", 1.0, 0.13, 1)
     active = draw.boxes_on(device, "Activ.drawing")
     device_width = max(b[2] for b in active)
     x, y = draw.snap((inner_width - device_width) / 2), draw.snap(inner_height / 2 - 0.5)
     draw.place(cell, device, x, y)
-    gates = [(g[0] + x, g[1] + y, g[2] + x, g[3] + y) for g in draw.boxes_on(device, "GatPoly.drawing")]
+    gates = [(g[0] + x, g[1] + y, g[2] + x, g[3] + y) for g in mos.gates(device)]
     gate_bar = mos.gate_bar(cell, gates, gates[0][1], below=True)
     strips = [(s[0] + x, s[1] + y, s[2] + x, s[3] + y) for s in mos.source_drain_strips(device)]
     draw.label(cell, "Metal1", "d", *strips[0])
