@@ -74,6 +74,10 @@ def first_order_estimate(cs, ch, fs_hz):
 
 def first_order_corner(alpha, fs_hz):
     """The exact -3 dB frequency of (1 - alpha) / (1 - alpha z^-1), or None where it has none below fs/2."""
+    if not 0 <= alpha < 1:
+        raise ModelError(f"alpha = {alpha} is outside 0 to 1")
+    if alpha == 0:
+        return None
     cosine = (1 + alpha**2 - 2 * (1 - alpha) ** 2) / (2 * alpha)
     if cosine < -1:
         return None
@@ -167,7 +171,10 @@ class ChargeModel:
     def spread(self, high, node):
         """How a charge put on node during a stretch ends up on the capacitors."""
         root = self._groups(high)
-        key = root(node)
+        try:
+            key = root(node)
+        except KeyError:
+            raise ModelError(f"no capacitor or switch names node {node}") from None
         vector = numpy.zeros(len(self.names))
         if key == root(self.network.rail):
             return vector

@@ -75,6 +75,8 @@ def shaper(fs_mhz=10.0, phases=5, staircase=True, reset_parts=False, gap_ns=GAP_
         raise ScheduleError(f"a {gap_ns} ns gap does not fit a {sub_high:.4g} ns sub-phase")
     if reset_parts and not staircase:
         raise ScheduleError("parts can only be reset where the staircase opens them")
+    if reset_parts and 2 * gap_ns >= sub_staircase:
+        raise ScheduleError(f"a {gap_ns} ns gap does not fit a {sub_staircase:.4g} ns staircase sub-phase")
 
     signals = {}
     for phase in range(phases):
@@ -134,7 +136,8 @@ def check(schedule, gap_ns=GAP_NS):
 # ngspice sources
 
 def _ns(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".") + "n"
+    # nine decimals keep a repeat of a third of 100 ns in step over any run length
+    return f"{value:.9f}".rstrip("0").rstrip(".") + "n"
 
 
 def source(schedule, name, low, high, edge_ns=0.05, invert=False):
@@ -175,7 +178,10 @@ def source(schedule, name, low, high, edge_ns=0.05, invert=False):
         after = schedule.high(name, edge + 1e-3)
         if before != after:
             start, end = (low, high) if after else (high, low)
-            points.append((_ns(edge - edge_ns / 2), start))
-            points.append((_ns(edge + edge_ns / 2), end))
+            # an edge at either end of the period is moved inside it, so the times keep rising
+            begin = min(max(edge - edge_ns / 2, 0.0), period - edge_ns)
+            if begin > 0:
+                points.append((_ns(begin), start))
+            points.append((_ns(begin + edge_ns), end))
     points.append((_ns(period), level))
     return "pwl(" + " ".join(f"{time} {value}" for time, value in points) + " r=0)"

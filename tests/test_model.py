@@ -64,8 +64,7 @@ def test_first_order_estimate_error_hand_figure():
 
 @pytest.mark.parametrize("alpha", [
     0.1,
-    pytest.param(0.0, marks=pytest.mark.xfail(strict=True, raises=ZeroDivisionError, reason=(
-        "alpha = 0 is a flat response with no corner, but the closed form divides by 2 alpha"))),
+    0.0,
 ])
 def test_first_order_corner_none_without_a_corner(alpha):
     assert abs(model.first_order(FS / 2, FS, alpha, PICO)) * PICO / (1 - alpha) > 1 / math.sqrt(2)
@@ -250,8 +249,6 @@ def test_packet_on_an_edge_raises(packet_ns):
         charge.response([1e5], "h", "h", packets_ns=[packet_ns])
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason=(
-    "an input node that no capacitor or switch names gives a KeyError from the node lookup, not a ModelError"))
 def test_source_node_not_in_the_network_raises():
     charge = ChargeModel(first_order_network(), schedule.first_order(), read_ns=75.0)
     with pytest.raises(ModelError):

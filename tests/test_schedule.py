@@ -122,9 +122,6 @@ def test_widest_gap_that_fits_passes_check(phases, gap_ns):
     check(shaper(phases=phases, gap_ns=gap_ns), gap_ns=gap_ns)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "shaper only holds the gap against the 5 ns pih sub-phase, so a 2.2 ns gap returns pisr2 as (10.2, 9.8), "
-    "which check then rejects, instead of raising against the 4 ns staircase sub-phase"))
 def test_gap_that_does_not_fit_a_staircase_subphase_raises():
     with pytest.raises(ScheduleError):
         shaper(reset_parts=True, gap_ns=2.2)
@@ -242,9 +239,6 @@ def test_pulse_reproduces_the_schedule(name):
             assert (starts, ends) == (pytest.approx(falls, abs=1e-3), pytest.approx(rises, abs=1e-3)), signal
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "times are written to 0.1 ps, so pih at three phases repeats every 33.3333 ns and three repeats make "
-    "99.9999 ns, and it slips 0.1 ps a period against ph (12 ps over a 12 us run)"))
 def test_pulse_repeat_stays_in_step_with_the_period():
     plan = shaper(phases=3)
     for signal in plan.signals:
@@ -308,9 +302,6 @@ def test_uneven_signal_is_a_pwl_that_reproduces_it(intervals):
     assert falls == pytest.approx(sorted(fall % PERIOD for _, fall in intervals))
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "a rise at 0 ns renders as pwl(0n 0 -0.025n 0 0.025n 1.2 ...), a point before its predecessor, which "
-    "ngspice warns of as non-increasing, and every later period then starts with a half step"))
 def test_rise_at_period_start_keeps_pwl_times_in_order():
     plan = Schedule(period_ns=PERIOD, phases=1, signals={"a": ((0.0, 10.0),)}, exclusive=())
     times = [time for time, _ in pwl_points(source(plan, "a", "0", "1.2"))]
