@@ -108,3 +108,85 @@ def fit_time_constant(time, drive, response, lower=0.1, upper=0.9, least_points=
     if r2 < least_r2:
         raise MeasureError(f"the response is not exponential (r2 {r2:.4f} under {least_r2})")
     return -1 / slope
+
+
+# sampled responses
+
+def _finite_record(values, name):
+    values = numpy.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"the {name} must be a non-empty sequence")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasureError(f"the {name} holds a value that is not finite")
+    return values
+
+
+def tones(record, bins):
+    """Complex amplitude of each DFT bin of a real record, so a tone A cos(wt + p) on bin b gives A e^(jp)."""
+    record = _finite_record(record, "record")
+    spectrum = numpy.fft.rfft(record) / record.size
+    amplitudes = []
+    for index in bins:
+        if index != int(index) or not 0 <= index < (record.size + 1) // 2:
+            raise MeasureError(f"bin {index} is not a whole bin below half of {record.size} samples")
+        amplitudes.append(spectrum[int(index)] * (1 if index == 0 else 2))
+    return numpy.array(amplitudes)
+
+
+def dtft(sequence, frequencies_hz, rate_hz):
+    """Sum of x[k] e^(-j 2 pi f k / rate) over the sequence, at each frequency."""
+    sequence = _finite_record(sequence, "sequence")
+    steps = numpy.arange(sequence.size)
+    return numpy.array([numpy.sum(sequence * numpy.exp(-2j * math.pi * frequency * steps / rate_hz))
+                        for frequency in numpy.atleast_1d(frequencies_hz)])
+
+
+def corner(magnitude, reference_hz, low_hz, high_hz, steps=60):
+    """The frequency between low_hz and high_hz at which magnitude(f) is 3.0103 dB under magnitude(reference_hz).
+
+    magnitude is a callable. The search halves the interval a fixed number of times,
+    and refuses an interval whose ends lie on one side of the level.
+    """
+    level = abs(magnitude(reference_hz)) / math.sqrt(2)
+    below_low = abs(magnitude(low_hz)) < level
+    below_high = abs(magnitude(high_hz)) < level
+    if below_low or not below_high:
+        raise MeasureError(f"the -3 dB level is not crossed between {low_hz:g} and {high_hz:g} Hz")
+    for _ in range(steps):
+        middle = (low_hz + high_hz) / 2
+        if abs(magnitude(middle)) < level:
+            high_hz = middle
+        else:
+            low_hz = middle
+    return (low_hz + high_hz) / 2
+
+
+def corner_from_points(frequencies_hz, magnitudes, reference):
+    """The first -3 dB crossing of sampled magnitudes, interpolated in dB between the two points around it."""
+    frequencies_hz = _finite_record(frequencies_hz, "frequency list").astype(float)
+    magnitudes = numpy.abs(_finite_record(magnitudes, "magnitude list"))
+    if frequencies_hz.size != magnitudes.size or numpy.any(numpy.diff(frequencies_hz) <= 0):
+        raise MeasureError("frequencies must rise and match the magnitudes one to one")
+    if reference <= 0 or numpy.any(magnitudes <= 0):
+        raise MeasureError("magnitudes and the reference must be positive")
+    level = 20 * math.log10(reference) - 20 * math.log10(math.sqrt(2))
+    decibels = 20 * numpy.log10(magnitudes)
+    below = numpy.flatnonzero(decibels < level)
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the magnitudes do not cross -3 dB from above inside the list")
+    index = below[0]
+    return float(numpy.interp(level, [decibels[index], decibels[index - 1]],
+                              [frequencies_hz[index], frequencies_hz[index - 1]]))
+
+
+def largest_difference_db(first, second):
+    """The largest |20 log10(|first| / |second|)| and its index, over two responses of one length."""
+    first = numpy.abs(_finite_record(first, "first response"))
+    second = numpy.abs(_finite_record(second, "second response"))
+    if first.size != second.size:
+        raise MeasureError("the two responses differ in length")
+    if numpy.any(first <= 0) or numpy.any(second <= 0):
+        raise MeasureError("a response is zero")
+    differences = numpy.abs(20 * numpy.log10(first / second))
+    index = int(numpy.argmax(differences))
+    return float(differences[index]), index

@@ -1,0 +1,501 @@
+import argparse
+import csv
+import math
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from samsha import measure, model, schedule, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FS_HZ = 10e6
+ALPHA = 0.9
+ALPHA_O = 0.5
+CS_F = 1e-12
+BOUND_DB = 0.5
+
+# largest transient step, from the convergence run in the proof study
+STEP = "1n"
+
+# one packet of 1 pC centred at 2.5 ns, inside the first sub-phase of every schedule here
+PACKET_C = 1e-12
+PACKET_START_NS = 2.0
+PACKET_EDGE_NS = 0.1
+PACKET_FLAT_NS = 0.8
+PACKET_CENTRE_NS = PACKET_START_NS + PACKET_EDGE_NS + PACKET_FLAT_NS / 2
+
+# shaper tones: whole bins of a 200-period record after 50 periods of settling
+RECORD_PERIODS = 200
+SETTLE_PERIODS = 50
+TONE_A = 1e-6
+SHAPER_READ_NS = 99.75
+
+
+@dataclass
+class Comparison:
+    name: str
+    frequencies_hz: numpy.ndarray
+    bench: numpy.ndarray
+    model: numpy.ndarray
+    reference: str
+
+    def largest(self):
+        """Largest difference in dB and the frequency where it occurs."""
+        difference, index = measure.largest_difference_db(self.bench, self.model)
+        return difference, float(self.frequencies_hz[index])
+
+
+def _ns(value):
+    return f"{value:.6g}n"
+
+
+def _sources(plan):
+    return [(name, schedule.source(plan, name, 0, 1)) for name in plan.signals]
+
+
+def _packet():
+    return {
+        "packet_current": f"{PACKET_C / ((PACKET_FLAT_NS + PACKET_EDGE_NS) * 1e-9):.6g}",
+        "packet_start": _ns(PACKET_START_NS),
+        "packet_edge": _ns(PACKET_EDGE_NS),
+        "packet_flat": _ns(PACKET_FLAT_NS),
+    }
+
+
+def _ratio_caps(alpha=ALPHA, alpha_o=ALPHA_O, cs=CS_F):
+    """ch and cih that give alpha = CH/(CH+CS) and alpha_o = CIH/(CIH+CH+CS)."""
+    ch = cs * alpha / (1 - alpha)
+    cih = (ch + cs) * alpha_o / (1 - alpha_o)
+    return ch, cih
+
+
+# equation (3): one re-engaged history capacitor
+
+def equation3(folder, frequencies_hz, step=STEP, main_phases=60):
+    """Vn3/Vn read from the bench, from equation (3) and from the exact model."""
+    plan = schedule.shaper(phases=3, staircase=False)
+    ch, cih = _ratio_caps()
+    node = ch + CS_F
+    main_ns = plan.period_ns / 3
+    deck = sim.render("proof/equation3.sp.j2", cn=node, cih=cih, sources=_sources(plan), step=step,
+                      stop=_ns(main_phases * main_ns + 1), output="equation3.txt", **_packet())
+    data = sim.run(deck, folder, "equation3.txt")
+    offsets = numpy.arange(main_phases) * main_ns * 1e-9
+    before = sim.sample(data["time"], data["v(n)"], offsets + 8.0e-9)
+    after = sim.sample(data["time"], data["v(n)"], offsets + 32.0e-9)
+
+    # the packet stays on the node, so both records settle to one value; differencing removes it and keeps the ratio
+    rate = 3 * FS_HZ
+    bench = (measure.dtft(numpy.diff(after, prepend=0.0), frequencies_hz, rate)
+             / measure.dtft(numpy.diff(before, prepend=0.0), frequencies_hz, rate))
+
+    capacitors, switches = model.history("n", "n", node, [cih] * 3)
+    network = model.Network(capacitors=capacitors, switches=tuple(switches))
+    packets = [PACKET_CENTRE_NS + index * main_ns for index in range(3)]
+    exact = (model.ChargeModel(network, plan, 32.0).response(frequencies_hz, "n", "n", packets)
+             / model.ChargeModel(network, plan, 8.0).response(frequencies_hz, "n", "n", packets))
+    equation = model.equation3(frequencies_hz, FS_HZ, 3, [ALPHA_O] * 3)
+    return (Comparison("equation (3)", numpy.asarray(frequencies_hz), bench, equation, "Vn3/Vn"),
+            Comparison("exact model, equation (3) bench", numpy.asarray(frequencies_hz), bench, exact, "Vn3/Vn"))
+
+
+# equations (7) and (11): second-order filters with three phases
+
+def second_order_network(local, cs, ch, cih):
+    capacitors, switches = {"cs": ("bus", cs)}, []
+    for stage in (1, 2):
+        if local:
+            own_capacitors, own_switches = model.history(f"h{stage}", f"h{stage}", ch, [cih] * 3)
+        else:
+            own_capacitors, own_switches = {f"ch{stage}": (f"h{stage}", ch)}, []
+        capacitors.update(own_capacitors)
+        switches += own_switches + [("bus", f"h{stage}", f"ph{stage}")]
+    switches.append(("bus", "cm", "ph3"))
+    return model.Network(capacitors=capacitors, switches=tuple(switches))
+
+
+def second_order(folder, frequencies_hz, local, step=STEP, periods=400):
+    """V2/Qin at the first sub-phase of ph2, from the bench, the paper's equation and the exact model."""
+    plan = schedule.shaper(phases=3, staircase=False)
+    ch, cih = _ratio_caps()
+    read_ns = 42.0
+    deck = sim.render("proof/equation7.sp.j2", phases=3, local=local, cs=CS_F, ch=ch, cih=cih,
+                      sources=_sources(plan), step=step, stop=_ns(periods * plan.period_ns),
+                      output="second_order.txt", **_packet())
+    data = sim.run(deck, folder, "second_order.txt")
+    reads = numpy.arange(periods) * plan.period_ns * 1e-9 + read_ns * 1e-9
+    record = sim.sample(data["time"], data["v(h2)"], reads)
+    bench = measure.dtft(record, frequencies_hz, FS_HZ) / PACKET_C
+
+    network = second_order_network(local, CS_F, ch, cih)
+    exact = model.ChargeModel(network, plan, read_ns).response(frequencies_hz, "h1", "h2", [PACKET_CENTRE_NS])
+    if local:
+        equation = model.equation7(frequencies_hz, FS_HZ, ALPHA, [ALPHA_O] * 3, CS_F)
+        name = "equation (7)"
+    else:
+        equation = model.equation11(frequencies_hz, FS_HZ, ALPHA, CS_F)
+        name = "equation (11)"
+    frequencies_hz = numpy.asarray(frequencies_hz)
+    return (Comparison(name, frequencies_hz, bench, equation, "V2/Qin"),
+            Comparison(f"exact model, {name} bench", frequencies_hz, bench, exact, "V2/Qin"))
+
+
+# first-order filter
+
+def first_order(folder, ratio, step=STEP):
+    """-3 dB frequency of the first-order bench at Cs/CH = ratio, with the estimate and the exact filter."""
+    plan = schedule.first_order()
+    ch = CS_F / ratio
+    alpha = ch / (ch + CS_F)
+    periods = int(math.ceil(math.log(1e-9) / math.log(alpha))) + 10
+    read_ns = 75.0
+    deck = sim.render("proof/first_order.sp.j2", cs=CS_F, ch=ch, sources=_sources(plan), step=step,
+                      stop=_ns(periods * plan.period_ns), output="first_order.txt", **_packet())
+    data = sim.run(deck, folder, "first_order.txt")
+    reads = numpy.arange(periods) * plan.period_ns * 1e-9 + read_ns * 1e-9
+    record = sim.sample(data["time"], data["v(h)"], reads)
+
+    exact = model.first_order_corner(alpha, FS_HZ)
+    bench = measure.corner(lambda frequency: measure.dtft(record, frequency, FS_HZ)[0], 0.0, 1.0, FS_HZ / 2)
+    network = model.Network(capacitors={"ch": ("h", ch), "cs": ("s", CS_F)},
+                            switches=(("s", "h", "ph1"), ("s", "cm", "ph2")))
+    charge = model.ChargeModel(network, plan, read_ns)
+    modelled = measure.corner(lambda frequency: charge.response(frequency, "h", "h", [PACKET_CENTRE_NS])[0],
+                              0.0, 1.0, FS_HZ / 2)
+    return {
+        "ratio": ratio,
+        "alpha": alpha,
+        "estimate_hz": model.first_order_estimate(CS_F, ch, FS_HZ),
+        "exact_hz": exact,
+        "model_hz": modelled,
+        "bench_hz": bench,
+    }
+
+
+# the shaper, N = 5
+
+def _bin(frequency_hz):
+    """The DFT bin of the once-per-period record on which a tone lands, and whether it lands mirrored."""
+    width = FS_HZ / RECORD_PERIODS
+    index = int(round(frequency_hz / width))
+    if not math.isclose(index * width, frequency_hz, rel_tol=1e-9):
+        raise ValueError(f"{frequency_hz} Hz is not a whole bin of {width} Hz")
+    index %= RECORD_PERIODS
+    if index > RECORD_PERIODS // 2:
+        return RECORD_PERIODS - index, True
+    return index, False
+
+
+def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
+    """Once-per-period response of CH4 to a sum of current tones into CH1, in V/A, with the DC response first.
+
+    The tones must land on distinct bins after sampling.
+    """
+    plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
+    bins = [_bin(frequency) for frequency in tones_hz]
+    if len({index for index, _ in bins} | {0}) != len(bins) + 1:
+        raise ValueError("two tones land on one bin")
+    current = f"{TONE_A:g}" + "".join(f"+{TONE_A:g}*sin(2*pi*{frequency:.9g}*time)" for frequency in tones_hz)
+    periods = SETTLE_PERIODS + RECORD_PERIODS
+    deck = sim.render("proof/shaper.sp.j2", phases=5, cs=cs, ch=ch, cih=cih, sources=_sources(plan),
+                      reset_parts=reset_parts, current=current, step=step,
+                      stop=_ns(periods * plan.period_ns), output="shaper.txt")
+    data = sim.run(deck, folder, "shaper.txt")
+    reads = (numpy.arange(SETTLE_PERIODS, periods) * plan.period_ns + SHAPER_READ_NS) * 1e-9
+    record = sim.sample(data["time"], data["v(h4)"], reads)
+    amplitudes = measure.tones(record, [0] + [index for index, _ in bins]) / TONE_A
+    return amplitudes
+
+
+def shaper_model(tones_hz, cs, ch, cih, staircase=True, reset_parts=False):
+    plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
+    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
+    return model.ChargeModel(network, plan, SHAPER_READ_NS).response(tones_hz, "h1", "h4")
+
+
+def shaper(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
+    """The exact model against the ideal shaper bench, with the DC gain over 1/(Cs fs)."""
+    bench = shaper_bench(folder, tones_hz, cs, ch, cih, staircase, reset_parts, step)
+    exact = shaper_model(numpy.concatenate([[0.0], tones_hz]), cs, ch, cih, staircase, reset_parts)
+    name = "exact model, shaper bench"
+    comparison = Comparison(name, numpy.asarray(tones_hz, dtype=float), bench[1:], exact[1:], "VCH4/Iin")
+    return comparison, float(abs(bench[0].real) * cs * FS_HZ)
+
+
+def rejection(folder, aliases_hz, reference_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
+    """Rejection of each alias tone against the reference tone, in dB, as (bench, exact model) pairs."""
+    folder = Path(folder)
+    reference = abs(shaper_bench(folder / "reference", [reference_hz], cs, ch, cih, staircase, reset_parts, step)[1])
+    exact_reference = abs(shaper_model([reference_hz], cs, ch, cih, staircase, reset_parts)[0])
+    results = {}
+    for index, frequency in enumerate(aliases_hz):
+        tone = abs(shaper_bench(folder / f"alias{index}", [frequency], cs, ch, cih, staircase, reset_parts, step)[1])
+        exact = abs(shaper_model([frequency], cs, ch, cih, staircase, reset_parts)[0])
+        results[frequency] = (20 * math.log10(reference / tone), 20 * math.log10(exact_reference / exact))
+    return results
+
+
+# ratios of the shaper in capacitor units
+
+UNITS_CS = 12
+UNITS_PARTS = (4, 2, 2, 4)
+UNITS_CIH = 3
+CH_CODE = 5
+CH_BITS = 4
+GAIN_HZ = 50e3
+ATTENUATION_HZ = 3e6
+
+
+def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False):
+    """Gain at 50 kHz over gm/(Cs fs), -3 dB frequency and attenuation at 3 MHz, from the exact model."""
+    # a vanishing CH keeps code 0 inside the model, which needs every capacitor positive
+    ch = max(ch, 1e-6 * cs)
+    response = lambda frequency: shaper_model([frequency], cs, ch, cih, staircase, reset_parts)[0]
+    low, high = abs(response(GAIN_HZ)), abs(response(ATTENUATION_HZ))
+    return {
+        "gain_db": 20 * math.log10(low * cs * FS_HZ),
+        "bandwidth_hz": measure.corner(response, 0.0, 1e3, FS_HZ / 2 - 1e3),
+        "attenuation_db": 20 * math.log10(low / high),
+    }
+
+
+def code_table(cih_units=(2, 3), codes=range(2**CH_BITS)):
+    rows = []
+    for cih in cih_units:
+        for code in codes:
+            figures = shaper_figures(float(UNITS_CS), float(code), float(cih))
+            rows.append({"cih_units": cih, "ch_code": code, **figures})
+    return rows
+
+
+def write_sizing(path, table):
+    chosen = {row["ch_code"]: row for row in table if row["cih_units"] == UNITS_CIH}
+    lines = [
+        "# Capacitor ratios of the shaper, in cap_cmim units. Written by python -m samsha.proof from",
+        "# the exact charge model with ideal switches at fs = 10 MHz; figures are per half, gain over gm/(Cs fs).",
+        "",
+        "[units]",
+        f"cs = {UNITS_CS}",
+        f"cs_parts = [{', '.join(str(part) for part in UNITS_PARTS)}]",
+        f"cih = {UNITS_CIH}",
+        f"ch_code = {CH_CODE}",
+        f"ch_bits = {CH_BITS}",
+    ]
+    for label, code in (("code_below", CH_CODE - 1), ("nominal", CH_CODE), ("code_above", CH_CODE + 1)):
+        row = chosen[code]
+        lines += [
+            "",
+            f"[model.{label}]",
+            f"ch = {code}",
+            f"gain_db = {row['gain_db']:.3f}",
+            f"bandwidth_khz = {row['bandwidth_hz'] / 1e3:.1f}",
+            f"attenuation_3mhz_db = {row['attenuation_db']:.2f}",
+        ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# noise of the staircase connections
+
+NOISE_HZ = 200e3
+NOISE_GAIN_DB = 11.5
+KELVIN = 300.0
+
+
+def kt_c_noise(cs, ch, cih, staircase=True, reset_parts=False, gain_db=NOISE_GAIN_DB, frequency_hz=NOISE_HZ):
+    """Input-referred kT/C density at one frequency in V/rtHz, for the gm that gives gain_db with a constant Cs."""
+    plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
+    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
+    charge = model.ChargeModel(network, plan, SHAPER_READ_NS)
+    transconductance = 10 ** (gain_db / 20) * cs * FS_HZ
+    density = charge.noise([frequency_hz], "h4", KELVIN)[0]
+    gain = transconductance * abs(charge.response([frequency_hz], "h1", "h4")[0])
+    return math.sqrt(density) / gain
+
+
+CONNECTIONS = (
+    ("constant Cs", False, False),
+    ("staircase, open parts float", True, False),
+    ("staircase, open parts reset", True, True),
+)
+
+
+# the study
+
+def _commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def _write_csv(path, header, rows):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def study(out, doc, sizing):
+    out, doc = Path(out), Path(doc)
+    doc.mkdir(parents=True, exist_ok=True)
+    frequencies = numpy.unique(numpy.concatenate([numpy.geomspace(10e3, 1e6, 41), [50e3, 100e3, 500e3]]))
+    # a 100 fF unit puts Cs at 1.2 pF; only the noise depends on it
+    units = 1e-13
+    cs, ch, cih = UNITS_CS * units, CH_CODE * units, UNITS_CIH * units
+    tones = [FS_HZ / RECORD_PERIODS * index for index in range(1, 21)] + [ATTENUATION_HZ]
+    print(f"proof study at {_commit()}")
+
+    # convergence of the largest step
+    convergence = []
+    for label, runner in (
+        ("equation (7) bench", lambda step, folder: second_order(folder, frequencies, True, step)[0].bench),
+        ("shaper bench", lambda step, folder: shaper_bench(folder, tones, cs, ch, cih, step=step)[1:]),
+    ):
+        coarse = runner(STEP, out / "convergence" / label.split()[0] / "coarse")
+        fine = runner("0.1n", out / "convergence" / label.split()[0] / "fine")
+        difference, _ = measure.largest_difference_db(coarse, fine)
+        convergence.append((label, STEP, "0.1n", f"{difference:.4f}"))
+    _write_csv(doc / "convergence.csv", ["bench", "largest step", "check step", "largest difference (dB)"], convergence)
+
+    # the paper's equations and the exact model against the benches
+    comparisons = list(equation3(out / "equation3", frequencies))
+    comparisons += second_order(out / "equation7", frequencies, True)
+    comparisons += second_order(out / "equation11", frequencies, False)
+    shaper_comparison, dc_gain = shaper(out / "shaper", tones, cs, ch, cih)
+    comparisons.append(shaper_comparison)
+    rows = []
+    for comparison in comparisons:
+        inside = comparison.frequencies_hz <= 1e6
+        difference, index = measure.largest_difference_db(comparison.bench[inside], comparison.model[inside])
+        where = comparison.frequencies_hz[inside][index]
+        verdict = "within" if difference <= BOUND_DB else "miss"
+        rows.append((comparison.name, comparison.reference, f"{difference:.4f}", f"{where / 1e3:.1f}", verdict))
+    _write_csv(doc / "comparisons.csv", ["comparison", "response", "largest difference up to 1 MHz (dB)",
+                                         "at (kHz)", "against 0.5 dB"], rows)
+    detail = []
+    for comparison in comparisons[:6]:
+        for frequency, bench, other in zip(comparison.frequencies_hz, comparison.bench, comparison.model):
+            if frequency in (50e3, 100e3, 500e3, 1e6):
+                detail.append((comparison.name, f"{frequency / 1e3:.0f}", f"{20 * math.log10(abs(bench)):.3f}",
+                               f"{20 * math.log10(abs(other)):.3f}"))
+    _write_csv(doc / "points.csv", ["comparison", "frequency (kHz)", "bench (dB)", "model or equation (dB)"], detail)
+
+    # the first-order estimate
+    first_rows = []
+    for ratio in (0.02, 0.05, 1 / 9, 0.2, 0.5, 1.0, 2.0):
+        result = first_order(out / "first_order" / f"{ratio:.4f}", ratio)
+        error = (result["estimate_hz"] - result["bench_hz"]) / result["bench_hz"]
+        first_rows.append((f"{ratio:.4f}", f"{result['alpha']:.4f}", f"{result['estimate_hz'] / 1e3:.1f}",
+                           f"{result['exact_hz'] / 1e3:.1f}", f"{result['model_hz'] / 1e3:.1f}",
+                           f"{result['bench_hz'] / 1e3:.1f}", f"{100 * error:.1f}"))
+    _write_csv(doc / "first_order.csv", ["Cs/CH", "alpha", "estimate (kHz)", "exact filter (kHz)",
+                                         "exact model (kHz)", "bench (kHz)", "estimate error (%)"], first_rows)
+
+    # ratios, and the Cs-doubled fault
+    table = code_table()
+    write_sizing(sizing, table)
+    _write_csv(doc / "codes.csv", ["CIH (units)", "CH code (units)", "gain at 50 kHz (dB)", "bandwidth (kHz)",
+                                   "attenuation at 3 MHz (dB)"],
+               [(row["cih_units"], row["ch_code"], f"{row['gain_db']:.3f}", f"{row['bandwidth_hz'] / 1e3:.1f}",
+                 f"{row['attenuation_db']:.2f}") for row in table])
+    doubled_bench = shaper_bench(out / "doubled", tones, 2 * cs, ch, cih)
+    doubled = shaper_figures(2 * cs, ch, cih)
+    nominal_bench = shaper_bench(out / "nominal", tones, cs, ch, cih)
+    nominal = shaper_figures(cs, ch, cih)
+    checks = [
+        ("DC gain over gm/(Cs fs), bench (dB)", f"{20 * math.log10(dc_gain):.4f}"),
+        ("bandwidth, nominal, exact model (kHz)", f"{nominal['bandwidth_hz'] / 1e3:.1f}"),
+        ("bandwidth, nominal, bench tones (kHz)",
+         f"{measure.corner_from_points(tones[:-1], nominal_bench[1:-1], abs(nominal_bench[0])) / 1e3:.1f}"),
+        ("bandwidth, Cs doubled, exact model (kHz)", f"{doubled['bandwidth_hz'] / 1e3:.1f}"),
+        ("bandwidth, Cs doubled, bench tones (kHz)",
+         f"{measure.corner_from_points(tones[:-1], doubled_bench[1:-1], abs(doubled_bench[0])) / 1e3:.1f}"),
+    ]
+    _write_csv(doc / "shaper_checks.csv", ["figure", "value"], checks)
+
+    # the staircase
+    staircase_rows = []
+    for label, stepped, reset in CONNECTIONS:
+        folder = out / "staircase" / label.replace(" ", "_").replace(",", "")
+        rejections = rejection(folder, (FS_HZ + 100e3, FS_HZ - 100e3), 100e3, cs, ch, cih, stepped, reset)
+        figures = shaper_figures(cs, ch, cih, stepped, reset)
+        noise = kt_c_noise(cs, ch, cih, stepped, reset)
+        upper, lower = rejections[FS_HZ + 100e3], rejections[FS_HZ - 100e3]
+        staircase_rows.append((label, f"{upper[1]:.2f}", f"{upper[0]:.2f}", f"{lower[1]:.2f}", f"{lower[0]:.2f}",
+                               f"{figures['gain_db']:.2f}", f"{figures['bandwidth_hz'] / 1e3:.1f}",
+                               f"{noise * 1e9:.2f}"))
+    _write_csv(doc / "staircase.csv", ["connection", "fs + 100 kHz, model (dB)", "fs + 100 kHz, bench (dB)",
+                                       "fs - 100 kHz, model (dB)", "fs - 100 kHz, bench (dB)",
+                                       "gain at 50 kHz (dB)", "bandwidth (kHz)", "kT/C at 200 kHz (nV/rtHz)"],
+               staircase_rows)
+
+    plots(doc, comparisons, cs, ch, cih)
+    print(f"wrote {doc} and {sizing}")
+
+
+def plots(doc, comparisons, cs, ch, cih):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 3, figsize=(10, 3.2), constrained_layout=True)
+    for axis, (equation, exact) in zip(axes, (comparisons[0:2], comparisons[2:4], comparisons[4:6])):
+        frequency = equation.frequencies_hz / 1e3
+        axis.semilogx(frequency, 20 * numpy.log10(abs(equation.bench)), "k.", label="bench")
+        axis.semilogx(frequency, 20 * numpy.log10(abs(equation.model)), "C0-", label=equation.name)
+        axis.semilogx(frequency, 20 * numpy.log10(abs(exact.model)), "C1--", label="exact model")
+        axis.set_xlabel("frequency (kHz)")
+        axis.set_title(f"{equation.name}, {equation.reference}", fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("magnitude (dB)")
+    figure.savefig(doc / "equations.png", dpi=80)
+    pyplot.close(figure)
+
+    ratios = numpy.geomspace(0.01, 3.0, 200)
+    errors = []
+    for ratio in ratios:
+        alpha = 1 / (1 + ratio)
+        exact = model.first_order_corner(alpha, FS_HZ)
+        errors.append(numpy.nan if exact is None else 100 * (ratio * FS_HZ / (2 * math.pi) - exact) / exact)
+    figure, axis = pyplot.subplots(figsize=(5, 3.2), constrained_layout=True)
+    axis.semilogx(ratios, errors, "C0-")
+    axis.set_xlabel("Cs/CH")
+    axis.set_ylabel("estimate error (%)")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.savefig(doc / "first_order.png", dpi=80)
+    pyplot.close(figure)
+
+    frequency = numpy.geomspace(10e3, 25e6, 400)
+    figure, axis = pyplot.subplots(figsize=(6, 3.4), constrained_layout=True)
+    for label, stepped, reset in CONNECTIONS:
+        response = shaper_model(frequency, cs, ch, cih, stepped, reset)
+        axis.semilogx(frequency / 1e3, 20 * numpy.log10(abs(response) * cs * FS_HZ), label=label)
+    axis.set_xlabel("input frequency (kHz)")
+    axis.set_ylabel("gain over gm/(Cs fs) (dB)")
+    axis.set_ylim(-100, 5)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.savefig(doc / "staircase.png", dpi=80)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m samsha.proof")
+    parser.add_argument("--out", default="build/proof", help="run folders")
+    parser.add_argument("--doc", default="doc/proof", help="tables and plots")
+    parser.add_argument("--sizing", default="sizing/shaper.toml")
+    arguments = parser.parse_args(argv)
+    study(arguments.out, arguments.doc, arguments.sizing)
+
+
+if __name__ == "__main__":
+    main()
