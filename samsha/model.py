@@ -79,9 +79,10 @@ def first_order_corner(alpha, fs_hz):
     if alpha == 0:
         return None
     cosine = (1 + alpha**2 - 2 * (1 - alpha) ** 2) / (2 * alpha)
-    if cosine < -1:
+    # rounding can put a corner at exactly fs/2 a few ulp under -1
+    if cosine < -1 - 1e-12:
         return None
-    return math.acos(min(cosine, 1.0)) / (2 * math.pi) * fs_hz
+    return math.acos(max(min(cosine, 1.0), -1.0)) / (2 * math.pi) * fs_hz
 
 
 # exact charge model of a switched-capacitor network
@@ -269,7 +270,8 @@ class ChargeModel:
 
     def _stretch_of(self, instant):
         for index, (start, end, _) in enumerate(self.stretches):
-            if start < instant < end:
+            # edges are rounded to 1e-9 ns, so a packet that close to one is on it
+            if start + 1e-6 < instant < end - 1e-6:
                 return index
         raise ModelError(f"a packet at {instant % self.schedule.period_ns} ns falls on an edge")
 

@@ -262,6 +262,13 @@ def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False):
     }
 
 
+def equation10_corner(cs, ch, cih):
+    """-3 dB frequency of equation (10) at the alphas of one set of capacitors."""
+    alpha, _, alpha_o, _ = model.alphas(ch, cs, [cih] * 3)
+    response = lambda frequency: model.equation10([frequency], FS_HZ, alpha, alpha_o, cs)[0]
+    return measure.corner(response, 0.0, 1e3, FS_HZ / 2 - 1e3)
+
+
 def code_table(cih_units=(2, 3), codes=range(2**CH_BITS)):
     rows = []
     for cih in cih_units:
@@ -381,10 +388,12 @@ def study(out, doc, sizing):
                                          "at (kHz)", "against 0.5 dB"], rows)
     detail = []
     for comparison in comparisons[:6]:
+        # charge responses are given over 1/Cs
+        scale = CS_F if comparison.reference == "V2/Qin" else 1.0
         for frequency, bench, other in zip(comparison.frequencies_hz, comparison.bench, comparison.model):
             if frequency in (50e3, 100e3, 500e3, 1e6):
-                detail.append((comparison.name, f"{frequency / 1e3:.0f}", f"{20 * math.log10(abs(bench)):.3f}",
-                               f"{20 * math.log10(abs(other)):.3f}"))
+                detail.append((comparison.name, f"{frequency / 1e3:.0f}", f"{20 * math.log10(abs(bench) * scale):.3f}",
+                               f"{20 * math.log10(abs(other) * scale):.3f}"))
     _write_csv(doc / "points.csv", ["comparison", "frequency (kHz)", "bench (dB)", "model or equation (dB)"], detail)
 
     # the first-order estimate
@@ -418,6 +427,9 @@ def study(out, doc, sizing):
         ("bandwidth, Cs doubled, bench tones (kHz)",
          f"{measure.corner_from_points(tones[:-1], doubled_bench[1:-1], abs(doubled_bench[0])) / 1e3:.1f}"),
     ]
+    for label, ratios in (("nominal ratios", (cs, ch, cih)), ("first sizing of the plan", (1.0, 0.9, 1.9))):
+        checks.append((f"bandwidth, {label}, equation (10) (kHz)", f"{equation10_corner(*ratios) / 1e3:.1f}"))
+        checks.append((f"bandwidth, {label}, exact model (kHz)", f"{shaper_figures(*ratios)['bandwidth_hz'] / 1e3:.1f}"))
     _write_csv(doc / "shaper_checks.csv", ["figure", "value"], checks)
 
     # the staircase

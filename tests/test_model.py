@@ -42,7 +42,7 @@ def shaper_gain(shaper, frequency_hz):
 def test_first_order_corner_agrees_with_bisection():
     exact = model.first_order_corner(0.9, FS)
     found = corner(lambda frequency: abs(model.first_order(frequency, FS, 0.9, PICO)), 1e3, FS / 2, steps=80)
-    assert exact == pytest.approx(found, rel=1e-9)
+    assert exact == pytest.approx(found, rel=1e-9, abs=0)
     assert exact == pytest.approx(167.84e3, abs=10.0)
 
 
@@ -77,7 +77,7 @@ def test_first_order_network_matches_first_order():
     charge = ChargeModel(first_order_network(), schedule.first_order(), read_ns=75.0)
     exact = charge.response(numpy.append(0.0, FREQUENCIES), "h", "h", packets_ns=[25.0])
     paper = model.first_order(numpy.append(0.0, FREQUENCIES), FS, 0.9, PICO)
-    assert numpy.abs(exact) == pytest.approx(numpy.abs(paper), rel=1e-9)
+    assert numpy.abs(exact) == pytest.approx(numpy.abs(paper), rel=1e-9, abs=0)
 
 
 def test_second_order_network_matches_equation11():
@@ -87,7 +87,7 @@ def test_second_order_network_matches_equation11():
     plan = schedule.shaper(phases=3, staircase=False)
     exact = ChargeModel(network, plan, read_ns=42.0).response(FREQUENCIES, "h1", "h2", packets_ns=[2.5])
     paper = model.equation11(FREQUENCIES, FS, 0.9, cs, phases=3)
-    assert numpy.abs(exact) == pytest.approx(numpy.abs(paper), rel=1e-9)
+    assert numpy.abs(exact) == pytest.approx(numpy.abs(paper), rel=1e-9, abs=0)
 
 
 def test_reengaged_history_matches_equation3():
@@ -103,13 +103,13 @@ def test_reengaged_history_matches_equation3():
     alpha_o = model.alphas(10 * PICO, 0.0, (10 * PICO,) * 3)[2]
     assert alpha_o == pytest.approx((0.5, 0.5, 0.5))
     paper = model.equation3(FREQUENCIES, FS, 3, alpha_o)
-    assert numpy.abs(after / before) == pytest.approx(numpy.abs(paper), rel=1e-9)
+    assert numpy.abs(after / before) == pytest.approx(numpy.abs(paper), rel=1e-9, abs=0)
 
 
 # shaper network
 
 def test_shaper_dc_gain_is_one_over_cs_fs():
-    assert shaper_gain(shaper_model(), 0.0) * PICO * FS == pytest.approx(1.0, rel=1e-9)
+    assert shaper_gain(shaper_model(), 0.0) * PICO * FS == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
 def test_shaper_bandwidth():
@@ -120,13 +120,13 @@ def test_shaper_bandwidth():
 
 def test_doubled_cs_raises_the_bandwidth():
     shaper = shaper_model(cs=2 * PICO)
-    assert shaper_gain(shaper, 0.0) * 2 * PICO * FS == pytest.approx(1.0, rel=1e-9)
+    assert shaper_gain(shaper, 0.0) * 2 * PICO * FS == pytest.approx(1.0, rel=1e-9, abs=0)
     assert shaper_gain(shaper, 600e3) > shaper_gain(shaper, 0.0) / math.sqrt(2)
 
 
 def test_shaper_output_noise_is_kt_over_ch():
     # h4 is isolated at the read instant, so it holds kT/C of its own capacitor
-    assert shaper_model().variance("h4") == pytest.approx(KT / (0.43 * PICO), rel=1e-9)
+    assert shaper_model().variance("h4") == pytest.approx(KT / (0.43 * PICO), rel=1e-9, abs=0)
 
 
 # sharing, spread and thermal matrices
@@ -186,7 +186,7 @@ def test_spread_onto_a_node_without_capacitor_raises():
 def test_thermal_of_one_capacitor_reset_to_the_rail():
     network = Network(capacitors={"c": ("a", 2 * PICO)}, switches=(("a", "cm", "ph1"),))
     charge = ChargeModel(network, schedule.first_order(), read_ns=75.0)
-    assert charge.thermal(frozenset({"ph1"}), 300.0) == pytest.approx(numpy.array([[KT * 2 * PICO]]), rel=1e-12)
+    assert charge.thermal(frozenset({"ph1"}), 300.0) == pytest.approx(numpy.array([[KT * 2 * PICO]]), rel=1e-12, abs=0)
     assert charge.thermal(frozenset(), 300.0) == pytest.approx(numpy.zeros((1, 1)), abs=1e-40)
 
 
@@ -195,22 +195,22 @@ def test_thermal_of_two_joined_capacitors():
     charge = ChargeModel(network, schedule.first_order(), read_ns=75.0)
     covariance = charge.thermal(frozenset({"ph1"}), 300.0)
     assert covariance.sum() == pytest.approx(0.0, abs=1e-12 * KT * PICO)
-    assert numpy.diag(covariance) == pytest.approx([KT * PICO / 2] * 2, rel=1e-12)
+    assert numpy.diag(covariance) == pytest.approx([KT * PICO / 2] * 2, rel=1e-12, abs=0)
 
 
 def test_thermal_of_capacitors_on_one_node():
     network = Network(capacitors={"c1": ("a", PICO), "c2": ("a", 2 * PICO)}, switches=(("a", "cm", "ph1"),))
     charge = ChargeModel(network, schedule.first_order(), read_ns=75.0)
     covariance = charge.thermal(frozenset({"ph1"}), 300.0)
-    assert covariance == pytest.approx(KT * PICO / 3 * numpy.array([[1.0, 2.0], [2.0, 4.0]]), rel=1e-12)
+    assert covariance == pytest.approx(KT * PICO / 3 * numpy.array([[1.0, 2.0], [2.0, 4.0]]), rel=1e-12, abs=0)
 
 
 def test_first_order_noise():
     charge = ChargeModel(first_order_network(), schedule.first_order(), read_ns=75.0)
     variance = charge.variance("h")
-    assert variance == pytest.approx(KT / (9 * PICO), rel=1e-9)
+    assert variance == pytest.approx(KT / (9 * PICO), rel=1e-9, abs=0)
     frequencies = numpy.linspace(0.0, FS / 2, 4001)
-    assert numpy.trapezoid(charge.noise(frequencies, "h"), frequencies) == pytest.approx(variance, rel=1e-6)
+    assert numpy.trapezoid(charge.noise(frequencies, "h"), frequencies) == pytest.approx(variance, rel=1e-6, abs=0)
 
 
 # errors
@@ -253,3 +253,20 @@ def test_source_node_not_in_the_network_raises():
     charge = ChargeModel(first_order_network(), schedule.first_order(), read_ns=75.0)
     with pytest.raises(ModelError):
         charge.response([1e5], "x", "h", packets_ns=[25.0])
+
+
+def test_first_order_corner_at_half_fs():
+    # (1 - a) / (1 + a) is 1/sqrt(2) here, so the corner is exactly fs/2
+    assert model.first_order_corner(3 - 2 * math.sqrt(2), FS) == pytest.approx(FS / 2, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("name, side", [("ph1", 1), ("ph2", 0), ("ph2", 1)])
+def test_packet_on_an_edge_that_is_no_exact_decimal(name, side):
+    drawn = schedule.shaper(phases=3, staircase=False)
+    network = model.Network(
+        capacitors={"cs": ("bus", PICO), "ch1": ("h1", 9 * PICO), "ch2": ("h2", 9 * PICO)},
+        switches=(("bus", "h1", "ph1"), ("bus", "h2", "ph2"), ("bus", "cm", "ph3")),
+    )
+    charge = ChargeModel(network, drawn, 42.0)
+    with pytest.raises(ModelError):
+        charge.response([1e3], "h1", "h2", packets_ns=[drawn.signals[name][0][side]])
