@@ -1,9 +1,11 @@
+import cmath
 import math
 
 import numpy
 import pytest
 
-from samsha.measure import MeasureError, figures, fit_time_constant, relative_difference, waveform
+from samsha.measure import (MeasureError, corner, corner_from_points, dtft, figures, fit_time_constant,
+                            largest_difference_db, relative_difference, tones, waveform)
 
 LOG = """
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -169,3 +171,310 @@ def test_fit_refuses_bad_waveforms():
     for case in cases:
         with pytest.raises(MeasureError):
             fit_time_constant(*case)
+
+
+# tones
+
+def record(size, level, components):
+    steps = numpy.arange(size)
+    values = numpy.full(size, level, dtype=float)
+    for index, amplitude, phase in components:
+        values += amplitude * numpy.cos(2 * math.pi * index * steps / size + phase)
+    return values
+
+
+def test_tones_give_back_level_amplitude_and_phase():
+    components = [(1, 0.3, 0.2), (7, 1.5, -2.9), (19, 0.02, math.pi / 2), (99, 0.8, 3.0)]
+    found = tones(record(200, 0.45, components), [0] + [index for index, _, _ in components])
+    expected = [0.45] + [amplitude * numpy.exp(1j * phase) for _, amplitude, phase in components]
+    assert numpy.max(numpy.abs(found - expected)) < 1e-12
+
+
+def test_tones_empty_bin_is_zero():
+    found = tones(record(64, 0.0, [(5, 1.0, 0.0)]), [4, 6])
+    assert numpy.max(numpy.abs(found)) < 1e-12
+
+
+@pytest.mark.parametrize("size, last", [(16, 7), (15, 7)])
+def test_tones_highest_bin(size, last):
+    found = tones(record(size, 0.0, [(last, 0.7, 1.1)]), [last])
+    assert abs(found[0] - 0.7 * numpy.exp(1.1j)) < 1e-12
+    with pytest.raises(MeasureError):
+        tones(record(size, 0.0, []), [last + 1])
+
+
+def test_tones_half_the_record_length():
+    with pytest.raises(MeasureError):
+        tones(numpy.ones(16), [8])
+
+
+@pytest.mark.parametrize("index", [
+    -1,
+    2.5,
+    3 + 1e-9,
+    pytest.param(math.nan, marks=pytest.mark.xfail(strict=True, reason="a NaN bin raises ValueError from int(), not MeasureError")),
+    pytest.param(math.inf, marks=pytest.mark.xfail(strict=True, reason="an infinite bin raises OverflowError from int(), not MeasureError")),
+])
+def test_tones_refuse_bin(index):
+    with pytest.raises(MeasureError):
+        tones(numpy.ones(16), [index])
+
+
+def test_tones_whole_float_bin():
+    assert abs(tones(record(16, 0.0, [(3, 1.0, 0.0)]), [3.0])[0] - 1) < 1e-12
+
+
+@pytest.mark.parametrize("values", [
+    [],
+    numpy.ones((4, 16)),
+    numpy.float64(1.0),
+    numpy.where(numpy.arange(16) == 5, math.nan, 1.0),
+    numpy.where(numpy.arange(16) == 15, math.inf, 1.0),
+    numpy.where(numpy.arange(16) == 0, -math.inf, 1.0),
+    pytest.param(["0.1", "x"] * 8, marks=pytest.mark.xfail(
+        strict=True, reason="a record of text raises TypeError from numpy.isfinite, not MeasureError")),
+])
+def test_tones_refuse_record(values):
+    with pytest.raises(MeasureError):
+        tones(values, [0])
+
+
+# dtft
+
+def test_dtft_against_hand_sum():
+    sequence = [1.0, -2.0, 0.5, 3.0]
+    rate = 10e6
+    for frequency in (0.0, 0.7e6, 2.5e6, 5e6):
+        turn = cmath.exp(-2j * math.pi * frequency / rate)
+        expected = 1.0 - 2.0 * turn + 0.5 * turn**2 + 3.0 * turn**3
+        assert abs(dtft(sequence, [frequency], rate)[0] - expected) < 1e-12
+    assert dtft(sequence, 0.0, rate).tolist() == [2.5]
+
+
+@pytest.mark.parametrize("ratio", [0.9, -0.8])
+def test_dtft_of_geometric_sequence(ratio):
+    rate = 10e6
+    frequencies = numpy.array([0.0, 10e3, 167.84e3, 1e6, 4.99e6, 5e6])
+    sequence = ratio ** numpy.arange(2000)
+    expected = 1 / (1 - ratio * numpy.exp(-2j * math.pi * frequencies / rate))
+    assert numpy.max(numpy.abs(dtft(sequence, frequencies, rate) / expected - 1)) < 1e-9
+
+
+@pytest.mark.parametrize("sequence", [[], [[1.0, 2.0]], [1.0, math.nan], [math.inf, 1.0]])
+def test_dtft_refuses_sequence(sequence):
+    with pytest.raises(MeasureError):
+        dtft(sequence, [1e3], 10e6)
+
+
+@pytest.mark.xfail(strict=True, reason="a rate of 0 Hz returns nan+nanj instead of failing")
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_dtft_refuses_zero_rate():
+    with pytest.raises(MeasureError):
+        dtft([1.0, 2.0, 3.0], [1e3], 0.0)
+
+
+@pytest.mark.xfail(strict=True, reason="a NaN frequency returns nan+nanj instead of failing")
+def test_dtft_refuses_nan_frequency():
+    with pytest.raises(MeasureError):
+        dtft([1.0, 2.0, 3.0], [math.nan], 10e6)
+
+
+# corner
+
+def first_order_magnitude(corner_hz):
+    return lambda frequency: abs(1 / (1 + 1j * frequency / corner_hz))
+
+
+def test_corner_of_first_order_response():
+    for corner_hz in (167.84e3, 1.0e3, 3.3e6):
+        found = corner(first_order_magnitude(corner_hz), 0.0, 1.0, 10e6)
+        assert found == pytest.approx(corner_hz, rel=1e-6)
+
+
+def test_corner_complex_callable():
+    found = corner(lambda frequency: 2.0 / (1 + 1j * frequency / 50e3), 0.0, 1.0, 5e6)
+    assert found == pytest.approx(50e3, rel=1e-6)
+
+
+def test_corner_interval_ends():
+    magnitude = first_order_magnitude(167.84e3)
+    assert corner(magnitude, 0.0, 1.0, 167.84e3 * (1 + 1e-9)) == pytest.approx(167.84e3, rel=1e-8)
+    assert corner(magnitude, 0.0, 167.84e3 * (1 - 1e-9), 10e6) == pytest.approx(167.84e3, rel=1e-8)
+    with pytest.raises(MeasureError):
+        corner(magnitude, 0.0, 1.0, 167.84e3 * (1 - 1e-9))
+    with pytest.raises(MeasureError):
+        corner(magnitude, 0.0, 167.84e3 * (1 + 1e-9), 10e6)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 100e3), (300e3, 10e6), (10e6, 1.0), (1e3, 1e3)])
+def test_corner_refuses_one_sided_interval(low, high):
+    with pytest.raises(MeasureError):
+        corner(first_order_magnitude(167.84e3), 0.0, low, high)
+
+
+def test_corner_refuses_rising_response():
+    with pytest.raises(MeasureError):
+        corner(lambda frequency: 1 / first_order_magnitude(1e3)(frequency), 0.0, 1.0, 1e6)
+
+
+def level_line(corner_hz):
+    """Falls through exactly the level that corner computes, at corner_hz, with 1 at the reference of 0 Hz."""
+    return lambda frequency: 1.0 if frequency == 0 else (2 - frequency / corner_hz) / math.sqrt(2)
+
+
+def test_corner_crossing_exactly_at_low_end():
+    assert level_line(1e5)(1e5) == 1 / math.sqrt(2)
+    assert corner(level_line(1e5), 0.0, 1e5, 1.5e5) == pytest.approx(1e5, rel=1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="a magnitude exactly on the level at the high end counts as not below, "
+                                       "so the interval 50 to 100 kHz is refused instead of giving 100 kHz")
+def test_corner_crossing_exactly_at_high_end():
+    assert corner(level_line(1e5), 0.0, 0.5e5, 1e5) == pytest.approx(1e5, rel=1e-12)
+
+
+def test_corner_takes_the_fixed_step_count():
+    magnitude = first_order_magnitude(167.84e3)
+    for steps in (0, 1, 7, 60, 200):
+        calls = []
+
+        def counted(frequency):
+            calls.append(frequency)
+            return magnitude(frequency)
+
+        found = corner(counted, 0.0, 0.0, 1e6, steps=steps)
+        assert len(calls) == steps + 3
+        assert abs(found - 167.84e3) <= 1e6 / 2 ** (steps + 1) + 4 * math.ulp(167.84e3)
+    assert corner(magnitude, 0.0, 0.0, 1e6, steps=0) == 0.5e6
+    assert corner(magnitude, 0.0, 0.0, 1e6, steps=1) == 0.25e6
+
+
+@pytest.mark.parametrize("magnitude", [
+    lambda frequency: math.nan if frequency == 0 else 1 / (1 + frequency / 1e3),
+    lambda frequency: math.nan if frequency == 1e6 else 1 / (1 + frequency / 1e3),
+    lambda frequency: 0.0,
+    pytest.param(lambda frequency: math.nan if frequency == 1.0 else 1 / (1 + frequency / 1e3),
+                 marks=pytest.mark.xfail(strict=True, reason="a NaN at the low end counts as above the level, "
+                                                             "and 1000.0 Hz is returned")),
+    pytest.param(lambda frequency: math.nan if 400 < frequency < 900 else 1 / (1 + frequency / 1e3),
+                 marks=pytest.mark.xfail(strict=True, reason="a NaN inside the interval counts as above the level, "
+                                                             "and 1000.0 Hz is returned")),
+], ids=["nan_reference", "nan_high", "zero", "nan_low", "nan_inside"])
+def test_corner_refuses_garbled_magnitude(magnitude):
+    with pytest.raises(MeasureError):
+        corner(magnitude, 0.0, 1.0, 1e6)
+
+
+# corner from points
+
+def from_decibels(decibels):
+    return 10 ** (numpy.asarray(decibels, dtype=float) / 20)
+
+
+LEVEL_DB = 20 * math.log10(math.sqrt(2))
+STEPS_HZ = [1e3, 2e3, 3e3, 4e3, 5e3, 6e3]
+
+
+def test_corner_from_points_between_two_points():
+    found = corner_from_points(STEPS_HZ, from_decibels([0, -1, -2, -4, -6, -8]), 1.0)
+    assert found == pytest.approx(3e3 + (LEVEL_DB - 2) / 2 * 1e3, rel=1e-12)
+
+
+def test_corner_from_points_scales_with_reference():
+    found = corner_from_points(STEPS_HZ, 0.25 * from_decibels([0, -1, -2, -4, -6, -8]), 0.25)
+    assert found == pytest.approx(3e3 + (LEVEL_DB - 2) / 2 * 1e3, rel=1e-12)
+
+
+def test_corner_from_points_complex_magnitudes():
+    phases = numpy.exp(1j * numpy.linspace(0, -2, 6))
+    found = corner_from_points(STEPS_HZ, phases * from_decibels([0, -1, -2, -4, -6, -8]), 1.0)
+    assert found == pytest.approx(3e3 + (LEVEL_DB - 2) / 2 * 1e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("decibels, crossing", [
+    ([0, -1, -4, -1, -6, -0.5], 2e3 + (LEVEL_DB - 1) / 3 * 1e3),
+    ([0, -1, -4, -0.5, -9, -12], 2e3 + (LEVEL_DB - 1) / 3 * 1e3),
+    ([0, -3.5, -2, -9, -1, -12], 1e3 + LEVEL_DB / 3.5 * 1e3),
+    ([0, -9, -2, -3.5, -1, -12], 1e3 + LEVEL_DB / 9 * 1e3),
+])
+def test_corner_from_points_first_crossing(decibels, crossing):
+    assert corner_from_points(STEPS_HZ, from_decibels(decibels), 1.0) == pytest.approx(crossing, rel=1e-12)
+
+
+def test_corner_from_points_first_point_at_the_level():
+    level = 1 / math.sqrt(2)
+    assert corner_from_points(STEPS_HZ, [level * (1 + 1e-9), 0.1, 0.1, 0.1, 0.1, 0.1], 1.0) < 1.01e3
+    with pytest.raises(MeasureError):
+        corner_from_points(STEPS_HZ, [level * (1 - 1e-9), 0.1, 0.1, 0.1, 0.1, 0.1], 1.0)
+
+
+def test_corner_from_points_last_point_at_the_level():
+    level = 1 / math.sqrt(2)
+    assert corner_from_points(STEPS_HZ, [1, 1, 1, 1, 1, level * (1 - 1e-9)], 1.0) == pytest.approx(6e3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        corner_from_points(STEPS_HZ, [1, 1, 1, 1, 1, level * (1 + 1e-9)], 1.0)
+
+
+def test_corner_from_points_on_a_point():
+    magnitudes = [1, 1, 1 / math.sqrt(2), 0.5, 0.4, 0.3]
+    assert corner_from_points(STEPS_HZ, magnitudes, 1.0) == pytest.approx(3e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, magnitudes, reference", [
+    (STEPS_HZ, [0.5, 0.4, 0.3, 0.2, 0.1, 0.05], 1.0),
+    (STEPS_HZ, [1, 0.9, 0.8, 0.75, 0.72, 0.71], 1.0),
+    ([1e3], [0.5], 1.0),
+    (STEPS_HZ[::-1], [1, 1, 0.5, 0.4, 0.3, 0.2], 1.0),
+    ([1e3, 2e3, 2e3, 4e3, 5e3, 6e3], [1, 1, 0.5, 0.4, 0.3, 0.2], 1.0),
+    (STEPS_HZ, [1, 1, 0.5, 0.4, 0.3], 1.0),
+    (STEPS_HZ[:-1], [1, 1, 0.5, 0.4, 0.3, 0.2], 1.0),
+    (STEPS_HZ, [1, 1, 0.5, 0.0, 0.3, 0.2], 1.0),
+    (STEPS_HZ, [1, 1, 0.5, 0.4, 0.3, 0.2], 0.0),
+    (STEPS_HZ, [1, 1, 0.5, 0.4, 0.3, 0.2], -1.0),
+    (STEPS_HZ, [1, 1, 0.5, 0.4, 0.3, 0.2], math.nan),
+    (STEPS_HZ, [1, 1, 0.5, 0.4, 0.3, 0.2], math.inf),
+    (STEPS_HZ, [1, 1, 0.5, math.nan, 0.3, 0.2], 1.0),
+    ([1e3, 2e3, math.inf, 4e3, 5e3, 6e3], [1, 1, 0.5, 0.4, 0.3, 0.2], 1.0),
+    ([], [], 1.0),
+    (numpy.array([STEPS_HZ]), numpy.array([[1, 1, 0.5, 0.4, 0.3, 0.2]]), 1.0),
+    pytest.param(STEPS_HZ, [1, 1, -0.5, 0.4, 0.3, 0.2], 1.0, marks=pytest.mark.xfail(
+        strict=True, reason="magnitudes go through abs(), so -0.5 is read as 0.5 and 2.5 kHz is returned")),
+])
+def test_corner_from_points_refuses(frequencies, magnitudes, reference):
+    with pytest.raises(MeasureError):
+        corner_from_points(frequencies, magnitudes, reference)
+
+
+# largest difference
+
+def test_largest_difference_either_position():
+    assert largest_difference_db([2.0, 1.0, 1.0], [1.0, 1.0, 1.5]) == pytest.approx((20 * math.log10(2), 0))
+    assert largest_difference_db([1.0, 1.0, 2.0], [1.5, 1.0, 1.0]) == pytest.approx((20 * math.log10(2), 2))
+
+
+def test_largest_difference_either_order():
+    first, second = [1.0, 4.0, 1.0, 0.9], [1.0, 1.0, 1.0, 1.0]
+    assert largest_difference_db(first, second) == pytest.approx((20 * math.log10(4), 1))
+    assert largest_difference_db(second, first) == pytest.approx((20 * math.log10(4), 1))
+    assert largest_difference_db([1.0, 0.25, 1.0], [1.0, 1.0, 1.1]) == pytest.approx((20 * math.log10(4), 1))
+
+
+def test_largest_difference_complex_and_equal():
+    first = numpy.array([1j, -2.0, 3 + 4j])
+    assert largest_difference_db(first, numpy.abs(first)) == (0.0, 0)
+    assert largest_difference_db([1e-300], [1e-300]) == (0.0, 0)
+
+
+@pytest.mark.parametrize("first, second", [
+    ([1.0, 0.0, 1.0], [1.0, 1.0, 1.0]),
+    ([1.0, 1.0, 1.0], [1.0, 1.0, 0.0]),
+    ([1.0, 1.0], [1.0, 1.0, 1.0]),
+    ([1.0, 1.0, 1.0], [1.0, 1.0]),
+    ([1.0, math.nan], [1.0, 1.0]),
+    ([1.0, 1.0], [math.nan, 1.0]),
+    ([1.0, math.inf], [1.0, 1.0]),
+    ([], []),
+])
+def test_largest_difference_refuses(first, second):
+    with pytest.raises(MeasureError):
+        largest_difference_db(first, second)

@@ -1,0 +1,3 @@
+Garbled bench
+.param cs={{ cs }
+.end

@@ -1,0 +1,213 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from samsha import proof, schedule, sim
+from samsha.sim import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases" / "benches"
+
+ELEMENTS = "r1 drive out 1k\nc1 out 0 1p"
+CONTROL = "tran 0.01n 8n 0 0.01n"
+WRITE = "set wr_singlescale\nset wr_vecnames\nwrdata out.txt v(drive) v(out)"
+
+
+def deck(elements=ELEMENTS, control=CONTROL, write=WRITE):
+    return f"""RC step response, 1 ns
+vdrive drive 0 pulse(0 1 1n 1p 1p 20n 40n)
+{elements}
+
+.control
+set num_threads=1
+{control}
+{write}
+.endc
+
+.end
+"""
+
+
+# render
+
+def first_order_values():
+    return {
+        "cs": proof.CS_F,
+        "ch": proof.CS_F * 9,
+        "sources": proof._sources(schedule.first_order()),
+        "step": proof.STEP,
+        "stop": "4u",
+        "output": "first_order.txt",
+        **proof._packet(),
+    }
+
+
+def test_render_first_order_bench():
+    text = sim.render("proof/first_order.sp.j2", **first_order_values())
+    lines = text.splitlines()
+    assert lines[0].startswith("Ideal-switch first-order filter")
+    assert lines[-1] == ".end"
+    assert ".param cs=1e-12" in lines
+    assert ".param ch=9e-12" in lines
+    assert sum(line.startswith(("vph1 ph1 0 ", "vph2 ph2 0 ")) for line in lines) == 2
+    assert "wrdata first_order.txt v(h)" in lines
+    assert "{{" not in text and "{%" not in text
+
+
+@pytest.mark.parametrize("name", ["ch", "sources", "packet_current", "output"])
+def test_render_refuses_missing_value(name):
+    values = first_order_values()
+    del values[name]
+    with pytest.raises(SimulationError, match=name):
+        sim.render("proof/first_order.sp.j2", **values)
+
+
+@pytest.mark.parametrize("template", ["proof/absent.sp.j2", "absent/first_order.sp.j2", "proof", "../pyproject.toml"])
+def test_render_refuses_missing_template(template):
+    with pytest.raises(SimulationError):
+        sim.render(template, **first_order_values())
+
+
+def test_render_value_in_a_condition(monkeypatch):
+    monkeypatch.setattr(sim, "BENCHES", CASES)
+    assert sim.render("title.sp.j2", cs=1e-12, staircase=True).splitlines() == [
+        "Title bench with one value", ".param cs=1e-12", "* staircase", ".end"]
+    assert sim.render("title.sp.j2", cs=1e-12, staircase=False).splitlines()[0] == "Title bench with one value"
+    with pytest.raises(SimulationError):
+        sim.render("title.sp.j2", cs=1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="an unclosed {{ raises jinja2.TemplateSyntaxError, not SimulationError")
+def test_render_refuses_garbled_template(monkeypatch):
+    monkeypatch.setattr(sim, "BENCHES", CASES)
+    with pytest.raises(SimulationError):
+        sim.render("garbled.sp.j2", cs=1e-12)
+
+
+# run
+
+def test_run_rc_step(tmp_path):
+    folder = tmp_path / "rc" / "step"
+    data = sim.run(deck(), folder, "out.txt")
+    assert list(data) == ["time", "v(drive)", "v(out)"]
+    assert data["time"][0] == 0
+    assert data["time"][-1] == pytest.approx(8e-9)
+    assert numpy.all(numpy.diff(data["time"]) > 0)
+    settled = sim.sample(data["time"], data["v(out)"], [2e-9, 4e-9, 8e-9])
+    assert settled == pytest.approx(1 - numpy.exp(-numpy.array([1.0, 3.0, 7.0])), abs=5e-3)
+    assert (folder / "deck.sp").read_text() == deck()
+    assert "No. of Data Rows" in (folder / "ngspice.log").read_text()
+
+
+def test_run_in_an_existing_folder(tmp_path):
+    first = sim.run(deck(), tmp_path, "out.txt")
+    second = sim.run(deck(), tmp_path, "out.txt")
+    assert numpy.array_equal(first["v(out)"], second["v(out)"])
+
+
+@pytest.mark.parametrize("elements, control", [
+    (ELEMENTS + "\nq1 out", CONTROL),
+    (ELEMENTS.replace("1k", "{rload}"), CONTROL),
+    (ELEMENTS, "tran 0.01n"),
+    (ELEMENTS, "trann 0.01n 8n"),
+    (ELEMENTS, CONTROL + "\nlet gain = v(out) +"),
+    pytest.param(ELEMENTS.replace("1p", ""), CONTROL, marks=pytest.mark.xfail(
+        strict=True, reason="ngspice drops 'c1 out 0' with a warning and ends with status 0, "
+                            "so run returns the 818 rows of the deck without c1")),
+], ids=["unknown_model", "unknown_parameter", "tran_without_stop", "unknown_command", "control_expression",
+        "capacitor_without_value"])
+def test_run_refuses_syntax_error(tmp_path, elements, control):
+    with pytest.raises(SimulationError):
+        sim.run(deck(elements, control), tmp_path, "out.txt")
+
+
+def test_run_refuses_missing_output(tmp_path):
+    with pytest.raises(SimulationError, match="wrote no out.txt"):
+        sim.run(deck(write=""), tmp_path, "out.txt")
+
+
+def test_run_refuses_other_output_name(tmp_path):
+    with pytest.raises(SimulationError, match="wrote no out.txt"):
+        sim.run(deck(write=WRITE.replace("out.txt", "other.txt")), tmp_path, "out.txt")
+    assert (tmp_path / "other.txt").exists()
+
+
+def test_run_removes_stale_output(tmp_path):
+    (tmp_path / "out.txt").write_text(" time v(out)\n 0 0\n 1e-09 0.6\n")
+    with pytest.raises(SimulationError, match="wrote no out.txt"):
+        sim.run(deck(write=""), tmp_path, "out.txt")
+    assert not (tmp_path / "out.txt").exists()
+
+
+@pytest.mark.parametrize("write", [
+    "echo time v(out) > out.txt\necho 0 0.5 1 >> out.txt",
+    "echo time v(out) > out.txt\necho 0 0.5.5 >> out.txt",
+    "echo time v(out) > out.txt\necho 0 nan >> out.txt",
+    "echo time v(out) > out.txt",
+    pytest.param("wrdata out.txt v(drive) v(out)", marks=pytest.mark.xfail(
+        strict=True, reason="without wr_vecnames the first row is read as names, "
+                            "so run returns one column named 0.00000000e+00")),
+], ids=["extra_column", "not_numeric", "nan", "names_only", "no_vecnames"])
+def test_run_refuses_garbled_output(tmp_path, write):
+    with pytest.raises(SimulationError):
+        sim.run(deck(write=write), tmp_path, "out.txt")
+
+
+def test_run_without_ngspice_on_path(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(SimulationError, match="not installed"):
+        sim.run(deck(), tmp_path / "run", "out.txt")
+    assert not (tmp_path / "run" / "deck.sp").exists()
+
+
+def test_run_without_ngspice_found(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim.shutil, "which", lambda name: None)
+    with pytest.raises(SimulationError, match="not installed"):
+        sim.run(deck(), tmp_path, "out.txt")
+
+
+# sample
+
+TIME = [0.0, 1e-9, 2e-9, 3e-9]
+VALUES = [0.0, 10.0, 20.0, 40.0]
+
+
+def test_sample_interpolates():
+    found = sim.sample(TIME, VALUES, [0.5e-9, 2.5e-9, 1e-9, 2.75e-9])
+    assert found == pytest.approx([5.0, 30.0, 10.0, 35.0], rel=1e-12)
+
+
+def test_sample_at_the_ends():
+    assert sim.sample(TIME, VALUES, [0.0, 3e-9]).tolist() == [0.0, 40.0]
+    assert sim.sample(TIME, VALUES, [3e-9, 0.0]).tolist() == [40.0, 0.0]
+
+
+@pytest.mark.parametrize("instants", [
+    [math.nextafter(0.0, -1.0)],
+    [math.nextafter(3e-9, 1.0)],
+    [math.nextafter(0.0, -1.0), 1e-9, 2e-9],
+    [1e-9, 2e-9, math.nextafter(3e-9, 1.0)],
+    [-1e-9, 4e-9],
+    [],
+    pytest.param([1e-9, math.nan], marks=pytest.mark.xfail(
+        strict=True, reason="a NaN instant is neither under the start nor over the end, so nan is returned")),
+])
+def test_sample_refuses_instants(instants):
+    with pytest.raises(SimulationError):
+        sim.sample(TIME, VALUES, instants)
+
+
+@pytest.mark.parametrize("time, values", [
+    (TIME[::-1], VALUES),
+    pytest.param(TIME, VALUES[:-1], marks=pytest.mark.xfail(
+        strict=True, reason="three values against four instants raise ValueError from numpy.interp")),
+    pytest.param([], [], marks=pytest.mark.xfail(strict=True, reason="an empty record raises IndexError")),
+    pytest.param([0.0, 2e-9, 1e-9, 3e-9], VALUES, marks=pytest.mark.xfail(
+        strict=True, reason="a time column that steps back is not refused, and 1.5 ns reads 7.5")),
+], ids=["falling_time", "length_mismatch", "empty", "time_steps_back"])
+def test_sample_refuses_record(time, values):
+    with pytest.raises(SimulationError):
+        sim.sample(time, values, [1.5e-9])
