@@ -47,12 +47,22 @@ def relative_difference(first, second):
 
 # waveforms
 
+def _number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def waveform(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise MeasureError(f"{path} holds no data")
     names = lines[0].split()
+    if any(_number(name) for name in names):
+        raise MeasureError(f"{path} has no row of names, so it was not written with wr_vecnames")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -116,9 +126,20 @@ def _finite_record(values, name):
     values = numpy.asarray(values)
     if values.ndim != 1 or values.size == 0:
         raise MeasureError(f"the {name} must be a non-empty sequence")
-    if not numpy.all(numpy.isfinite(values)):
+    try:
+        finite = numpy.all(numpy.isfinite(values))
+    except TypeError:
+        raise MeasureError(f"the {name} is not numeric") from None
+    if not finite:
         raise MeasureError(f"the {name} holds a value that is not finite")
     return values
+
+
+def _whole(index):
+    try:
+        return float(index).is_integer()
+    except (TypeError, ValueError):
+        return False
 
 
 def tones(record, bins):
@@ -127,7 +148,7 @@ def tones(record, bins):
     spectrum = numpy.fft.rfft(record) / record.size
     amplitudes = []
     for index in bins:
-        if index != int(index) or not 0 <= index < (record.size + 1) // 2:
+        if not _whole(index) or not 0 <= index < (record.size + 1) // 2:
             raise MeasureError(f"bin {index} is not a whole bin below half of {record.size} samples")
         amplitudes.append(spectrum[int(index)] * (1 if index == 0 else 2))
     return numpy.array(amplitudes)
@@ -136,9 +157,12 @@ def tones(record, bins):
 def dtft(sequence, frequencies_hz, rate_hz):
     """Sum of x[k] e^(-j 2 pi f k / rate) over the sequence, at each frequency."""
     sequence = _finite_record(sequence, "sequence")
+    frequencies_hz = _finite_record(numpy.atleast_1d(frequencies_hz), "frequency list")
+    if not (math.isfinite(rate_hz) and rate_hz > 0):
+        raise MeasureError(f"the rate {rate_hz} Hz is not a positive number")
     steps = numpy.arange(sequence.size)
     return numpy.array([numpy.sum(sequence * numpy.exp(-2j * math.pi * frequency * steps / rate_hz))
-                        for frequency in numpy.atleast_1d(frequencies_hz)])
+                        for frequency in frequencies_hz])
 
 
 def corner(magnitude, reference_hz, low_hz, high_hz, steps=60):
@@ -147,14 +171,20 @@ def corner(magnitude, reference_hz, low_hz, high_hz, steps=60):
     magnitude is a callable. The search halves the interval a fixed number of times,
     and refuses an interval whose ends lie on one side of the level.
     """
-    level = abs(magnitude(reference_hz)) / math.sqrt(2)
-    below_low = abs(magnitude(low_hz)) < level
-    below_high = abs(magnitude(high_hz)) < level
-    if below_low or not below_high:
+    def value(frequency):
+        result = abs(magnitude(frequency))
+        if not math.isfinite(result):
+            raise MeasureError(f"the magnitude at {frequency:g} Hz is not finite")
+        return result
+
+    level = value(reference_hz) / math.sqrt(2)
+    if level <= 0:
+        raise MeasureError(f"the magnitude at the reference {reference_hz:g} Hz is zero")
+    if value(low_hz) < level or value(high_hz) > level:
         raise MeasureError(f"the -3 dB level is not crossed between {low_hz:g} and {high_hz:g} Hz")
     for _ in range(steps):
         middle = (low_hz + high_hz) / 2
-        if abs(magnitude(middle)) < level:
+        if value(middle) < level:
             high_hz = middle
         else:
             low_hz = middle
@@ -164,7 +194,11 @@ def corner(magnitude, reference_hz, low_hz, high_hz, steps=60):
 def corner_from_points(frequencies_hz, magnitudes, reference):
     """The first -3 dB crossing of sampled magnitudes, interpolated in dB between the two points around it."""
     frequencies_hz = _finite_record(frequencies_hz, "frequency list").astype(float)
-    magnitudes = numpy.abs(_finite_record(magnitudes, "magnitude list"))
+    magnitudes = _finite_record(magnitudes, "magnitude list")
+    # a complex response gives its modulus, but a negative real magnitude is garbled
+    if numpy.isrealobj(magnitudes) and numpy.any(magnitudes < 0):
+        raise MeasureError("a magnitude is negative")
+    magnitudes = numpy.abs(magnitudes)
     if frequencies_hz.size != magnitudes.size or numpy.any(numpy.diff(frequencies_hz) <= 0):
         raise MeasureError("frequencies must rise and match the magnitudes one to one")
     if reference <= 0 or numpy.any(magnitudes <= 0):

@@ -29,6 +29,8 @@ def render(template, **values):
         return environment.get_template(template).render(**values)
     except jinja2.TemplateNotFound:
         raise SimulationError(f"no bench template {template} under {BENCHES}") from None
+    except jinja2.TemplateSyntaxError as error:
+        raise SimulationError(f"{template}:{error.lineno}: {error.message}") from None
     except jinja2.UndefinedError as error:
         raise SimulationError(f"{template}: {error}") from None
 
@@ -51,7 +53,9 @@ def run(deck, folder, output):
     if result.returncode != 0:
         raise SimulationError(f"{folder}: ngspice ended with status {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():
-        if line.lower().startswith("error"):
+        words = line.strip().lower()
+        # ngspice drops a line it cannot read with only a warning and carries on
+        if words.startswith("error") or (words.startswith("warning") and "ignored" in words):
             raise SimulationError(f"{folder}: {line.strip()}")
     if not target.exists():
         raise SimulationError(f"{folder}: ngspice wrote no {output}")
@@ -64,6 +68,13 @@ def run(deck, folder, output):
 def sample(time, values, instants):
     """values at each instant, linearly interpolated, refusing an instant outside the record."""
     time, values, instants = (numpy.asarray(array, dtype=float) for array in (time, values, instants))
-    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+    if time.ndim != 1 or time.size < 2 or time.shape != values.shape:
+        raise SimulationError("the record needs two or more instants, each with one value")
+    # ngspice can write one instant twice at a breakpoint, so only a step back is refused
+    if not numpy.all(numpy.isfinite(time)) or numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
+        raise SimulationError("the record's time does not rise")
+    if instants.size == 0 or not numpy.all(numpy.isfinite(instants)):
+        raise SimulationError("the read instants are empty or not finite")
+    if instants.min() < time[0] or instants.max() > time[-1]:
         raise SimulationError(f"a read instant lies outside the record of {time[0]:.4g} s to {time[-1]:.4g} s")
     return numpy.interp(instants, time, values)

@@ -212,8 +212,8 @@ def test_tones_half_the_record_length():
     -1,
     2.5,
     3 + 1e-9,
-    pytest.param(math.nan, marks=pytest.mark.xfail(strict=True, reason="a NaN bin raises ValueError from int(), not MeasureError")),
-    pytest.param(math.inf, marks=pytest.mark.xfail(strict=True, reason="an infinite bin raises OverflowError from int(), not MeasureError")),
+    math.nan,
+    math.inf,
 ])
 def test_tones_refuse_bin(index):
     with pytest.raises(MeasureError):
@@ -231,8 +231,7 @@ def test_tones_whole_float_bin():
     numpy.where(numpy.arange(16) == 5, math.nan, 1.0),
     numpy.where(numpy.arange(16) == 15, math.inf, 1.0),
     numpy.where(numpy.arange(16) == 0, -math.inf, 1.0),
-    pytest.param(["0.1", "x"] * 8, marks=pytest.mark.xfail(
-        strict=True, reason="a record of text raises TypeError from numpy.isfinite, not MeasureError")),
+    pytest.param(["0.1", "x"] * 8),
 ])
 def test_tones_refuse_record(values):
     with pytest.raises(MeasureError):
@@ -266,14 +265,12 @@ def test_dtft_refuses_sequence(sequence):
         dtft(sequence, [1e3], 10e6)
 
 
-@pytest.mark.xfail(strict=True, reason="a rate of 0 Hz returns nan+nanj instead of failing")
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_dtft_refuses_zero_rate():
     with pytest.raises(MeasureError):
         dtft([1.0, 2.0, 3.0], [1e3], 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="a NaN frequency returns nan+nanj instead of failing")
 def test_dtft_refuses_nan_frequency():
     with pytest.raises(MeasureError):
         dtft([1.0, 2.0, 3.0], [math.nan], 10e6)
@@ -327,8 +324,6 @@ def test_corner_crossing_exactly_at_low_end():
     assert corner(level_line(1e5), 0.0, 1e5, 1.5e5) == pytest.approx(1e5, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="a magnitude exactly on the level at the high end counts as not below, "
-                                       "so the interval 50 to 100 kHz is refused instead of giving 100 kHz")
 def test_corner_crossing_exactly_at_high_end():
     assert corner(level_line(1e5), 0.0, 0.5e5, 1e5) == pytest.approx(1e5, rel=1e-12)
 
@@ -353,12 +348,8 @@ def test_corner_takes_the_fixed_step_count():
     lambda frequency: math.nan if frequency == 0 else 1 / (1 + frequency / 1e3),
     lambda frequency: math.nan if frequency == 1e6 else 1 / (1 + frequency / 1e3),
     lambda frequency: 0.0,
-    pytest.param(lambda frequency: math.nan if frequency == 1.0 else 1 / (1 + frequency / 1e3),
-                 marks=pytest.mark.xfail(strict=True, reason="a NaN at the low end counts as above the level, "
-                                                             "and 1000.0 Hz is returned")),
-    pytest.param(lambda frequency: math.nan if 400 < frequency < 900 else 1 / (1 + frequency / 1e3),
-                 marks=pytest.mark.xfail(strict=True, reason="a NaN inside the interval counts as above the level, "
-                                                             "and 1000.0 Hz is returned")),
+    lambda frequency: math.nan if frequency == 1.0 else 1 / (1 + frequency / 1e3),
+    lambda frequency: math.nan if 400 < frequency < 900 else 1 / (1 + frequency / 1e3),
 ], ids=["nan_reference", "nan_high", "zero", "nan_low", "nan_inside"])
 def test_corner_refuses_garbled_magnitude(magnitude):
     with pytest.raises(MeasureError):
@@ -437,8 +428,7 @@ def test_corner_from_points_on_a_point():
     ([1e3, 2e3, math.inf, 4e3, 5e3, 6e3], [1, 1, 0.5, 0.4, 0.3, 0.2], 1.0),
     ([], [], 1.0),
     (numpy.array([STEPS_HZ]), numpy.array([[1, 1, 0.5, 0.4, 0.3, 0.2]]), 1.0),
-    pytest.param(STEPS_HZ, [1, 1, -0.5, 0.4, 0.3, 0.2], 1.0, marks=pytest.mark.xfail(
-        strict=True, reason="magnitudes go through abs(), so -0.5 is read as 0.5 and 2.5 kHz is returned")),
+    pytest.param(STEPS_HZ, [1, 1, -0.5, 0.4, 0.3, 0.2], 1.0),
 ])
 def test_corner_from_points_refuses(frequencies, magnitudes, reference):
     with pytest.raises(MeasureError):

@@ -78,7 +78,6 @@ def test_render_value_in_a_condition(monkeypatch):
         sim.render("title.sp.j2", cs=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="an unclosed {{ raises jinja2.TemplateSyntaxError, not SimulationError")
 def test_render_refuses_garbled_template(monkeypatch):
     monkeypatch.setattr(sim, "BENCHES", CASES)
     with pytest.raises(SimulationError):
@@ -112,9 +111,7 @@ def test_run_in_an_existing_folder(tmp_path):
     (ELEMENTS, "tran 0.01n"),
     (ELEMENTS, "trann 0.01n 8n"),
     (ELEMENTS, CONTROL + "\nlet gain = v(out) +"),
-    pytest.param(ELEMENTS.replace("1p", ""), CONTROL, marks=pytest.mark.xfail(
-        strict=True, reason="ngspice drops 'c1 out 0' with a warning and ends with status 0, "
-                            "so run returns the 818 rows of the deck without c1")),
+    pytest.param(ELEMENTS.replace("1p", ""), CONTROL),
 ], ids=["unknown_model", "unknown_parameter", "tran_without_stop", "unknown_command", "control_expression",
         "capacitor_without_value"])
 def test_run_refuses_syntax_error(tmp_path, elements, control):
@@ -145,9 +142,7 @@ def test_run_removes_stale_output(tmp_path):
     "echo time v(out) > out.txt\necho 0 0.5.5 >> out.txt",
     "echo time v(out) > out.txt\necho 0 nan >> out.txt",
     "echo time v(out) > out.txt",
-    pytest.param("wrdata out.txt v(drive) v(out)", marks=pytest.mark.xfail(
-        strict=True, reason="without wr_vecnames the first row is read as names, "
-                            "so run returns one column named 0.00000000e+00")),
+    pytest.param("wrdata out.txt v(drive) v(out)"),
 ], ids=["extra_column", "not_numeric", "nan", "names_only", "no_vecnames"])
 def test_run_refuses_garbled_output(tmp_path, write):
     with pytest.raises(SimulationError):
@@ -192,8 +187,7 @@ def test_sample_at_the_ends():
     [1e-9, 2e-9, math.nextafter(3e-9, 1.0)],
     [-1e-9, 4e-9],
     [],
-    pytest.param([1e-9, math.nan], marks=pytest.mark.xfail(
-        strict=True, reason="a NaN instant is neither under the start nor over the end, so nan is returned")),
+    [1e-9, math.nan],
 ])
 def test_sample_refuses_instants(instants):
     with pytest.raises(SimulationError):
@@ -202,12 +196,17 @@ def test_sample_refuses_instants(instants):
 
 @pytest.mark.parametrize("time, values", [
     (TIME[::-1], VALUES),
-    pytest.param(TIME, VALUES[:-1], marks=pytest.mark.xfail(
-        strict=True, reason="three values against four instants raise ValueError from numpy.interp")),
-    pytest.param([], [], marks=pytest.mark.xfail(strict=True, reason="an empty record raises IndexError")),
-    pytest.param([0.0, 2e-9, 1e-9, 3e-9], VALUES, marks=pytest.mark.xfail(
-        strict=True, reason="a time column that steps back is not refused, and 1.5 ns reads 7.5")),
-], ids=["falling_time", "length_mismatch", "empty", "time_steps_back"])
+    (TIME, VALUES[:-1]),
+    ([], []),
+    ([0.0, 2e-9, 1e-9, 3e-9], VALUES),
+    ([1e-9, 1e-9], [0.0, 0.0]),
+], ids=["falling_time", "length_mismatch", "empty", "time_steps_back", "one_instant_twice"])
 def test_sample_refuses_record(time, values):
     with pytest.raises(SimulationError):
         sim.sample(time, values, [1.5e-9])
+
+
+def test_sample_accepts_an_instant_written_twice():
+    # ngspice repeats the instant of a breakpoint
+    time = [0.0, 1e-9, 1e-9, 2e-9]
+    assert sim.sample(time, [0.0, 10.0, 10.0, 20.0], [0.5e-9, 1.5e-9]).tolist() == [5.0, 15.0]
