@@ -461,11 +461,13 @@ def plots(doc, comparisons, cs, ch, cih):
     figure, axes = pyplot.subplots(1, 3, figsize=(10, 3.2), constrained_layout=True)
     for axis, (equation, exact) in zip(axes, (comparisons[0:2], comparisons[2:4], comparisons[4:6])):
         frequency = equation.frequencies_hz / 1e3
-        axis.semilogx(frequency, 20 * numpy.log10(abs(equation.bench)), "k.", label="bench")
-        axis.semilogx(frequency, 20 * numpy.log10(abs(equation.model)), "C0-", label=equation.name)
-        axis.semilogx(frequency, 20 * numpy.log10(abs(exact.model)), "C1--", label="exact model")
+        scale = CS_F if equation.reference == "V2/Qin" else 1.0
+        axis.semilogx(frequency, 20 * numpy.log10(abs(equation.bench) * scale), "k.", label="bench")
+        axis.semilogx(frequency, 20 * numpy.log10(abs(equation.model) * scale), "C0-", label=equation.name)
+        axis.semilogx(frequency, 20 * numpy.log10(abs(exact.model) * scale), "C1--", label="exact model")
         axis.set_xlabel("frequency (kHz)")
-        axis.set_title(f"{equation.name}, {equation.reference}", fontsize=9)
+        title = f"{equation.reference} over 1/Cs" if scale != 1.0 else equation.reference
+        axis.set_title(f"{equation.name}, {title}", fontsize=9)
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=7)
     axes[0].set_ylabel("magnitude (dB)")
@@ -493,7 +495,7 @@ def plots(doc, comparisons, cs, ch, cih):
         axis.semilogx(frequency / 1e3, 20 * numpy.log10(abs(response) * cs * FS_HZ), label=label)
     axis.set_xlabel("input frequency (kHz)")
     axis.set_ylabel("gain over gm/(Cs fs) (dB)")
-    axis.set_ylim(-100, 5)
+    axis.set_ylim(-70, 5)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.savefig(doc / "staircase.png", dpi=80)
