@@ -1,0 +1,145 @@
+Proof study
+===========
+
+Every capacitor ratio of the shaper comes from ``samsha.model.ChargeModel``, an exact charge-conservation model of the phase schedule with ideal switches. This page compares that model, and the z-domain equations (3), (7), (10) and (11) of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection (section II-C and II-D), with ideal-switch ngspice testbenches at fs = 10 MHz, alpha = 0.9 and alpha_o = 0.5. The bound is 0.5 dB up to 1 MHz. It also recomputes the first-order estimate, fixes the shaper's ratios and reports the staircase of the sampling capacitor.
+
+Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 084b4fe, in 2 min 44 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
+
+Phase schedule
+--------------
+
+``samsha.schedule`` holds the schedule as one table of high intervals per signal. The ideal testbenches take their PULSE sources from it, and the model takes its switch states from the same table, one stretch between each pair of edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - high within each 100 ns period (N = 5)
+   * - phN (N = 1 to 5)
+     - 20(N-1) + 0.5 ns to 20N - 0.5 ns
+   * - pih1, pih2, pih3
+     - sub-phase 2, 3 and 4 of every main phase (5 ns sub-phases), 0.5 ns in from each boundary
+   * - pis1, pis3
+     - all of the period except 4 ns to 16 ns (sub-phases 2 to 4 of phase 1)
+   * - pis2
+     - all of the period except 8 ns to 12 ns (sub-phase 3 of phase 1)
+   * - pisr1 to pisr3
+     - only in the reset connection of the staircase study, inside each pis low span, 0.5 ns in
+
+The main phases are mutually exclusive, and so are the three pih signals and each pis with its pisr. ``schedule.check`` refuses a schedule in which two exclusive signals come closer than 0.5 ns, and the drawn schedule keeps 1 ns between them. The pis edges sit on the staircase sub-phase boundaries, because no pis signal excludes another. The three-phase schedule of the second-order benches is built by the same function with N = 3.
+
+Exact charge model
+------------------
+
+The state is the charge on every capacitor, taken once per period at the read instant. In each stretch between two edges the closed switches join the capacitors into groups. A floating group shares its total charge in proportion to capacitance, and a group that reaches the common mode is emptied. The product of the stretch matrices over one period is the period's transition matrix A. An input current e^(jwt) into a node adds, in each stretch, its integral over the stretch spread over that node's group, and a charge packet adds its whole charge at its instant. The steady-state response read once per period is then (e^(jwT) I - A)^-1 b(w), which holds at any input frequency, including above fs.
+
+The model also gives the sampled kT/C noise. Each stretch leaves a frozen charge noise of covariance kT (diag(C) - C C^T / C_total) in a floating group and kT diag(C) in a group on the common mode. Capacitors on one node count as one. The noise density follows from the same transition matrix.
+
+Testbenches
+-----------
+
+The testbenches are Jinja2 templates in benches/proof/, rendered by ``samsha.sim`` with the schedule's sources. Each holds ideal switches (sw model, 1 ohm on, 1 Tohm off), ideal capacitors and an ideal source, so none of them is ever part of a signed-off block. Each run has its own folder under build/proof and one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - circuit
+     - input
+     - read
+   * - equation3.sp.j2
+     - one 10 pF node with three 10 pF incremental capacitors on pih1 to pih3 of the N = 3 schedule
+     - one 1 pC packet at 2.5 ns
+     - the node at 8.0 ns (vn) and at 32.0 ns (vn3) of every main phase
+   * - equation7.sp.j2, local
+     - Cs = 1 pF, CH1 and CH2 of 9 pF, each with three 10 pF incremental capacitors, N = 3
+     - one 1 pC packet into CH1 at 2.5 ns
+     - CH2 at 42.0 ns, the first sub-phase of ph2
+   * - equation7.sp.j2, conventional
+     - the same without incremental capacitors
+     - as above
+     - as above
+   * - first_order.sp.j2
+     - Cs = 1 pF shared with CH in ph1 and reset in ph2
+     - one 1 pC packet into CH at 2.5 ns
+     - CH at 75 ns
+   * - shaper.sp.j2
+     - one half of the N = 5 shaper: Cs in parts of 4, 2, 2 and 4 units on a bus, CH1 to CH4 each with three incremental capacitors
+     - 1 uA DC plus 1 uA tones into CH1
+     - CH4 at 99.75 ns, the end of phase 5
+
+A packet testbench records its impulse response, and the response at any frequency is its DTFT. At the node of equation (3) the packet's charge stays, so both records settle to one value. Both are differenced before the DTFT, which removes that value and leaves their ratio unchanged. The shaper testbench records 200 periods after 50 periods of settling, with every tone on a whole DFT bin of the record (50 kHz to 1 MHz in 50 kHz steps, and 3 MHz). The DC current gives the DC gain from bin 0. A tone above fs is run on its own, because it lands on the bin of its alias.
+
+The largest transient step was chosen by a convergence run. Every testbench runs at a 1 ns largest step, and the figures agree with a 0.1 ns run as follows.
+
+.. csv-table::
+   :file: proof/convergence.csv
+   :header-rows: 1
+
+Equations against their testbenches
+-----------------------------------
+
+.. csv-table::
+   :file: proof/comparisons.csv
+   :header-rows: 1
+
+.. csv-table:: Points of the comparisons, with charge responses in dB over 1/Cs
+   :file: proof/points.csv
+   :header-rows: 1
+
+.. image:: proof/equations.png
+
+Equation (3), read as vn3/vn in one testbench, and equation (11) agree within 0.001 dB. The exact model agrees with every testbench within 0.03 dB.
+
+Equation (7) misses by up to 20.9 dB (at 355 kHz), and by 7.2 dB at 50 kHz and 16.5 dB at 1 MHz, so it fails the 0.5 dB bound. The miss is kept and listed in the tests. Its recursion for v1, the last line of equation (4), has CH1 share only with Cs, with alpha = CH/(CH + Cs). In the circuit the incremental capacitors of CH1 return the charge that they took in the previous main phase, so the history capacitance at low frequency is CH + 3 CIH (39 pF here against 9 pF) and the pole sits near Cs fs / (2 pi 40 pF), about 40 kHz, instead of near 170 kHz. The exact model, which carries that charge, agrees with the testbench within 0.03 dB, so the testbench is not the cause. The same error puts equation (10) a factor of two to five off in bandwidth (see the ratios below).
+
+First-order estimate
+--------------------
+
+The estimate fc = Cs fs / (2 pi CH) is the small-Cs limit of the first-order filter (1 - alpha) / (1 - alpha z^-1). Its -3 dB frequency was found on the testbench by bisection on the DTFT of the impulse response.
+
+.. csv-table::
+   :file: proof/first_order.csv
+   :header-rows: 1
+
+.. image:: proof/first_order.png
+
+At alpha = 0.9 the estimate is 176.8 kHz and the testbench gives 167.8 kHz, 5.4 % lower, as the exact filter does. The estimate reads high by 1 % at Cs/CH = 0.02 and by 9.4 % at Cs/CH = 0.2. Above about Cs/CH = 0.2 (alpha under 0.83, an fc near 300 kHz at 10 MHz) its error passes 10 %, and it is not used there.
+
+Ratios of the shaper
+--------------------
+
+Cs is 12 units, so that its parts Cs/3, Cs/6, Cs/6 and Cs/3 are 4, 2, 2 and 4 units. The incremental capacitors and CH are whole units too. The table gives the exact model over the 4-bit CH code with CIH of 2 and of 3 units. Gain is the 50 kHz gain over gm/(Cs fs).
+
+.. csv-table::
+   :file: proof/codes.csv
+   :header-rows: 1
+
+CIH = 3 units (0.25 Cs) and CH code 5 (0.42 Cs) were chosen. This puts the nominal at 455.7 kHz with 37.5 dB at 3 MHz. A transistor-level model in the kit notes read about 13 % more bandwidth and 2.7 dB less attenuation than the exact model of the same ratios, so the nominal sits below 500 kHz to keep margin on both rows. With CIH = 2 units the code that gives the same bandwidth leaves less attenuation, and the codes near 500 kHz leave 31.5 to 33.4 dB. One code step moves the bandwidth by 6.6 % up and 5.8 % down. The CH code alone spans 286 to 652 kHz, so the bandwidth codes of 200 kHz to 1 MHz need more than the CH code.
+
+.. csv-table::
+   :file: proof/shaper_checks.csv
+   :header-rows: 1
+
+The testbench holds the DC gain to gm/(Cs fs) within 0.0001 dB with the corrected schedule. Doubling Cs to 24 units moves the bandwidth to 745 kHz, out of the 400 kHz to 600 kHz window. The testbench bandwidths are read between tones 50 kHz apart, in dB, and agree with the model within 0.1 kHz. Equation (10) gives 890 kHz for the chosen ratios, and 492 kHz for the plan's first sizing (CH 0.9 Cs, CIH 1.9 Cs), where the exact model gives 104 kHz.
+
+Staircase of the sampling capacitor
+-----------------------------------
+
+The staircase steps the engaged sampling capacitance Cs, Cs/2, Cs/3, Cs/2, Cs over phase 1. Three connections were run at the chosen ratios, each in the exact model and on the shaper testbench. In the drawn connection an open part floats and rejoins with its charge. In the reset connection an open part is tied to the common mode, so its charge leaves the group. The noise column is the input-referred kT/C density at 200 kHz, for a 100 fF unit (Cs = 1.2 pF) and the gm that gives 11.5 dB with a constant Cs. It leaves out the gm-cell's own noise.
+
+.. csv-table::
+   :file: proof/staircase.csv
+   :header-rows: 1
+
+.. image:: proof/staircase.png
+
+As drawn, the staircase changes the rejection at fs + 100 kHz by 0.05 dB in the model and 0.04 dB on the testbench. CH1 integrates the gm current for the whole period and every part rejoins it with its charge, so the charge that leaves CH1 does not depend on when in phase 1 it arrived, and the window stays a rectangle one period long. Resetting the open parts throws away the charge that they hold when they open, which costs 3.5 dB of gain and raises the kT/C density from 15.3 to 22.8 nV/rtHz. The rejection at fs + 100 kHz falls to 30.5 dB instead of rising. Neither connection reaches the 60 dB alias rejection row, so that row rests on other means and stays listed.
+
+Misses
+------
+
+- Equation (7) misses its testbench by up to 20.9 dB, analysed above.
+- Worked exactly, the first-order corner at alpha = 0.9 is 167.84 kHz, which rounds to 167.8 kHz and not to 167.9 kHz, and the estimate is 5.36 % above it, not 5.3 %. Both figures are kept as listed test cases.
+- The exact model gives 104.4 kHz for the plan's first sizing, where the design review gives 117.6 kHz. The difference was not traced. Both are far from 500 kHz.
+- Only one connection in which a part's charge leaves the group was run.
