@@ -10,10 +10,12 @@ each of R1 to R13. Equation numbers refer to A Charge-Sharing IIR Filter With
 Linear Interpolation and High Stopband Rejection, called the reference paper
 below.
 
-No test or run that covers a finding exists yet, and each row is listed in
-signoff/pending until its covering test runs. Of the parts built so far, the
-switch characterisation bench bears on R4 in part, and the guard-ring check of
-the own layout rule bears on none of the rows.
+Each row is listed in signoff/pending until its covering test or run exists.
+The proof study (the Proof study page of the reference manual) and its tests in
+tests/test_schedule.py, tests/test_model.py and tests/test_proof.py now cover R2
+and R8, and cover R1 and R13 in part. The switch characterisation bench bears
+on R4 in part, and the guard-ring check of the own layout rule bears on none of
+the rows.
 
 Findings of the review
 ----------------------
@@ -40,11 +42,14 @@ Findings of the review
        0.43 Cs) gives 500 kHz and 34 to 37 dB at 3 MHz, which leaves 4 to
        7 dB over the specification's 30 dB row. The bandwidth code switches
        the total history capacitance.
-     - Not built yet. The ideal-switch bench of the proof study will hold the
-       exact model within 0.1 dB up to 3 MHz, and the shaper sign-off will
-       carry tf at three corners and the Cs-doubled fault, which must fail
-       the bandwidth row (804 to 807 kHz). The row is listed in
-       signoff/pending.
+     - In part. test_exact_model_matches_the_shaper_bench_to_3_mhz holds the
+       exact model within 0.1 dB of the ideal-switch shaper testbench up to
+       3 MHz (0.0008 dB in the proof study), and
+       test_doubled_cs_leaves_the_bandwidth_window runs the Cs-doubled ratios
+       on that testbench (745 kHz at the chosen ratios). The first sizing
+       gives 104.4 kHz in this model against the 117.6 kHz stated here. tf at
+       three corners and the Cs-doubled fault of the shaper sign-off are not
+       built yet, so the row stays in signoff/pending.
    * - R2
      - pis1 to pis3 were high only inside phase 1, so the switched two thirds
        of Cs never carried charge to CH2 to CH4 and were never reset. The gain
@@ -54,10 +59,11 @@ Findings of the review
        only in sub-phase 3, and all three are high for the rest of the
        period. One table in samsha.schedule drives the models, the ideal
        benches and the signed-off benches.
-     - Not built yet. The ideal-switch bench of the proof study will hold the
-       DC gain to gm/(Cs fs) within 0.1 dB, and a unit test of samsha.schedule
-       will render the table and check every edge and gap. The row is listed
-       in signoff/pending.
+     - test_dc_gain_is_gm_over_cs_fs holds the DC gain of the ideal-switch
+       shaper testbench to gm/(Cs fs) within 0.1 dB (0.0001 dB in the proof
+       study), and tests/test_schedule.py checks every edge and gap of the
+       table and its rendered sources. The exact model of the old schedule
+       gives +9.5 dB and 172 kHz.
    * - R3
      - A pMOS mirror fed from an rppd resistor loses 2.9 to 3.1 dB of gm at ss
        (1.08 V, 85 C, res wcs). MIM wcs adds 10 % to Cs, switch parasitics on
@@ -141,9 +147,11 @@ Findings of the review
        equation (7) is kept as a listed miss with its measured difference and
        its analysis, and is never tuned away. The exact model is compared
        with the same benches.
-     - Not built yet. The proof study tests will hold equations (3) and (11)
-       and the exact model within 0.5 dB and list equation (7) as a miss. The
-       row is listed in signoff/pending.
+     - tests/test_proof.py holds equations (3) and (11) and the exact model
+       within 0.5 dB of their testbenches and keeps equation (7) as a listed
+       miss. The proof study measured 0.0001 dB, 0.0006 dB and at most
+       0.03 dB, and 20.9 dB for equation (7) (7.2 dB at 50 kHz, 16.5 dB at
+       1 MHz).
    * - R9
      - A least-squares fit over 10 us after 2 us of settling reads the 50 kHz
        tone 0.25 dB low and 500 kHz 0.32 dB low, because the input high-pass
@@ -196,9 +204,11 @@ Findings of the review
        reported whichever way it falls. The same model run reproduced R1
        (117.6 kHz before, 498 kHz and 34.2 dB at 3 MHz after), R2 (+9.3 dB,
        180 kHz) and the Cs-doubled fault (804 kHz).
-     - Not built yet. The alias bench with and without the staircase and the
-       ideal-switch window bench of the proof study will carry it. The row is
-       listed in signoff/pending.
+     - In part. test_staircase_as_drawn_gives_no_window runs the ideal-switch
+       shaper testbench at fs + 100 kHz with and without the staircase, and
+       the proof study adds a connection that resets the open parts (40.3,
+       40.4 and 30.5 dB at the chosen ratios). The transistor-level alias
+       bench is not built yet, so the row stays in signoff/pending.
 
 Second review of the plan
 -------------------------

@@ -196,6 +196,11 @@ The table below is the per-pair comparison of the three cells before and after t
    guardring_ptap, g s, 2.2750, 0.0149, 0.0149
    guardring_ptap, ring s, 2.7873, 0.0485, 0.0485
 
+Phase schedule and charge model
+-------------------------------
+
+``samsha.schedule`` holds the phase schedule of the shaper as one table of high intervals per signal, renders it as ngspice PULSE or PWL sources and checks the 0.5 ns gaps between signals that must not overlap. ``samsha.model`` holds the reference paper's z-domain transfer functions and ``ChargeModel``, an exact charge-conservation model of any capacitor and switch network under a schedule. The shaper's capacitor ratios come from that model. Both are compared with ideal-switch testbenches on the Proof study page.
+
 Sign-off
 --------
 

@@ -1,7 +1,30 @@
 Shaper
 ======
 
-The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its schematic, layout and benches are not built yet, and every row of the specification stands in signoff/pending. This page holds the rules that the design must follow once it is built, from the cases S1 to S3 of the design review.
+The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its capacitor ratios are fixed, and its schematic, layout and benches are not built yet, so every row of the specification stands in signoff/pending. This page holds the ratios and the rules that the design must follow once it is built, from the cases S1 to S3 of the design review.
+
+Capacitor ratios
+----------------
+
+The ratios come from the exact charge model of the phase schedule and are written to sizing/shaper.toml by ``make proof``. The Proof study page gives the model, its testbenches and the code table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - notes
+   * - Cs
+     - 12
+     - parts of 4, 2, 2 and 4 units on pis1, pis2, pis3 and always connected
+   * - CIH1 to CIH3 of each history capacitor
+     - 3
+     - on pih1 to pih3
+   * - CH1 to CH4
+     - 5 (code 5 of a 4-bit code)
+     - the code steps one unit
+
+With ideal switches the nominal code gives 455.7 kHz and 37.5 dB of attenuation at 3 MHz, and codes 4 and 6 give 485.6 kHz and 429.4 kHz. The nominal sits below 500 kHz because switch capacitance and settling raised the bandwidth and lowered the attenuation in the transistor-level model of the kit notes. The code re-centres the bandwidth once the extracted figures are known.
 
 Output load
 -----------
