@@ -270,3 +270,19 @@ def test_packet_on_an_edge_that_is_no_exact_decimal(name, side):
     charge = ChargeModel(network, drawn, 42.0)
     with pytest.raises(ModelError):
         charge.response([1e3], "h1", "h2", packets_ns=[drawn.signals[name][0][side]])
+
+
+# equations (7) and (10) reduce to known filters
+
+def test_equation10_without_incremental_capacitors_is_four_first_order_sections():
+    frequencies = numpy.array([0.0, 50e3, 500e3, 3e6])
+    fourth = numpy.abs(model.equation10(frequencies, FS, 0.9, (0.0, 0.0, 0.0), PICO))
+    first = numpy.abs(model.first_order(frequencies, FS, 0.9, PICO))
+    assert fourth / fourth[0] == pytest.approx((first / first[0]) ** 4, rel=1e-12, abs=0)
+
+
+def test_equation7_without_incremental_capacitors_is_equation11():
+    frequencies = numpy.array([0.0, 50e3, 500e3, 3e6])
+    local = numpy.abs(model.equation7(frequencies, FS, 0.9, (0.0, 0.0, 0.0), PICO))
+    conventional = numpy.abs(model.equation11(frequencies, FS, 0.9, PICO))
+    assert local * PICO == pytest.approx(conventional * PICO, rel=1e-12, abs=0)
