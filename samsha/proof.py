@@ -40,7 +40,7 @@ class Comparison:
     frequencies_hz: numpy.ndarray
     bench: numpy.ndarray
     model: numpy.ndarray
-    reference: str
+    response: str
 
     def largest(self):
         """Largest difference in dB and the frequency where it occurs."""
@@ -178,15 +178,13 @@ def first_order(folder, ratio, step=STEP):
 # the shaper, N = 5
 
 def _bin(frequency_hz):
-    """The DFT bin of the once-per-period record on which a tone lands, and whether it lands mirrored."""
+    """The DFT bin of the once-per-period record on which a tone lands, folded below half the record."""
     width = FS_HZ / RECORD_PERIODS
     index = int(round(frequency_hz / width))
     if not math.isclose(index * width, frequency_hz, rel_tol=1e-9):
         raise ValueError(f"{frequency_hz} Hz is not a whole bin of {width} Hz")
     index %= RECORD_PERIODS
-    if index > RECORD_PERIODS // 2:
-        return RECORD_PERIODS - index, True
-    return index, False
+    return min(index, RECORD_PERIODS - index)
 
 
 def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
@@ -196,7 +194,7 @@ def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=Fals
     """
     plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
     bins = [_bin(frequency) for frequency in tones_hz]
-    if len({index for index, _ in bins} | {0}) != len(bins) + 1:
+    if len(set(bins) | {0}) != len(bins) + 1:
         raise ValueError("two tones land on one bin")
     current = f"{TONE_A:g}" + "".join(f"+{TONE_A:g}*sin(2*pi*{frequency:.9g}*time)" for frequency in tones_hz)
     periods = SETTLE_PERIODS + RECORD_PERIODS
@@ -206,7 +204,7 @@ def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=Fals
     data = sim.run(deck, folder, "shaper.txt")
     reads = (numpy.arange(SETTLE_PERIODS, periods) * plan.period_ns + SHAPER_READ_NS) * 1e-9
     record = sim.sample(data["time"], data["v(h4)"], reads)
-    amplitudes = measure.tones(record, [0] + [index for index, _ in bins]) / TONE_A
+    amplitudes = measure.tones(record, [0] + bins) / TONE_A
     return amplitudes
 
 
@@ -282,7 +280,7 @@ def write_sizing(path, table):
     chosen = {row["ch_code"]: row for row in table if row["cih_units"] == UNITS_CIH}
     lines = [
         "# Capacitor ratios of the shaper, in cap_cmim units. Written by python -m samsha.proof from",
-        "# the exact charge model with ideal switches at fs = 10 MHz; figures are per half, gain over gm/(Cs fs).",
+        "# the exact charge model with ideal switches at fs = 10 MHz. Figures are per half, with gain over gm/(Cs fs).",
         "",
         "[units]",
         f"cs = {UNITS_CS}",
@@ -312,7 +310,7 @@ KELVIN = 300.0
 
 
 def kt_c_noise(cs, ch, cih, staircase=True, reset_parts=False, gain_db=NOISE_GAIN_DB, frequency_hz=NOISE_HZ):
-    """Input-referred kT/C density at one frequency in V/rtHz, for the gm that gives gain_db with a constant Cs."""
+    """Input-referred kT/C density at one frequency in V/rtHz, for gm = 10^(gain_db/20) Cs fs."""
     plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
     network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
     charge = model.ChargeModel(network, plan, SHAPER_READ_NS)
@@ -383,13 +381,13 @@ def study(out, doc, sizing):
         difference, index = measure.largest_difference_db(comparison.bench[inside], comparison.model[inside])
         where = comparison.frequencies_hz[inside][index]
         verdict = "within" if difference <= BOUND_DB else "miss"
-        rows.append((comparison.name, comparison.reference, f"{difference:.4f}", f"{where / 1e3:.1f}", verdict))
+        rows.append((comparison.name, comparison.response, f"{difference:.4f}", f"{where / 1e3:.1f}", verdict))
     _write_csv(doc / "comparisons.csv", ["comparison", "response", "largest difference up to 1 MHz (dB)",
                                          "at (kHz)", "against 0.5 dB"], rows)
     detail = []
     for comparison in comparisons[:6]:
         # charge responses are given over 1/Cs
-        scale = CS_F if comparison.reference == "V2/Qin" else 1.0
+        scale = CS_F if comparison.response == "V2/Qin" else 1.0
         for frequency, bench, other in zip(comparison.frequencies_hz, comparison.bench, comparison.model):
             if frequency in (50e3, 100e3, 500e3, 1e6):
                 detail.append((comparison.name, f"{frequency / 1e3:.0f}", f"{20 * math.log10(abs(bench) * scale):.3f}",
@@ -461,12 +459,12 @@ def plots(doc, comparisons, cs, ch, cih):
     figure, axes = pyplot.subplots(1, 3, figsize=(10, 3.2), constrained_layout=True)
     for axis, (equation, exact) in zip(axes, (comparisons[0:2], comparisons[2:4], comparisons[4:6])):
         frequency = equation.frequencies_hz / 1e3
-        scale = CS_F if equation.reference == "V2/Qin" else 1.0
+        scale = CS_F if equation.response == "V2/Qin" else 1.0
         axis.semilogx(frequency, 20 * numpy.log10(abs(equation.bench) * scale), "k.", label="bench")
         axis.semilogx(frequency, 20 * numpy.log10(abs(equation.model) * scale), "C0-", label=equation.name)
         axis.semilogx(frequency, 20 * numpy.log10(abs(exact.model) * scale), "C1--", label="exact model")
         axis.set_xlabel("frequency (kHz)")
-        title = f"{equation.reference} over 1/Cs" if scale != 1.0 else equation.reference
+        title = f"{equation.response} over 1/Cs" if scale != 1.0 else equation.response
         axis.set_title(f"{equation.name}, {title}", fontsize=9)
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=7)
