@@ -154,19 +154,23 @@ class ChargeModel:
                 parent[root(first)] = root(second)
         return root
 
-    def sharing(self, high):
-        """The matrix that takes the charges into one stretch to those at its end, without input."""
+    def _members(self, high):
+        """The union-find root of every node, and each group of capacitors with whether it reaches the rail."""
         root = self._groups(high)
         rail = root(self.network.rail)
+        groups = {}
+        for index, name in enumerate(self.names):
+            groups.setdefault(root(self.network.capacitors[name][0]), []).append(index)
+        return root, [(members, key == rail) for key, members in groups.items()]
+
+    def sharing(self, high):
+        """The matrix that takes the charges into one stretch to those at its end, without input."""
         matrix = numpy.zeros((len(self.names), len(self.names)))
-        keys = [root(self.network.capacitors[name][0]) for name in self.names]
-        for key in set(keys):
-            members = [index for index, other in enumerate(keys) if other == key]
-            if key == rail:
-                continue
-            total = self.values[members].sum()
-            for row in members:
-                matrix[row, members] = self.values[row] / total
+        for members, on_rail in self._members(high)[1]:
+            if not on_rail:
+                total = self.values[members].sum()
+                for row in members:
+                    matrix[row, members] = self.values[row] / total
         return matrix
 
     def spread(self, high, node):
@@ -191,25 +195,20 @@ class ChargeModel:
         Capacitors joined through switches share kT noise: a floating group keeps its
         total charge, and a group on the rail does not.
         """
-        root = self._groups(high)
-        rail = root(self.network.rail)
         energy = BOLTZMANN * kelvin
         covariance = numpy.zeros((len(self.names), len(self.names)))
-        keys = [root(self.network.capacitors[name][0]) for name in self.names]
         nodes = [self.network.capacitors[name][0] for name in self.names]
-        for key in set(keys):
-            members = [index for index, other in enumerate(keys) if other == key]
+        for members, on_rail in self._members(high)[1]:
             # capacitors on one node act as one, so the noise is worked out per node
             own_nodes = sorted({nodes[index] for index in members})
-            node_values = numpy.array([self.values[[i for i in members if nodes[i] == node]].sum() for node in own_nodes])
-            node_covariance = energy * numpy.diag(node_values)
-            if key != rail:
-                node_covariance -= energy * numpy.outer(node_values, node_values) / node_values.sum()
             share = numpy.zeros((len(self.names), len(own_nodes)))
             for column, node in enumerate(own_nodes):
-                for index in members:
-                    if nodes[index] == node:
-                        share[index, column] = self.values[index] / node_values[column]
+                on_node = [index for index in members if nodes[index] == node]
+                share[on_node, column] = self.values[on_node] / self.values[on_node].sum()
+            node_values = numpy.array([self.values[share[:, column] > 0].sum() for column in range(len(own_nodes))])
+            node_covariance = energy * numpy.diag(node_values)
+            if not on_rail:
+                node_covariance -= energy * numpy.outer(node_values, node_values) / node_values.sum()
             covariance += share @ node_covariance @ share.T
         return covariance
 
@@ -221,7 +220,7 @@ class ChargeModel:
         for index in range(len(matrices) - 1, -1, -1):
             after[index] = product
             product = product @ matrices[index]
-        return product, matrices, after
+        return product, after
 
     def transition(self):
         return self._propagation()[0]
@@ -240,7 +239,7 @@ class ChargeModel:
         Without packets the input is a current (result in V/A). With packets_ns it is
         a charge packet at each of those instants, of size e^(j w t) (result in V/C).
         """
-        transition, matrices, after = self._propagation()
+        transition, after = self._propagation()
         period = self.schedule.period_ns
         spreads = numpy.array([after[index] @ self.spread(high, source)
                                for index, (_, _, high) in enumerate(self.stretches)]).T
@@ -275,11 +274,16 @@ class ChargeModel:
                 return index
         raise ModelError(f"a packet at {instant % self.schedule.period_ns} ns falls on an edge")
 
-    def noise(self, frequencies_hz, read, kelvin=300.0):
-        """One-sided density of the sampled kT/C noise on read, in V^2/Hz."""
-        transition, matrices, after = self._propagation()
+    def _injected(self, kelvin):
+        """The period matrix, and the covariance of the kT/C noise that one period adds at its end."""
+        transition, after = self._propagation()
         injected = sum(after[index] @ self.thermal(high, kelvin) @ after[index].T
                        for index, (_, _, high) in enumerate(self.stretches))
+        return transition, injected
+
+    def noise(self, frequencies_hz, read, kelvin=300.0):
+        """One-sided density of the sampled kT/C noise on read, in V^2/Hz."""
+        transition, injected = self._injected(kelvin)
         read_vector = self._read_vector(read)
         identity = numpy.eye(len(self.names))
         densities = []
@@ -291,9 +295,7 @@ class ChargeModel:
 
     def variance(self, read, kelvin=300.0):
         """Variance of the sampled kT/C noise on read, in V^2."""
-        transition, matrices, after = self._propagation()
-        injected = sum(after[index] @ self.thermal(high, kelvin) @ after[index].T
-                       for index, (_, _, high) in enumerate(self.stretches))
+        transition, injected = self._injected(kelvin)
         covariance = linalg.solve_discrete_lyapunov(transition, injected)
         read_vector = self._read_vector(read)
         return float(read_vector @ covariance @ read_vector)
