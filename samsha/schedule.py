@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -121,16 +122,14 @@ def check(schedule, gap_ns=GAP_NS):
             if not (0 <= rise < period and rise < fall <= rise + period):
                 raise ScheduleError(f"{name}: interval {rise} to {fall} ns does not lie in one period")
     for group in schedule.exclusive:
-        for first_index, first in enumerate(group):
-            for second in group[first_index + 1:]:
-                for first_rise, first_fall in schedule.signals[first]:
-                    for second_rise, second_fall in schedule.signals[second]:
-                        # distance between the two intervals on a circle of one period
-                        for shift in (-period, 0.0, period):
-                            space = max(second_rise + shift - first_fall, first_rise - second_fall - shift)
-                            if space < gap_ns - 1e-9:
-                                raise ScheduleError(
-                                    f"{first} and {second} are {space:.3f} ns apart, under the {gap_ns} ns gap")
+        for first, second in itertools.combinations(group, 2):
+            pairs = itertools.product(schedule.signals[first], schedule.signals[second])
+            for (first_rise, first_fall), (second_rise, second_fall) in pairs:
+                # distance between the two intervals on a circle of one period
+                for shift in (-period, 0.0, period):
+                    space = max(second_rise + shift - first_fall, first_rise - second_fall - shift)
+                    if space < gap_ns - 1e-9:
+                        raise ScheduleError(f"{first} and {second} are {space:.3f} ns apart, under the {gap_ns} ns gap")
 
 
 # ngspice sources
