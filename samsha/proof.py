@@ -172,6 +172,7 @@ def first_order(folder, ratio, step=STEP):
         "exact_hz": exact,
         "model_hz": modelled,
         "bench_hz": bench,
+        "record": record,
     }
 
 
@@ -187,6 +188,14 @@ def _bin(frequency_hz):
     return min(index, RECORD_PERIODS - index)
 
 
+def settling(cs, ch, cih, staircase=True, reset_parts=False):
+    """Periods after which the slowest pole of the filter has fallen by 180 dB, and never fewer than SETTLE_PERIODS."""
+    plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
+    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
+    radius = max(abs(numpy.linalg.eigvals(model.ChargeModel(network, plan, SHAPER_READ_NS).transition())))
+    return max(SETTLE_PERIODS, int(math.ceil(math.log(1e-9) / math.log(radius))))
+
+
 def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
     """Once-per-period response of CH4 to a sum of current tones into CH1, in V/A, with the DC response first.
 
@@ -197,12 +206,13 @@ def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=Fals
     if len(set(bins) | {0}) != len(bins) + 1:
         raise ValueError("two tones land on one bin")
     current = f"{TONE_A:g}" + "".join(f"+{TONE_A:g}*sin(2*pi*{frequency:.9g}*time)" for frequency in tones_hz)
-    periods = SETTLE_PERIODS + RECORD_PERIODS
+    settle = settling(cs, ch, cih, staircase, reset_parts)
+    periods = settle + RECORD_PERIODS
     deck = sim.render("proof/shaper.sp.j2", phases=5, cs=cs, ch=ch, cih=cih, sources=_sources(plan),
                       reset_parts=reset_parts, current=current, step=step,
                       stop=_ns(periods * plan.period_ns), output="shaper.txt")
     data = sim.run(deck, folder, "shaper.txt")
-    reads = (numpy.arange(SETTLE_PERIODS, periods) * plan.period_ns + SHAPER_READ_NS) * 1e-9
+    reads = (numpy.arange(settle, periods) * plan.period_ns + SHAPER_READ_NS) * 1e-9
     record = sim.sample(data["time"], data["v(h4)"], reads)
     amplitudes = measure.tones(record, [0] + bins) / TONE_A
     return amplitudes
@@ -214,11 +224,10 @@ def shaper_model(tones_hz, cs, ch, cih, staircase=True, reset_parts=False):
     return model.ChargeModel(network, plan, SHAPER_READ_NS).response(tones_hz, "h1", "h4")
 
 
-def shaper(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
+def shaper(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP, name="exact model, shaper bench"):
     """The exact model against the ideal shaper bench, with the DC gain over 1/(Cs fs)."""
     bench = shaper_bench(folder, tones_hz, cs, ch, cih, staircase, reset_parts, step)
     exact = shaper_model(numpy.concatenate([[0.0], tones_hz]), cs, ch, cih, staircase, reset_parts)
-    name = "exact model, shaper bench"
     comparison = Comparison(name, numpy.asarray(tones_hz, dtype=float), bench[1:], exact[1:], "VCH4/Iin")
     return comparison, float(abs(bench[0].real) * cs * FS_HZ)
 
@@ -360,11 +369,16 @@ def study(out, doc, sizing):
     # convergence of the largest step
     convergence = []
     for label, runner in (
+        ("equation (3) bench", lambda step, folder: equation3(folder, frequencies, step)[0].bench),
         ("equation (7) bench", lambda step, folder: second_order(folder, frequencies, True, step)[0].bench),
+        ("equation (11) bench", lambda step, folder: second_order(folder, frequencies, False, step)[0].bench),
+        ("first-order bench",
+         lambda step, folder: measure.dtft(first_order(folder, 1 / 9, step)["record"], frequencies, FS_HZ)),
         ("shaper bench", lambda step, folder: shaper_bench(folder, tones, cs, ch, cih, step=step)[1:]),
     ):
-        coarse = runner(STEP, out / "convergence" / label.split()[0] / "coarse")
-        fine = runner("0.1n", out / "convergence" / label.split()[0] / "fine")
+        own = out / "convergence" / label.replace(" ", "_").replace("(", "").replace(")", "")
+        coarse = runner(STEP, own / "coarse")
+        fine = runner("0.1n", own / "fine")
         difference, _ = measure.largest_difference_db(coarse, fine)
         convergence.append((label, STEP, "0.1n", f"{difference:.4f}"))
     _write_csv(doc / "convergence.csv", ["bench", "largest step", "check step", "largest difference (dB)"], convergence)
@@ -375,6 +389,9 @@ def study(out, doc, sizing):
     comparisons += second_order(out / "equation11", frequencies, False)
     shaper_comparison, dc_gain = shaper(out / "shaper", tones, cs, ch, cih)
     comparisons.append(shaper_comparison)
+    alpha_ch, alpha_cih = _ratio_caps()
+    comparisons.append(shaper(out / "shaper_alpha", tones[:-1], CS_F, alpha_ch, alpha_cih,
+                              name="exact model, shaper bench at alpha = 0.9")[0])
     rows = []
     for comparison in comparisons:
         inside = comparison.frequencies_hz <= 1e6

@@ -154,3 +154,17 @@ def test_kt_c_noise_density_integrates_to_the_variance():
     density = charge.noise(frequencies, "h4")
     integral = numpy.trapezoid(density, frequencies)
     assert integral == pytest.approx(charge.variance("h4"), rel=1e-3, abs=0)
+
+
+def test_exact_model_matches_the_shaper_bench_at_alpha(tmp_path):
+    ch, cih = proof._ratio_caps()
+    comparison, _ = proof.shaper(tmp_path, TONES[:-1], proof.CS_F, ch, cih)
+    assert comparison.largest()[0] <= proof.BOUND_DB
+
+
+def test_settling_outlasts_the_slowest_pole():
+    cs, ch, cih = sized()
+    assert proof.settling(cs, ch, cih) == proof.SETTLE_PERIODS
+    ch, cih = proof._ratio_caps()
+    # the slowest pole at alpha = 0.9 is 0.9747 a period, which falls 180 dB in 809 periods
+    assert 805 <= proof.settling(proof.CS_F, ch, cih) <= 815

@@ -19,7 +19,7 @@ ipacket 0 h pulse(0 {{ packet_current }} {{ packet_start }} {{ packet_edge }} {{
 
 .control
 set num_threads=1
-tran {{ step }} {{ stop }} 0 {{ step }}
+tran {{ step }} {{ stop }} 0 {{ step }} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {{ output }} v(h)

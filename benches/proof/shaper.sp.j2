@@ -38,7 +38,7 @@ bin 0 h1 i={{ current }}
 
 .control
 set num_threads=1
-tran {{ step }} {{ stop }} 0 {{ step }}
+tran {{ step }} {{ stop }} 0 {{ step }} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {{ output }} v(h1) v(h{{ phases - 1 }})
