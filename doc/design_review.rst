@@ -44,7 +44,7 @@ Findings of the review
        the total history capacitance.
      - In part. test_exact_model_matches_the_shaper_bench_to_3_mhz holds the
        exact model within 0.1 dB of the ideal-switch shaper testbench up to
-       3 MHz (0.0008 dB in the proof study), and
+       3 MHz (0.0006 dB in the proof study), and
        test_doubled_cs_leaves_the_bandwidth_window runs the Cs-doubled ratios
        on that testbench (745 kHz at the chosen ratios). The first sizing
        gives 104.4 kHz in this model against the 117.6 kHz stated here. tf at
@@ -149,9 +149,10 @@ Findings of the review
        with the same benches.
      - tests/test_proof.py holds equations (3) and (11) and the exact model
        within 0.5 dB of their testbenches and keeps equation (7) as a listed
-       miss. The proof study measured 0.0001 dB, 0.0006 dB and at most
-       0.03 dB, and 20.9 dB for equation (7) (7.2 dB at 50 kHz, 16.5 dB at
-       1 MHz).
+       miss. The proof study measured 0.0001 dB for equation (3), 0.0006 dB
+       for equation (11), at most 0.11 dB for the exact model (the shaper
+       testbench at alpha = 0.9), and 20.9 dB for equation (7) (7.2 dB at
+       50 kHz, 16.5 dB at 1 MHz).
    * - R9
      - A least-squares fit over 10 us after 2 us of settling reads the 50 kHz
        tone 0.25 dB low and 500 kHz 0.32 dB low, because the input high-pass

@@ -3,7 +3,7 @@ Proof study
 
 Every capacitor ratio of the shaper comes from ``samsha.model.ChargeModel``, an exact charge-conservation model of the phase schedule with ideal switches. This page compares that model, and the z-domain equations (3), (7), (10) and (11) of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection (section II-C and II-D), with ideal-switch ngspice testbenches at fs = 10 MHz, alpha = 0.9 and alpha_o = 0.5. The bound is 0.5 dB up to 1 MHz. It also recomputes the first-order estimate, fixes the shaper's ratios and reports the staircase of the sampling capacitor.
 
-Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 084b4fe, in 2 min 44 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
+Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit fb6df0e, in 3 min 20 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
 
 Phase schedule
 --------------
@@ -64,11 +64,11 @@ The testbenches are Jinja2 templates in benches/proof/, rendered by ``samsha.sim
      - one 1 pC packet into CH at 2.5 ns
      - CH at 75 ns
    * - shaper.sp.j2
-     - one half of the N = 5 shaper: Cs in parts of 4, 2, 2 and 4 units on a bus, CH1 to CH4 each with three incremental capacitors
+     - one half of the N = 5 shaper: Cs in parts of 4, 2, 2 and 4 units on a bus, CH1 to CH4 each with three incremental capacitors, at the chosen ratios and at alpha = 0.9 and alpha_o = 0.5 (Cs 1 pF, CH 9 pF, CIH 10 pF)
      - 1 uA DC plus 1 uA tones into CH1
      - CH4 at 99.75 ns, the end of phase 5
 
-A packet testbench records its impulse response, and the response at any frequency is its DTFT. At the node of equation (3) the packet's charge stays, so both records settle to one value. Both are differenced before the DTFT, which removes that value and leaves their ratio unchanged. The shaper testbench records 200 periods after 50 periods of settling, with every tone on a whole DFT bin of the record (50 kHz to 1 MHz in 50 kHz steps, and 3 MHz). The DC current gives the DC gain from bin 0. A tone above fs is run on its own, because it lands on the bin of its alias.
+Every transient starts from zero charge (uic). The DC operating point of a node that only capacitors and open switches touch is not the periodic steady state, and with the 1 uA input it put CH1 near 2 MV at the start of the run. A packet testbench records its impulse response, and the response at any frequency is its DTFT. At the node of equation (3) the packet's charge stays, so both records settle to one value. Both are differenced before the DTFT, which removes that value and leaves their ratio unchanged. The shaper testbench records 200 periods after it has settled, with every tone on a whole DFT bin of the record (50 kHz to 1 MHz in 50 kHz steps, and 3 MHz). The DC current gives the DC gain from bin 0. A tone above fs is run on its own, because it lands on the bin of its alias. The settling lasts until the slowest pole of the model's transition matrix has fallen by 180 dB, and at least 50 periods. That is 50 periods at the chosen ratios and 810 at alpha = 0.9, whose slowest pole is 0.9747 a period.
 
 The largest transient step was chosen by a convergence run. Every testbench runs at a 1 ns largest step, and the figures agree with a 0.1 ns run as follows.
 
@@ -89,7 +89,7 @@ Equations against their testbenches
 
 .. image:: proof/equations.png
 
-Equation (3), read as vn3/vn in one testbench, and equation (11) agree within 0.001 dB. The exact model agrees with every testbench within 0.03 dB.
+Equation (3), read as vn3/vn in one testbench, and equation (11) agree within 0.001 dB. The exact model agrees with every packet testbench within 0.03 dB. It agrees with the shaper testbench within 0.001 dB at the chosen ratios, and within 0.11 dB at alpha = 0.9, where the response at 1 MHz lies 112 dB under the DC gain.
 
 Equation (7) misses by up to 20.9 dB (at 355 kHz), and by 7.2 dB at 50 kHz and 16.5 dB at 1 MHz, so it fails the 0.5 dB bound. The miss is kept and listed in the tests. Its recursion for v1, the last line of equation (4), has CH1 share only with Cs, with alpha = CH/(CH + Cs). In the circuit the incremental capacitors of CH1 return the charge that they took in the previous main phase, so the history capacitance at low frequency is CH + 3 CIH (39 pF here against 9 pF) and the pole sits near Cs fs / (2 pi 40 pF), about 40 kHz, instead of near 170 kHz. The exact model, which carries that charge, agrees with the testbench within 0.03 dB, so the testbench is not the cause. The same error puts equation (10) a factor of two to five off in bandwidth (see the ratios below).
 
