@@ -141,5 +141,5 @@ Misses
 
 - Equation (7) misses its testbench by up to 20.9 dB, analysed above.
 - Worked exactly, the first-order corner at alpha = 0.9 is 167.84 kHz, which rounds to 167.8 kHz and not to 167.9 kHz, and the estimate is 5.36 % above it, not 5.3 %. Both figures are kept as listed test cases.
-- The exact model gives 104.4 kHz for the plan's first sizing, where the design review gives 117.6 kHz. The difference was not traced. Both are far from 500 kHz.
+- The exact model gives 104.4 kHz for the plan's first sizing, where the design review gives 117.6 kHz, and 144.7 kHz with CH removed, where the review gives 147 kHz. The difference was not traced. Both are far from 500 kHz.
 - Only one connection in which a part's charge leaves the group was run.
