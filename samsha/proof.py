@@ -366,23 +366,6 @@ def study(out, doc, sizing):
     tones = [FS_HZ / RECORD_PERIODS * index for index in range(1, 21)] + [ATTENUATION_HZ]
     print(f"proof study at {_commit()}")
 
-    # convergence of the largest step
-    convergence = []
-    for label, runner in (
-        ("equation (3) bench", lambda step, folder: equation3(folder, frequencies, step)[0].bench),
-        ("equation (7) bench", lambda step, folder: second_order(folder, frequencies, True, step)[0].bench),
-        ("equation (11) bench", lambda step, folder: second_order(folder, frequencies, False, step)[0].bench),
-        ("first-order bench",
-         lambda step, folder: measure.dtft(first_order(folder, 1 / 9, step)["record"], frequencies, FS_HZ)),
-        ("shaper bench", lambda step, folder: shaper_bench(folder, tones, cs, ch, cih, step=step)[1:]),
-    ):
-        own = out / "convergence" / label.replace(" ", "_").replace("(", "").replace(")", "")
-        coarse = runner(STEP, own / "coarse")
-        fine = runner("0.1n", own / "fine")
-        difference, _ = measure.largest_difference_db(coarse, fine)
-        convergence.append((label, STEP, "0.1n", f"{difference:.4f}"))
-    _write_csv(doc / "convergence.csv", ["bench", "largest step", "check step", "largest difference (dB)"], convergence)
-
     # the paper's equations and the exact model against the benches
     comparisons = list(equation3(out / "equation3", frequencies))
     comparisons += second_order(out / "equation7", frequencies, True)
@@ -415,12 +398,35 @@ def study(out, doc, sizing):
     first_rows = []
     for ratio in (0.02, 0.05, 1 / 9, 0.2, 0.5, 1.0, 2.0):
         result = first_order(out / "first_order" / f"{ratio:.4f}", ratio)
+        if ratio == 1 / 9:
+            first_record = result["record"]
         error = (result["estimate_hz"] - result["bench_hz"]) / result["bench_hz"]
         first_rows.append((f"{ratio:.4f}", f"{result['alpha']:.4f}", f"{result['estimate_hz'] / 1e3:.1f}",
                            f"{result['exact_hz'] / 1e3:.1f}", f"{result['model_hz'] / 1e3:.1f}",
                            f"{result['bench_hz'] / 1e3:.1f}", f"{100 * error:.1f}"))
     _write_csv(doc / "first_order.csv", ["Cs/CH", "alpha", "estimate (kHz)", "exact filter (kHz)",
                                          "exact model (kHz)", "bench (kHz)", "estimate error (%)"], first_rows)
+
+    # each testbench again at a tenth of the largest step
+    fine = "0.1n"
+    reruns = (
+        ("equation (3) bench", comparisons[0].bench,
+         lambda folder: equation3(folder, frequencies, fine)[0].bench),
+        ("equation (7) bench", comparisons[2].bench,
+         lambda folder: second_order(folder, frequencies, True, fine)[0].bench),
+        ("equation (11) bench", comparisons[4].bench,
+         lambda folder: second_order(folder, frequencies, False, fine)[0].bench),
+        ("first-order bench", measure.dtft(first_record, frequencies, FS_HZ),
+         lambda folder: measure.dtft(first_order(folder, 1 / 9, fine)["record"], frequencies, FS_HZ)),
+        ("shaper bench", shaper_comparison.bench,
+         lambda folder: shaper_bench(folder, tones, cs, ch, cih, step=fine)[1:]),
+    )
+    convergence = []
+    for label, coarse, rerun in reruns:
+        folder = out / "convergence" / label.replace(" ", "_").replace("(", "").replace(")", "")
+        difference, _ = measure.largest_difference_db(coarse, rerun(folder))
+        convergence.append((label, STEP, fine, f"{difference:.4f}"))
+    _write_csv(doc / "convergence.csv", ["bench", "largest step", "check step", "largest difference (dB)"], convergence)
 
     # ratios, and the Cs-doubled fault
     table = code_table()
@@ -431,13 +437,13 @@ def study(out, doc, sizing):
                  f"{row['attenuation_db']:.2f}") for row in table])
     doubled_bench = shaper_bench(out / "doubled", tones, 2 * cs, ch, cih)
     doubled = shaper_figures(2 * cs, ch, cih)
-    nominal_bench = shaper_bench(out / "nominal", tones, cs, ch, cih)
     nominal = shaper_figures(cs, ch, cih)
+    nominal_dc = dc_gain / (cs * FS_HZ)
     checks = [
         ("DC gain over gm/(Cs fs), bench (dB)", f"{20 * math.log10(dc_gain):.4f}"),
         ("bandwidth, nominal, exact model (kHz)", f"{nominal['bandwidth_hz'] / 1e3:.1f}"),
         ("bandwidth, nominal, bench tones (kHz)",
-         f"{measure.corner_from_points(tones[:-1], nominal_bench[1:-1], abs(nominal_bench[0])) / 1e3:.1f}"),
+         f"{measure.corner_from_points(tones[:-1], shaper_comparison.bench[:-1], nominal_dc) / 1e3:.1f}"),
         ("bandwidth, Cs doubled, exact model (kHz)", f"{doubled['bandwidth_hz'] / 1e3:.1f}"),
         ("bandwidth, Cs doubled, bench tones (kHz)",
          f"{measure.corner_from_points(tones[:-1], doubled_bench[1:-1], abs(doubled_bench[0])) / 1e3:.1f}"),
