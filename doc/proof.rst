@@ -3,7 +3,7 @@ Proof study
 
 Every capacitor ratio of the shaper comes from ``samsha.model.ChargeModel``, an exact charge-conservation model of the phase schedule with ideal switches. This page compares that model, and the z-domain equations (3), (7), (10) and (11) of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection (section II-C and II-D), with ideal-switch ngspice testbenches at fs = 10 MHz, alpha = 0.9 and alpha_o = 0.5. The bound is 0.5 dB up to 1 MHz. It also recomputes the first-order estimate, fixes the shaper's ratios and reports the staircase of the sampling capacitor.
 
-Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit fb6df0e, in 3 min 20 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
+Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 911cb25, in 2 min 57 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
 
 Phase schedule
 --------------
