@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass
 
@@ -155,19 +156,19 @@ class ChargeModel:
         return root
 
     def _members(self, high):
-        """The union-find root of every node, and each group of capacitors with whether it reaches the rail."""
+        """The union-find root of every node, and the capacitor indices of each group by its root."""
         root = self._groups(high)
-        rail = root(self.network.rail)
         groups = {}
         for index, name in enumerate(self.names):
             groups.setdefault(root(self.network.capacitors[name][0]), []).append(index)
-        return root, [(members, key == rail) for key, members in groups.items()]
+        return root, groups
 
     def sharing(self, high):
         """The matrix that takes the charges into one stretch to those at its end, without input."""
         matrix = numpy.zeros((len(self.names), len(self.names)))
-        for members, on_rail in self._members(high)[1]:
-            if not on_rail:
+        root, groups = self._members(high)
+        for key, members in groups.items():
+            if key != root(self.network.rail):
                 total = self.values[members].sum()
                 for row in members:
                     matrix[row, members] = self.values[row] / total
@@ -175,7 +176,7 @@ class ChargeModel:
 
     def spread(self, high, node):
         """How a charge put on node during a stretch ends up on the capacitors."""
-        root = self._groups(high)
+        root, groups = self._members(high)
         try:
             key = root(node)
         except KeyError:
@@ -183,7 +184,7 @@ class ChargeModel:
         vector = numpy.zeros(len(self.names))
         if key == root(self.network.rail):
             return vector
-        members = [index for index, name in enumerate(self.names) if root(self.network.capacitors[name][0]) == key]
+        members = groups.get(key)
         if not members:
             raise ModelError(f"node {node} reaches no capacitor while {sorted(high)} are high")
         vector[members] = self.values[members] / self.values[members].sum()
@@ -198,7 +199,8 @@ class ChargeModel:
         energy = BOLTZMANN * kelvin
         covariance = numpy.zeros((len(self.names), len(self.names)))
         nodes = [self.network.capacitors[name][0] for name in self.names]
-        for members, on_rail in self._members(high)[1]:
+        root, groups = self._members(high)
+        for key, members in groups.items():
             # capacitors on one node act as one, so the noise is worked out per node
             own_nodes = sorted({nodes[index] for index in members})
             share = numpy.zeros((len(self.names), len(own_nodes)))
@@ -207,11 +209,12 @@ class ChargeModel:
                 share[on_node, column] = self.values[on_node] / self.values[on_node].sum()
             node_values = numpy.array([self.values[share[:, column] > 0].sum() for column in range(len(own_nodes))])
             node_covariance = energy * numpy.diag(node_values)
-            if not on_rail:
+            if key != root(self.network.rail):
                 node_covariance -= energy * numpy.outer(node_values, node_values) / node_values.sum()
             covariance += share @ node_covariance @ share.T
         return covariance
 
+    @functools.cached_property
     def _propagation(self):
         """The period matrix, and for each stretch the matrix from its end to the period's end."""
         matrices = [self.sharing(high) for _, _, high in self.stretches]
@@ -223,7 +226,7 @@ class ChargeModel:
         return product, after
 
     def transition(self):
-        return self._propagation()[0]
+        return self._propagation[0]
 
     def _read_vector(self, node):
         indices = [index for index, name in enumerate(self.names) if self.network.capacitors[name][0] == node]
@@ -239,18 +242,18 @@ class ChargeModel:
         Without packets the input is a current (result in V/A). With packets_ns it is
         a charge packet at each of those instants, of size e^(j w t) (result in V/C).
         """
-        transition, after = self._propagation()
+        transition, after = self._propagation
         period = self.schedule.period_ns
         spreads = numpy.array([after[index] @ self.spread(high, source)
                                for index, (_, _, high) in enumerate(self.stretches)]).T
         read_vector = self._read_vector(read)
         identity = numpy.eye(len(self.names))
+        starts = numpy.array([start for start, _, _ in self.stretches]) * 1e-9
+        ends = numpy.array([end for _, end, _ in self.stretches]) * 1e-9
         results = []
         for frequency in numpy.atleast_1d(numpy.asarray(frequencies_hz, dtype=float)):
             omega = 2 * math.pi * frequency
             if packets_ns is None:
-                starts = numpy.array([start for start, _, _ in self.stretches]) * 1e-9
-                ends = numpy.array([end for _, end, _ in self.stretches]) * 1e-9
                 if omega == 0:
                     charges = ends - starts
                 else:
@@ -276,7 +279,7 @@ class ChargeModel:
 
     def _injected(self, kelvin):
         """The period matrix, and the covariance of the kT/C noise that one period adds at its end."""
-        transition, after = self._propagation()
+        transition, after = self._propagation
         injected = sum(after[index] @ self.thermal(high, kelvin) @ after[index].T
                        for index, (_, _, high) in enumerate(self.stretches))
         return transition, injected

@@ -190,9 +190,7 @@ def _bin(frequency_hz):
 
 def settling(cs, ch, cih, staircase=True, reset_parts=False):
     """Periods after which the slowest pole of the filter has fallen by 180 dB, and never fewer than SETTLE_PERIODS."""
-    plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
-    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
-    radius = max(abs(numpy.linalg.eigvals(model.ChargeModel(network, plan, SHAPER_READ_NS).transition())))
+    radius = max(abs(numpy.linalg.eigvals(shaper_charge(cs, ch, cih, staircase, reset_parts).transition())))
     return max(SETTLE_PERIODS, int(math.ceil(math.log(1e-9) / math.log(radius))))
 
 
@@ -218,10 +216,15 @@ def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=Fals
     return amplitudes
 
 
-def shaper_model(tones_hz, cs, ch, cih, staircase=True, reset_parts=False):
+def shaper_charge(cs, ch, cih, staircase=True, reset_parts=False):
+    """The exact model of one shaper half, read on CH4 at the end of phase 5."""
     plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
     network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
-    return model.ChargeModel(network, plan, SHAPER_READ_NS).response(tones_hz, "h1", "h4")
+    return model.ChargeModel(network, plan, SHAPER_READ_NS)
+
+
+def shaper_model(tones_hz, cs, ch, cih, staircase=True, reset_parts=False):
+    return shaper_charge(cs, ch, cih, staircase, reset_parts).response(tones_hz, "h1", "h4")
 
 
 def shaper(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP, name="exact model, shaper bench"):
@@ -260,7 +263,8 @@ def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False):
     """Gain at 50 kHz over gm/(Cs fs), -3 dB frequency and attenuation at 3 MHz, from the exact model."""
     # a vanishing CH keeps code 0 inside the model, which needs every capacitor positive
     ch = max(ch, 1e-6 * cs)
-    response = lambda frequency: shaper_model([frequency], cs, ch, cih, staircase, reset_parts)[0]
+    charge = shaper_charge(cs, ch, cih, staircase, reset_parts)
+    response = lambda frequency: charge.response([frequency], "h1", "h4")[0]
     low, high = abs(response(GAIN_HZ)), abs(response(ATTENUATION_HZ))
     return {
         "gain_db": 20 * math.log10(low * cs * FS_HZ),
@@ -320,9 +324,7 @@ KELVIN = 300.0
 
 def kt_c_noise(cs, ch, cih, staircase=True, reset_parts=False, gain_db=NOISE_GAIN_DB, frequency_hz=NOISE_HZ):
     """Input-referred kT/C density at one frequency in V/rtHz, for gm = 10^(gain_db/20) Cs fs."""
-    plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
-    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
-    charge = model.ChargeModel(network, plan, SHAPER_READ_NS)
+    charge = shaper_charge(cs, ch, cih, staircase, reset_parts)
     transconductance = 10 ** (gain_db / 20) * cs * FS_HZ
     density = charge.noise([frequency_hz], "h4", KELVIN)[0]
     gain = transconductance * abs(charge.response([frequency_hz], "h1", "h4")[0])
