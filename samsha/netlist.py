@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from samsha import sizing
+from samsha import centroid, sizing
 
 PORTS = {
     "tg": ["a", "b", "en", "enb", "vdd", "vss"],
@@ -10,18 +10,39 @@ PORTS = {
 }
 
 
+def groups(params):
+    """Unit counts of a capacitor array's bottom plates: binary bits first, then fixed groups."""
+    counts = [2**bit for bit in range(params["bits"])] + list(params["fixed"])
+    if not counts or min(counts) < 1:
+        raise ValueError(f"capacitor array groups {counts} need at least one group of one unit or more")
+    return counts
+
+
+def ports(kind, params):
+    if kind == "caparray":
+        return ["top"] + [f"bot{index}" for index in range(len(groups(params)))] + ["vss"]
+    return PORTS[kind]
+
+
 def _um(value):
     return f"{value:g}u"
 
 
 def subcircuit(kind, name, params):
-    lines = [f"* {name}: written by samsha.netlist from sizing/primitives.toml", f".subckt {name} {' '.join(PORTS[kind])}"]
+    lines = [f"* {name}: written by samsha.netlist from sizing/primitives.toml", f".subckt {name} {' '.join(ports(kind, params))}"]
     if kind == "tg":
         fingers = params["fingers"]
         lines.append(f"XMN a en b vss sg13_lv_nmos w={_um(params['wn'])} l=0.13u ng={fingers} m=1")
         lines.append(f"XMP a enb b vdd sg13_lv_pmos w={_um(params['wp'])} l=0.13u ng={fingers} m=1")
     elif kind == "guardring":
         lines.append("XMT d g s ring sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    elif kind == "caparray":
+        # one instance a unit, so that mismatch draws each unit on its own
+        side = _um(params["unit"])
+        for index, count in enumerate(groups(params)):
+            for unit in range(count):
+                lines.append(f"XC{index}_{unit} top bot{index} cap_cmim w={side} l={side}")
+        lines.append(f"XCD vss vss cap_cmim w={side} l={side} m={centroid.dummy_count(groups(params))}")
     else:
         raise ValueError(f"no schematic for cell kind '{kind}'")
     lines.append(".ends")

@@ -21,7 +21,7 @@ def labels(cell):
 @pytest.mark.parametrize("kind, name, params", sizing.cells())
 def test_every_port_is_labelled_in_the_top_cell(kind, name, params):
     _, cell = build.draw_cell(kind, name, params)
-    assert labels(cell) == set(netlist.PORTS[kind])
+    assert labels(cell) == set(netlist.ports(kind, params))
 
 
 def test_tg_sizes_are_checked():

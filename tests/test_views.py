@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_symbol_pins_follow_the_subcircuit(kind, name, params):
     spice = netlist.subcircuit(kind, name, params)
     ports = views.ports_of(spice, name)
-    assert ports == netlist.PORTS[kind]
+    assert ports == netlist.ports(kind, params)
     pins = re.findall(r"^B 5 .*\{name=(\w+) ", views.symbol(ports, "x"), re.MULTILINE)
     assert pins == ports
 
