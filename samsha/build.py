@@ -5,7 +5,7 @@ from pathlib import Path
 import pya
 
 from samsha import kit, sizing
-from samsha.layout import guardring, tg
+from samsha.layout import caparray, guardring, tg
 
 
 def draw_cell(kind, name, params):
@@ -14,6 +14,9 @@ def draw_cell(kind, name, params):
         cell = tg.tg_cell(layout, name, tg.TgSize(params["wn"], params["wp"], params["fingers"]))
     elif kind == "guardring":
         cell = guardring.guardring_cell(layout, name, params["kind"], params["inner_width"], params["inner_height"])
+    elif kind == "caparray":
+        size = caparray.CapArraySize(params["unit"], params["bits"], tuple(params["fixed"]))
+        cell = caparray.caparray_cell(layout, name, size)
     else:
         raise ValueError(f"no generator for cell kind '{kind}'")
     return layout, cell

@@ -12,7 +12,7 @@ LAYOUT = Path(__file__).resolve().parent.parent / "samsha" / "layout"
 def labels(cell):
     found = set()
     layout = cell.layout()
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
         for shape in cell.each_shape(draw.layer_index(layout, f"{metal}.text")):
             found.add(shape.text_string)
     return found
