@@ -79,6 +79,35 @@ Guard ring
 
 The standalone cell ``guardring_ptap`` is a ptap ring around a single 1 um by 0.13 um nMOS whose body is the ring (port ring). The test transistor gives LVS a device whose body connection runs through the ring, so that LVS sees the tie.
 
+Capacitor array
+---------------
+
+``caparray`` is a grid of identical cap_cmim units drawn with the kit's cmim PCell. Its groups are binary bits first (bit i holds 2^i units) and then any fixed groups of the sizing, and each group is port bot0, bot1 and so on in that order. Every active unit's top plate is port top. The bottom plates carry the groups apart, so a code switch can be a plain nMOS from a bottom plate to vss that never carries the signal.
+
+The active units fill an inner grid that is as square as their count allows, and ``samsha.centroid`` places them. Units go in pairs that mirror each other through the grid's centre, and a group with an odd count takes the centre cell, so every group's centroid is exactly the array's centre. Pairs are handed out from the centre outwards, each to the group with the largest share of its pairs still to place, so every group spans the array. At most one group may have an odd count, and only when both grid sides are odd. The generator refuses any other set of counts.
+
+A ring of dummy units surrounds the inner grid. A dummy's top plate is tied to its own bottom plate by TopVia1 in a strip on the side away from the array, and Metal5 links join the dummies into a ring that is tied to the ptap guard ring at both top corners (port vss).
+
+TopMetal1 covers every unit it connects with 0.6 um to spare on each side, because the kit's deck flags a TopMetal1 edge closer than 0.6 um to a MIM edge, including one that crosses it. One strap a column joins the active units, and two bars in the gaps next to the dummy rows join the straps. Each active unit drops from its Metal5 rim through Via4 and Via3 to a Metal3 tab, which runs to its group's Metal2 track in the channel on its left. Every channel holds one track of every group, whether or not that column holds a unit of the group, and the tracks end on the Metal3 buses below the array, where the bot ports are labelled. The gap between units is the larger of what the tracks need and what the TopMetal1 bars need, and is the same in both axes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - use
+   * - top
+     - TopMetal1
+     - common top plate
+   * - bot0 to botK
+     - Metal3
+     - bottom plate of each group
+   * - vss
+     - Metal1
+     - dummies and the ptap guard ring
+
+The unit side must be a multiple of 10 nm within the MIM width and area rules. The schematic lists each active unit as its own instance, so that mismatch draws every unit apart, and the dummies as one instance with both plates on vss.
+
 Own layout rule
 ---------------
 

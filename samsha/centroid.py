@@ -16,6 +16,8 @@ def plan(counts):
     centre. Pairs are handed out from the centre outwards, each to the group that has the largest
     share of its pairs still to come, so that every group spans the array.
     """
+    if not counts or min(counts) < 1:
+        raise ValueError(f"groups {counts} need one unit or more each")
     total = sum(counts)
     rows, columns = shape(total)
     odd = [index for index, count in enumerate(counts) if count % 2]
