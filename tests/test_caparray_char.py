@@ -1,0 +1,187 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from samsha import capacitance, kit, netlist, sizing
+from samsha.capacitance import CapacitanceError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = sizing.load()["caparray"]
+NAMES = {"caparray_ch4": ("ch4", "bit"), "caparray_cs": ("cs", "part")}
+ARRAYS = {cell: (prefix, word, netlist.groups(SIZING[cell])) for cell, (prefix, word) in NAMES.items()}
+SIDE = SIZING["caparray_ch4"]["unit"] * 1e-6
+KIT_FILES = ["cornerCAP.lib", "capacitors_mod.lib", "capacitors_mod_mismatch.lib"]
+
+
+# hand calculation
+
+def test_both_arrays_share_one_unit():
+    assert len({params["unit"] for params in SIZING.values()}) == 1
+
+
+def test_unit_matches_the_pcell_specification():
+    rules = kit.rules()
+    area = capacitance.evaluate(rules["cmim_caspec"], {})
+    perimeter = capacitance.evaluate(rules["cmim_cpspec"], {})
+    expected = area * SIDE * SIDE + perimeter * 4 * SIDE
+    assert capacitance.capacitance(SIDE, SIDE, "typ") == pytest.approx(expected, rel=1e-12)
+
+
+def test_corner_scales_the_area_term_alone():
+    typical = capacitance.Unit(SIDE, SIDE, "typ")
+    area = typical.value("cj") * (SIDE / typical.parameters["sf"]) ** 2
+    for corner, factor in (("bcs", 0.9), ("wcs", 1.1)):
+        unit = capacitance.Unit(SIDE, SIDE, corner)
+        assert unit.corner_scaled() == {"cj": {"cap_carea"}}
+        assert unit.value("cjsw") == typical.value("cjsw")
+        assert unit.capacitance() - typical.capacitance() == pytest.approx((factor - 1) * area, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", ["typ", "bcs", "wcs"])
+def test_each_corner_and_its_mismatch_section_agree(corner):
+    nominal = capacitance.capacitance(SIDE, SIDE, corner)
+    drawn = capacitance.Unit(SIDE, SIDE, corner, mismatch=True)
+    assert drawn.capacitance() == pytest.approx(nominal, rel=1e-12)
+    assert drawn.series_ohm == pytest.approx(0.055)
+
+
+def test_temperature_follows_the_model_coefficients():
+    unit = capacitance.Unit(SIDE, SIDE, "typ")
+    assert unit.capacitance(unit.value("tnom")) == unit.capacitance()
+    assert unit.capacitance(85) > unit.capacitance() > unit.capacitance(-40)
+    assert unit.capacitance(85) / unit.capacitance() - 1 < 3e-4
+
+
+def test_unit_sigma_scales_with_the_inverse_side():
+    assert capacitance.unit_sigma(SIDE, SIDE) == pytest.approx(0.01e-6 / SIDE, rel=1e-9)
+    assert capacitance.unit_sigma(2 * SIDE, 2 * SIDE) == pytest.approx(0.005e-6 / SIDE, rel=1e-9)
+
+
+def test_ratio_sigma_of_a_group():
+    unit = capacitance.unit_sigma(SIDE, SIDE)
+    assert capacitance.ratio_sigma(1, 15, SIDE, SIDE) == pytest.approx(unit * math.sqrt(14 / 15))
+    assert capacitance.ratio_sigma(8, 15, SIDE, SIDE) == pytest.approx(unit * math.sqrt(1 / 8 - 1 / 15))
+    assert capacitance.ratio_sigma(15, 15, SIDE, SIDE) == 0
+
+
+@pytest.mark.parametrize("count, total", [(0, 15), (16, 15), (1.5, 15), (1, 14.5)])
+def test_ratio_sigma_refuses_a_group_outside_the_array(count, total):
+    with pytest.raises(CapacitanceError, match="not a whole part"):
+        capacitance.ratio_sigma(count, total, SIDE, SIDE)
+
+
+def test_sides_just_past_the_kit_range_fail():
+    least, greatest = capacitance.drawable_sides()
+    assert capacitance.capacitance(least, least, "typ") > 0
+    assert capacitance.capacitance(greatest, SIDE, "typ") > 0
+    for side in (least * 0.999, greatest * 1.001, math.nan):
+        with pytest.raises(CapacitanceError, match="outside the kit's cmim sides"):
+            capacitance.capacitance(side, SIDE, "typ")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(CapacitanceError, match="no complete section cap_tt"):
+        capacitance.capacitance(SIDE, SIDE, "tt")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("55m", 0.055), ("8.11u", 8.11e-6), ("1meg", 1e6), ("0.9*1.5E-15", 1.35e-15), ("'2**3'", 8),
+    ("{-sqrt(4)}", -2), ("(mm_ok != 1 ? 0 : 1)", 1), ("agauss(1, 0.01, 1)", 1), ("1 > 2 || 3 >= 3", 1),
+])
+def test_expressions(text, value):
+    assert capacitance.evaluate(text, {"mm_ok": 1}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("40E-18x", "cannot read"), ("cap_carea", "has no value"), ("1/0", "division by zero"),
+    ("1.1*", "expected more"), ("(1", "expected \\)"), ("2 3", "cannot read past"), ("", "empty"),
+    ("sqrt(-1)", "has no value"), ("gauss(1)", "not known"),
+])
+def test_garbled_expressions_fail(text, says):
+    with pytest.raises(CapacitanceError, match=says):
+        capacitance.evaluate(text, {})
+
+
+# garbled and missing kit files
+
+@pytest.fixture
+def models(tmp_path):
+    for name in KIT_FILES:
+        shutil.copy(kit.ngspice_models_dir() / name, tmp_path)
+    return tmp_path
+
+
+def garble(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def test_copied_files_read_like_the_kit(models):
+    assert capacitance.capacitance(SIDE, SIDE, "wcs", models=models) == capacitance.capacitance(SIDE, SIDE, "wcs")
+
+
+@pytest.mark.parametrize("name, old, new, says", [
+    ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=40E-18x", "cannot read"),
+    ("capacitors_mod.lib", " CJSW=40E-18", "", "gives no cjsw"),
+    ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=40E-18 NARROW=0.1", "leaves out"),
+    ("capacitors_mod.lib", ".model cmim_core", ".model cmim_other", "0 models cmim_core"),
+    ("capacitors_mod.lib", ".subckt cap_cmim", ".subckt cap_other", "0 subcircuits cap_cmim"),
+    ("capacitors_mod.lib", "R1 PLUS 1 r=55m", "R1 PLUS 1 r=55q", "cannot read"),
+    ("capacitors_mod.lib", "R1 PLUS 1 r=55m", "R1 PLUS 1 rval=55m", "not given as r = value"),
+    ("capacitors_mod.lib", "scale=1\n.else", "scale=1 m=2\n.else", "leaves out"),
+    ("capacitors_mod.lib", "ic=ic scale=1\n.endif  \n.ends cap_cmim", "ic=ic scale=1\n.ends cap_cmim", "has no .endif"),
+    ("capacitors_mod.lib", ".if (ic>1E9)\n  C1 1 MINUS cmim_core", "  C1 1 MINUS cmim_core", "without .if"),
+    ("capacitors_mod.lib", ".if (ic>1E9)\n  C1 1 MINUS cmim_core", ".if (ic>>1E9)\n  C1 1 MINUS cmim_core", "unexpected '>'"),
+    ("cornerCAP.lib", ".param cap_carea = 1.1*1.5E-15", ".param cap_carea = 1.1*", "expected more"),
+    ("cornerCAP.lib", ".ENDL cap_wcs\n", "", "cannot read '.LIB cap_wcs_mismatch'"),
+    ("cornerCAP.lib", ".LIB cap_wcs\n", ".LIB cap_worst\n", "no complete section cap_wcs"),
+    ("cornerCAP.lib", ".include capacitors_mod.lib\n.ENDL cap_wcs", ".ENDL cap_wcs", "includes 0 files"),
+])
+def test_garbled_kit_files_fail(models, name, old, new, says):
+    garble(models / name, old, new)
+    with pytest.raises(CapacitanceError, match=says):
+        capacitance.capacitance(SIDE, SIDE, "wcs", models=models)
+
+
+DRAW = "cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
+SCALE = "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'\n.else"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (DRAW, "cap_carea_mm=1", "0 agauss draws"),
+    (DRAW, "cap_carea_mm='agauss(1, 0.01, 0)'", "has no spread"),
+    (DRAW, "cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1)'", "expected \\)"),
+    (SCALE, "scale='cap_carea_mm**2'\n.else", "not linear"),
+    (SCALE, "scale='1.1*cap_carea_mm'\n.else", "not 1"),
+    (".ENDL cap_wcs_mismatch", "", "no complete section cap_wcs_mismatch"),
+    (".ENDL cap_wcs_mismatch", ".ENDL cap_wcs", "ends as '.ENDL cap_wcs'"),
+])
+def test_garbled_mismatch_files_fail(models, old, new, says):
+    garble(models / ("cornerCAP.lib" if "ENDL" in old else "capacitors_mod_mismatch.lib"), old, new)
+    with pytest.raises(CapacitanceError, match=says):
+        capacitance.unit_sigma(SIDE, SIDE, "wcs", models=models)
+
+
+def test_bare_endl_closes_a_section(models):
+    garble(models / "cornerCAP.lib", ".ENDL cap_wcs_mismatch", ".ENDL")
+    assert capacitance.unit_sigma(SIDE, SIDE, "wcs", models=models) == capacitance.unit_sigma(SIDE, SIDE)
+
+
+@pytest.mark.parametrize("name, read", [
+    ("cornerCAP.lib", capacitance.capacitance),
+    ("cornerCAP.lib", capacitance.unit_sigma),
+    ("capacitors_mod.lib", capacitance.capacitance),
+    ("capacitors_mod_mismatch.lib", capacitance.unit_sigma),
+])
+def test_missing_kit_file_fails(models, name, read):
+    (models / name).unlink()
+    with pytest.raises(CapacitanceError, match=f"{name} is missing"):
+        read(SIDE, SIDE, "typ", models=models)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="nokit"):
+        capacitance.capacitance(SIDE, SIDE, "typ", models=tmp_path / "nokit")
