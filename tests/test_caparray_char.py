@@ -1,10 +1,15 @@
 import math
+import os
+import re
 import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
-from samsha import capacitance, kit, netlist, sizing
+from samsha import capacitance, kit, measure, netlist, sizing
 from samsha.capacitance import CapacitanceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +18,32 @@ NAMES = {"caparray_ch4": ("ch4", "bit"), "caparray_cs": ("cs", "part")}
 ARRAYS = {cell: (prefix, word, netlist.groups(SIZING[cell])) for cell, (prefix, word) in NAMES.items()}
 SIDE = SIZING["caparray_ch4"]["unit"] * 1e-6
 KIT_FILES = ["cornerCAP.lib", "capacitors_mod.lib", "capacitors_mod_mismatch.lib"]
+
+# the schematic has no wiring, so only the print precision of 7 digits separates it from the
+# hand figure, and 1e-4 still catches a missed temperature coefficient (2e-4 at 85 C)
+TOLERANCE = 1e-4
+
+# a hang guard only: one run takes about 30 ms
+TIMEOUT_SECONDS = 60
+
+# 99.9 % range of a sigma estimated from 30 samples, as in the stretch rows
+SAMPLES = 30
+SIGMA_BAND = (0.59, 1.45)
+
+
+def corners():
+    with (ROOT / "signoff" / "primitives.limits.toml").open("rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def cap_corner(corner):
+    return corner.get("cap", "typ")
+
+
+def group_counts():
+    """{figure prefix: (unit count, active units of the array)} of every bit and part."""
+    return {f"{prefix}_{word}{index}": (count, sum(counts))
+            for prefix, word, counts in ARRAYS.values() for index, count in enumerate(counts)}
 
 
 # hand calculation
@@ -185,3 +216,147 @@ def test_missing_kit_file_fails(models, name, read):
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(CapacitanceError, match="nokit"):
         capacitance.capacitance(SIDE, SIDE, "typ", models=tmp_path / "nokit")
+
+
+# bench on the schematic
+
+def ngspice(folder, section, temp, seed=None, probes=()):
+    """Run the bench in its own folder with the kit's models, the schematics and one thread."""
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit_file().read_text() + "\nset num_threads=1\n")
+    for cell in ARRAYS:
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", folder)
+
+    # the bench leaves models, temperature, seed and cells to signoff, so they are added here
+    title, *body = (ROOT / "benches" / "caparray_char.sp").read_text().splitlines()
+    header = [f".lib cornerCAP.lib {section}", f".temp {temp}", *(f".include {cell}.spice" for cell in ARRAYS)]
+    if seed is not None:
+        header.insert(0, f".option seed={seed}")
+    ending = body.index(".endc")
+    body[ending:ending] = [f"print {probe}" for probe in probes]
+    (folder / "bench.sp").write_text("\n".join([title, *header, *body]) + "\n")
+
+    environment = os.environ | {"PDK": kit.KIT_NAME, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run([program, "-b", "bench.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice exited with {done.returncode} in {folder}")
+    if errors := re.findall(r"(?im)^.*\b(?:error|warning)\b.*$", log):
+        pytest.fail(f"ngspice reported {errors[0]!r} in {folder}")
+    return log
+
+
+def unit_capacitances(log):
+    """Capacitance of one unit in F, as read from every bit, part and total of the bench."""
+    names = [f"{name}_ff" for name in group_counts()] + [f"{prefix}_total_ff" for prefix, _, _ in ARRAYS.values()]
+    values = measure.figures(log, names)
+    units = {name: values[f"{name}_ff"] / count * 1e-15 for name, (count, _) in group_counts().items()}
+    for prefix, _, counts in ARRAYS.values():
+        units[f"{prefix}_total"] = values[f"{prefix}_total_ff"] / sum(counts) * 1e-15
+    return units
+
+
+def disagreements(units, hand):
+    return [f"{name}: {value * 1e15:.5f} fF against {hand * 1e15:.5f} fF by hand"
+            for name, value in units.items() if abs(value / hand - 1) > TOLERANCE]
+
+
+@pytest.fixture(scope="module")
+def corner_logs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("caparray_char")
+    return {name: ngspice(folder / name, f"cap_{cap_corner(corner)}", corner["temp"])
+            for name, corner in corners().items()}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_unit_matches_the_hand_calculation(corner, corner_logs):
+    setting = corners()[corner]
+    hand = capacitance.capacitance(SIDE, SIDE, cap_corner(setting), setting["temp"])
+    units = unit_capacitances(corner_logs[corner])
+    assert len(units) == 10
+    assert not disagreements(units, hand)
+
+
+def test_corners_scale_the_unit(corner_logs):
+    typical, slow, fast = (unit_capacitances(corner_logs[name])["ch4_bit3"] for name in ("tt", "ss", "ff"))
+    assert slow / typical == pytest.approx(1.1, abs=0.01)
+    assert fast / typical == pytest.approx(0.9, abs=0.01)
+
+
+def test_schematic_has_no_ratio_error_and_no_top_plate_load(corner_logs):
+    for log in corner_logs.values():
+        ratios = measure.figures(log, [f"{name}_ratio_pct" for name in group_counts()])
+        assert max(map(abs, ratios.values())) < 1e-9
+        loads = measure.figures(log, [f"{prefix}_top_vss_ff" for prefix, _, _ in ARRAYS.values()])
+        assert set(loads.values()) == {0}
+
+
+def test_one_unit_just_past_the_tolerance_is_reported():
+    hand = capacitance.capacitance(SIDE, SIDE, "typ")
+    units = {"ch4_bit3": hand * (1 + 0.8 * TOLERANCE), "cs_part1": hand * (1 - 0.8 * TOLERANCE)}
+    assert not disagreements(units, hand)
+    units = {"ch4_bit3": hand * (1 + 1.2 * TOLERANCE), "cs_part1": hand * (1 - 0.8 * TOLERANCE)}
+    assert [line.split(":")[0] for line in disagreements(units, hand)] == ["ch4_bit3"]
+    units = {"ch4_bit3": hand * (1 + 0.8 * TOLERANCE), "cs_part1": hand * (1 - 1.2 * TOLERANCE)}
+    assert [line.split(":")[0] for line in disagreements(units, hand)] == ["cs_part1"]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (r"ch4_bit3_ff = \S+", "ch4_bit3_ff = nan", "not finite"),
+    (r"ch4_bit3_ff = \S+", "ch4_bit3_ff = 7.99646e+0x", "not a number"),
+    (r"ch4_bit3_ff = \S+\n", "", "ch4_bit3_ff was not printed"),
+    (r"(cs_total_ff = \S+\n)", r"\1\1", "printed 2 times"),
+])
+def test_garbled_bench_output_fails(corner_logs, old, new, says):
+    log, replaced = re.subn(old, new, corner_logs["tt"])
+    assert replaced == 1
+    with pytest.raises(measure.MeasureError, match=says):
+        unit_capacitances(log)
+
+
+def test_halved_bench_output_disagrees(corner_logs):
+    log = re.sub(r"ch4_bit0_ff = (\S+)", lambda match: f"ch4_bit0_ff = {float(match[1]) / 2:e}", corner_logs["tt"])
+    hand = capacitance.capacitance(SIDE, SIDE, "typ")
+    assert [line.split(":")[0] for line in disagreements(unit_capacitances(log), hand)] == ["ch4_bit0"]
+
+
+# mismatch
+
+def unit_instances():
+    """Probe of every active unit's capacitor, by the bench's instance names."""
+    probes = []
+    for cell, (prefix, _, _) in ARRAYS.items():
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            name = line.split()[0].lower() if line.strip() else ""
+            if re.fullmatch(r"xc\d+_\d+", name):
+                probes.append(f"@c.x{prefix}.{name}.c1[capacitance]")
+    return probes
+
+
+def test_every_unit_draws_its_own_mismatch(tmp_path):
+    probes = unit_instances()
+    assert len(probes) == sum(sum(counts) for _, _, counts in ARRAYS.values())
+    log = ngspice(tmp_path / "seed_1", "cap_typ_mismatch", 27, seed=1, probes=probes)
+    values = numpy.array([float(value) for value in re.findall(r"\[capacitance\] = (\S+)", log)])
+    assert values.size == len(probes)
+    assert numpy.unique(values).size == values.size
+    spread = values.std(ddof=1) / values.mean()
+    assert SIGMA_BAND[0] < spread / capacitance.unit_sigma(SIDE, SIDE) < SIGMA_BAND[1]
+
+
+def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path):
+    names = list(group_counts())
+    ratios = []
+    for seed in range(1, SAMPLES + 1):
+        log = ngspice(tmp_path / f"seed_{seed}", "cap_typ_mismatch", 27, seed=seed)
+        figures = measure.figures(log, [f"{name}_ratio_pct" for name in names])
+        ratios.append([figures[f"{name}_ratio_pct"] for name in names])
+    sigmas = numpy.array(ratios).std(axis=0, ddof=1)
+    for name, sigma in zip(names, sigmas):
+        hand = 100 * capacitance.ratio_sigma(*group_counts()[name], SIDE, SIDE)
+        assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{name}: {sigma:.4f} % against {hand:.4f} % by hand"
