@@ -360,3 +360,44 @@ def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path):
     for name, sigma in zip(names, sigmas):
         hand = 100 * capacitance.ratio_sigma(*group_counts()[name], SIDE, SIDE)
         assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{name}: {sigma:.4f} % against {hand:.4f} % by hand"
+
+
+# proposed rows
+
+def rows():
+    with (ROOT / "signoff" / "caparray_rows.toml").open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_rows_name_only_printed_figures(corner_logs):
+    table = rows()
+    assert [bench["deck"] for bench in table["bench"]] == ["benches/caparray_char.sp"]
+    figures = [row["figure"].split(".", 1)[1] for row in table["spec"]]
+    assert all(row["figure"].startswith("caparray_char.") for row in table["spec"])
+    measure.figures(corner_logs["tt"], sorted(set(figures)))
+
+
+def test_capacitance_rows_hold_the_hand_figure_at_every_corner():
+    counts = {name: count for name, (count, _) in group_counts().items()}
+    counts |= {f"{prefix}_total": sum(numbers) for prefix, _, numbers in ARRAYS.values()}
+    checked = 0
+    for row in rows()["spec"]:
+        name = row["figure"].split(".", 1)[1].removesuffix("_ff")
+        if row["unit"] != "fF" or name not in counts:
+            continue
+        for corner in corners().values():
+            hand = counts[name] * capacitance.capacitance(SIDE, SIDE, cap_corner(corner), corner["temp"]) * 1e15
+            assert row["min"] < hand < row["max"], f"{row['name']} at {corner['name']}: {hand:.2f} fF"
+        checked += 1
+    assert checked == len(counts)
+
+
+def test_sigma_rows_bracket_the_hand_sigma():
+    sigma_rows = [row for row in rows()["spec"] if row.get("statistic") == "sigma"]
+    assert len(sigma_rows) == len(group_counts())
+    for row in sigma_rows:
+        assert row["samples"] == SAMPLES and row["stretch"]
+        name = row["figure"].split(".", 1)[1].removesuffix("_ratio_pct")
+        hand = 100 * capacitance.ratio_sigma(*group_counts()[name], SIDE, SIDE)
+        assert row["min"] == pytest.approx(SIGMA_BAND[0] * hand, abs=1e-4)
+        assert row["max"] == pytest.approx(SIGMA_BAND[1] * hand, abs=1e-4)
