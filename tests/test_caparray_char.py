@@ -362,11 +362,16 @@ def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path):
         assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{name}: {sigma:.4f} % against {hand:.4f} % by hand"
 
 
-# proposed rows
+# sign-off rows
 
 def rows():
-    with (ROOT / "signoff" / "caparray_rows.toml").open("rb") as handle:
-        return tomllib.load(handle)
+    """The capacitor array's bench and rows of the primitives sign-off."""
+    with (ROOT / "signoff" / "primitives.toml").open("rb") as handle:
+        table = tomllib.load(handle)
+    return {
+        "bench": [bench for bench in table["bench"] if bench["name"] == "caparray_char"],
+        "spec": [row for row in table["spec"] if row["figure"].startswith("caparray_char.")],
+    }
 
 
 def test_rows_name_only_printed_figures(corner_logs):
