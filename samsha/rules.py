@@ -1,6 +1,7 @@
 import argparse
 import sys
 import traceback
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -114,9 +115,190 @@ def guard(cell):
     return failures
 
 
+# capacitor array
+
+# the conductors from the MIM top plate down to Metal1, each connected to the next
+STACK = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4",
+         "Via3", "Metal3", "Via2", "Metal2", "Via1", "Metal1")
+METALS = ("TopMetal1", "Metal5", "Metal4", "Metal3", "Metal2", "Metal1")
+
+
+@dataclass(frozen=True)
+class Unit:
+    """A MIM unit: its box in database units, the nets of its plates and the label of its bottom net.
+
+    x and y are twice the centre, so that they are integers. bottom is None when no Metal5 lies
+    under the centre, and name is empty when the bottom net has no label.
+    """
+    box: pya.Box
+    top: int
+    bottom: int | None
+    name: str
+
+    @property
+    def x(self):
+        return self.box.left + self.box.right
+
+    @property
+    def y(self):
+        return self.box.bottom + self.box.top
+
+    @property
+    def dummy(self):
+        return self.bottom == self.top
+
+
+def extract(cell):
+    """(netlist extractor, conductor regions) of the flattened cell, with every metal's text labels attached."""
+    layout = cell.layout()
+    l2n = pya.LayoutToNetlist(cell.name, layout.dbu)
+    conductors = {name: region(cell, f"{name}.drawing") for name in STACK}
+    for name, shapes in conductors.items():
+        l2n.register(shapes, name)
+        l2n.connect(shapes)
+    for upper, lower in zip(STACK, STACK[1:]):
+        l2n.connect(conductors[upper], conductors[lower])
+    for metal in METALS:
+        texts = pya.Texts(cell.begin_shapes_rec(layout.layer(*kit.layer(f"{metal}.text"))))
+        l2n.register(texts, f"{metal}.text")
+        l2n.connect(conductors[metal], texts)
+        conductors[f"{metal}.text"] = texts
+    l2n.extract_netlist()
+    return l2n, conductors
+
+
+def pitch(values):
+    """The most common step between consecutive distinct values, the smaller on a tie; 0 for one value."""
+    distinct = sorted(set(values))
+    steps = Counter(high - low for low, high in zip(distinct, distinct[1:]))
+    if not steps:
+        return 0
+    return min(steps, key=lambda step: (-steps[step], step))
+
+
+def centred(total, count, low, high, step):
+    """Whether count values summing to total have their mean within half a step of the midpoint of low and high.
+
+    2|total - count*c| <= count*step with 2c = low + high, in integers, so equality is exact and passes.
+    """
+    return abs(2 * total - count * (low + high)) <= count * step
+
+
+def arrays(units):
+    """Units chained into arrays: two units join when the gap between their boxes is at most the larger
+    unit's width in x and its height in y."""
+    parent = list(range(len(units)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, a in enumerate(units):
+        for j in range(i + 1, len(units)):
+            b = units[j].box
+            gap_x = max(a.box.left, b.left) - min(a.box.right, b.right)
+            gap_y = max(a.box.bottom, b.bottom) - min(a.box.top, b.top)
+            if gap_x <= max(a.box.width(), b.width()) and gap_y <= max(a.box.height(), b.height()):
+                parent[root(j)] = root(i)
+    groups = {}
+    for index, unit in enumerate(units):
+        groups.setdefault(root(index), []).append(unit)
+    return list(groups.values())
+
+
+def judge(cell, units, dbu):
+    """Failures of one array: unequal units, active units on its boundary, group centroids off its centre."""
+    failures = []
+
+    def fail(x, y, reason):
+        failures.append(Failure(cell.name, x * dbu / 2, y * dbu / 2, reason))
+
+    xs, ys = [unit.x for unit in units], [unit.y for unit in units]
+    step_x, step_y = pitch(xs), pitch(ys)
+    low_x, high_x, low_y, high_y = min(xs), max(xs), min(ys), max(ys)
+    centre = ((low_x + high_x) / 2, (low_y + high_y) / 2)
+
+    sizes = Counter((unit.box.width(), unit.box.height()) for unit in units)
+    if len(sizes) > 1:
+        listed = ", ".join(f"{w * dbu:.3f} x {h * dbu:.3f} um ({sizes[w, h]})" for w, h in sorted(sizes))
+        fail(*centre, f"units of unequal size in one array: {listed}")
+
+    def present(unit, dx, dy):
+        # a pitch of zero means one coordinate in that axis, so no neighbour along it
+        if dx == 0 and dy == 0:
+            return False
+        return any(4 * abs(other.x - unit.x - dx) <= step_x and 4 * abs(other.y - unit.y - dy) <= step_y
+                   for other in units)
+
+    for unit in units:
+        if unit.bottom is None:
+            fail(unit.x, unit.y, "unit has no Metal5 under its centre")
+        if unit.dummy:
+            continue
+        moves = ((step_x, 0), (-step_x, 0), (0, step_y), (0, -step_y))
+        if not all(present(unit, dx, dy) for dx, dy in moves):
+            fail(unit.x, unit.y, "unit on the array's boundary is not a dummy")
+
+    groups = {}
+    for unit in units:
+        if not unit.dummy and unit.bottom is not None:
+            groups.setdefault(unit.bottom, []).append(unit)
+    if not groups:
+        fail(*centre, "array holds no active unit")
+    for members in groups.values():
+        n = len(members)
+        total_x, total_y = sum(unit.x for unit in members), sum(unit.y for unit in members)
+        if centred(total_x, n, low_x, high_x, step_x) and centred(total_y, n, low_y, high_y, step_y):
+            continue
+        first = min(members, key=lambda unit: (unit.x, unit.y))
+        name = first.name or f"at ({first.x * dbu / 2:.3f}, {first.y * dbu / 2:.3f})"
+        off_x = (2 * total_x - n * (low_x + high_x)) * dbu / (4 * n)
+        off_y = (2 * total_y - n * (low_y + high_y)) * dbu / (4 * n)
+        fail(total_x / n, total_y / n,
+             f"centroid of group {name} is off the array's centre by ({off_x:.4f}, {off_y:.4f}) um, "
+             f"more than half a pitch ({step_x * dbu / 4:.4f}, {step_y * dbu / 4:.4f}) um")
+    return failures
+
+
+def array(cell):
+    """Every MIM array must be ringed by dummies and hold its groups' centroids at its centre.
+
+    A unit is a merged MIM rectangle. Its top net is the net of the MIM, its bottom net the net of
+    the Metal5 under its centre, and it is a dummy when the two are one net. Units chain into an
+    array when their boxes lie within one unit side of each other. In each axis the pitch is the
+    most common step between distinct unit centres, the smaller on a tie, and a neighbour is
+    present when a unit centre lies within a quarter pitch of the expected place in both axes. A
+    unit that misses any of its four neighbours is on the boundary and must be a dummy. Active
+    units are grouped by bottom net, and every group's centroid must lie within half a pitch of the
+    array's centre, the midpoint of its smallest and greatest unit centre, in each axis.
+    """
+    dbu = cell.layout().dbu
+    mim = region(cell, "MIM.drawing").merged()
+    if mim.is_empty():
+        raise LayoutError(f"{cell.name} holds no MIM")
+    l2n, conductors = extract(cell)
+    failures = []
+    units = []
+    for polygon in sorted(mim.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        box = polygon.bbox()
+        if not polygon.is_box():
+            centre = box.to_dtype(dbu).center()
+            failures.append(Failure(cell.name, centre.x, centre.y, "MIM unit is not a rectangle"))
+            continue
+        top = l2n.probe_net(conductors["MIM"], box.center())
+        bottom = l2n.probe_net(conductors["Metal5"], box.center())
+        name = bottom.name if bottom is not None else ""
+        units.append(Unit(box, top.cluster_id, None if bottom is None else bottom.cluster_id, name))
+    for members in arrays(units):
+        failures += judge(cell, members, dbu)
+    return sorted(failures, key=lambda failure: (failure.x, failure.y, failure.reason))
+
+
 # command line
 
-CHECKS = {"guard": guard}
+CHECKS = {"guard": guard, "array": array}
 
 
 def run(check, files, cell_name=None):
