@@ -59,6 +59,7 @@ update-views: views
 
 rules: gds
 	$(PYTHON) -m samsha.rules guard build/gds/*.gds
+	$(PYTHON) -m samsha.rules array build/gds/caparray_*.gds
 
 test: .venv/installed
 	$(PYTHON) -m pytest -q

@@ -225,20 +225,21 @@ def judge(cell, units, dbu):
         listed = ", ".join(f"{w * dbu:.3f} x {h * dbu:.3f} um ({sizes[w, h]})" for w, h in sorted(sizes))
         fail(*centre, f"units of unequal size in one array: {listed}")
 
-    def present(unit, dx, dy):
+    def present(unit, across, up):
         # a pitch of zero means one coordinate in that axis, so no neighbour along it
-        if dx == 0 and dy == 0:
+        if (across and not step_x) or (up and not step_y):
             return False
+        dx, dy = across * step_x, up * step_y
         return any(4 * abs(other.x - unit.x - dx) <= step_x and 4 * abs(other.y - unit.y - dy) <= step_y
                    for other in units)
 
+    directions = [(across, up) for across in (-1, 0, 1) for up in (-1, 0, 1) if (across, up) != (0, 0)]
     for unit in units:
         if unit.bottom is None:
             fail(unit.x, unit.y, "unit has no Metal5 under its centre")
         if unit.dummy:
             continue
-        moves = ((step_x, 0), (-step_x, 0), (0, step_y), (0, -step_y))
-        if not all(present(unit, dx, dy) for dx, dy in moves):
+        if not all(present(unit, across, up) for across, up in directions):
             fail(unit.x, unit.y, "unit on the array's boundary is not a dummy")
 
     groups = {}
@@ -270,7 +271,7 @@ def array(cell):
     array when their boxes lie within one unit side of each other. In each axis the pitch is the
     most common step between distinct unit centres, the smaller on a tie, and a neighbour is
     present when a unit centre lies within a quarter pitch of the expected place in both axes. A
-    unit that misses any of its four neighbours is on the boundary and must be a dummy. Active
+    unit that misses any of its eight neighbours, corners included, is on the boundary and must be a dummy. Active
     units are grouped by bottom net, and every group's centroid must lie within half a pitch of the
     array's centre, the midpoint of its smallest and greatest unit centre, in each axis.
     """

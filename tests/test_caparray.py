@@ -1,10 +1,15 @@
+import shutil
+import subprocess
+import sys
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
-from samsha import build, centroid, netlist, sizing
+from samsha import build, centroid, netlist, rules, sizing
 from samsha.layout import caparray, draw
 
+ROOT = Path(__file__).resolve().parent.parent
 ARRAYS = [entry for entry in sizing.cells() if entry[0] == "caparray"]
 
 
@@ -81,3 +86,48 @@ def test_schematic_counts_follow_the_sizing(kind, name, params):
     for index, count in enumerate(counts):
         assert sum(1 for line in text.splitlines() if line.startswith(f"XC{index}_") and f" bot{index} " in line) == count
     assert f"m={centroid.dummy_count(counts)}" in text
+
+
+# own layout rule on the drawn arrays and on the planted bugs
+
+def built(tmp_path, patch_name=None):
+    """A copy of the package, patched if asked, and the GDS of caparray_ch4 built from it."""
+    copy = tmp_path / "repo"
+    for name in ("samsha", "sizing", "tests/faults"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch_name:
+        patch = (copy / "tests/faults" / patch_name).read_text()
+        subprocess.run(["patch", "-p1"], cwd=copy, input=patch, text=True, check=True, capture_output=True)
+    result = run(copy, "samsha.build", "gds", "caparray_ch4", "--out", "gds")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def run(folder, *args):
+    return subprocess.run([sys.executable, "-m", *args], cwd=folder, text=True, capture_output=True, timeout=120)
+
+
+@pytest.mark.parametrize("kind, name, params", ARRAYS)
+def test_drawn_arrays_pass_the_rule(tmp_path, kind, name, params):
+    layout, cell = build.draw_cell(kind, name, params)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    assert rules.main(["array", str(path)]) == 0
+    assert rules.main(["guard", str(path)]) == 0
+
+
+def test_msb_off_centre_fails_the_rule(tmp_path):
+    copy = built(tmp_path, "caparray_msb_off_centre.patch")
+    result = run(copy, "samsha.rules", "array", "gds/caparray_ch4.gds")
+    assert result.returncode == 1, result.stdout + result.stderr
+    failures = [line for line in result.stdout.splitlines() if line.startswith("caparray_ch4: (")]
+    assert failures and all("centroid of group bot" in line for line in failures)
+    assert "centroid of group bot3 " in result.stdout
+
+
+def test_array_without_dummies_fails_the_rule(tmp_path):
+    copy = built(tmp_path, "caparray_no_dummies.patch")
+    result = run(copy, "samsha.rules", "array", "gds/caparray_ch4.gds")
+    assert result.returncode == 1, result.stdout + result.stderr
+    boundary = [line for line in result.stdout.splitlines() if "boundary is not a dummy" in line]
+    assert len(boundary) == 12

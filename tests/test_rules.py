@@ -241,6 +241,7 @@ def test_fault_patch_is_caught(tmp_path):
 SIDE = 4.0
 PITCH = 6.0
 CLEAN = ["DDDDDD", "D0110D", "D1001D", "DDDDDD"]
+DEEP = ["DDDDDDDD", "DDDDDDDD", "DD0110DD", "DD1001DD", "DDDDDDDD", "DDDDDDDD"]
 # four bits, every group mirrored through the centre
 BITS = ["DDDDDD", "D3213D", "D2330D", "D0332D", "D3123D", "DDDDDD"]
 
@@ -381,17 +382,18 @@ def test_group_off_by_half_a_pitch(tmp_path, capsys, axis, side, step, expected)
 
 
 @pytest.mark.parametrize("step, expected", [(-0.005, 0), (0.0, 0), (0.005, 1)], ids=["under", "equal", "over"])
-@pytest.mark.parametrize("corner", [(0, 0), (0, 5), (3, 0), (3, 5)],
+@pytest.mark.parametrize("corner", [(0, 0), (0, 7), (5, 0), (5, 7)],
                          ids=["top left", "top right", "bottom left", "bottom right"])
 @pytest.mark.parametrize("axis", ["x", "y"])
 def test_corner_dummy_moves_the_centre(tmp_path, capsys, axis, corner, step, expected):
     """A corner dummy moved outward by one pitch moves the array's centre, from its least or its greatest
-    unit centre, by half a pitch, which every group's centroid then misses by exactly that."""
+    unit centre, by half a pitch, which every group's centroid then misses by exactly that. The ring is two
+    dummies deep, so that the moved corner leaves no active unit without its eight neighbours."""
     row, column = corner
     outward = (-1 if column == 0 else 1, 1 if row == 0 else -1)
     distance = PITCH + 2 * step
     move = (outward[0] * distance, 0.0) if axis == "x" else (0.0, outward[1] * distance)
-    layout, _ = caplayout(CLEAN, moves={corner: move})
+    layout, _ = caplayout(DEEP, moves={corner: move})
     assert array_check(write(layout, tmp_path / "corner.gds")) == expected
     lines = capsys.readouterr().out.splitlines()
     if expected:
@@ -404,7 +406,7 @@ def test_corner_dummy_moves_the_centre(tmp_path, capsys, axis, corner, step, exp
 def test_active_unit_moved_by_half_a_pitch(tmp_path, sign, step, expected, request):
     """The one unit of group 0, at the centre, moved by about half a pitch.
 
-    Under the rule this cannot pass: a unit more than a quarter pitch from its place misses all four
+    Under the rule this cannot pass: a unit more than a quarter pitch from its place misses every one of its
     neighbours and is on the boundary, and at a pitch under twice the side, which chaining into one
     array needs, it meets its neighbour's MIM before it has moved half a pitch.
     """
@@ -464,10 +466,11 @@ def test_ring_with_a_dummy_missing_fails(tmp_path, capsys):
     assert "caparray: (12.000, 6.000): unit on the array's boundary is not a dummy" in capsys.readouterr().out
 
 
-def test_ring_without_a_corner_passes(tmp_path):
-    """Only the four side neighbours count, so a missing corner leaves no active unit on the boundary."""
+def test_ring_without_a_corner_fails(tmp_path, capsys):
+    """The corner dummies count too, so a missing corner leaves the active unit next to it on the boundary."""
     layout, _ = caplayout([" DDDD", "D010D", "DDDDD"])
-    assert array_check(write(layout, tmp_path / "corner.gds")) == 0
+    assert array_check(write(layout, tmp_path / "corner.gds")) == 1
+    assert "caparray: (6.000, 6.000): unit on the array's boundary is not a dummy" in capsys.readouterr().out
 
 
 # broken units
