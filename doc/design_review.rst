@@ -14,8 +14,7 @@ Each row is listed in signoff/pending until its covering test or run exists.
 The proof study (the Proof study page of the reference manual) and its tests in
 tests/test_schedule.py, tests/test_model.py and tests/test_proof.py now cover R2
 and R8, and cover R1 and R13 in part. The switch characterisation bench bears
-on R4 in part, and the guard-ring check of the own layout rule bears on none of
-the rows.
+on R4 in part, and the array check of the own layout rule covers R7.
 
 Findings of the review
 ----------------------
@@ -131,10 +130,13 @@ Findings of the review
      - medium
      - Units are grouped by the bit's bottom plate. The tolerance is half a
        unit pitch, and equality is treated the same way in every test.
-     - Not built yet. The capacitor-array check of the own layout rule will
-       carry it, with its tests and a generator patch that moves the MSB off
-       centre and must fail. The guard-ring check that exists does not touch
-       it. The row is listed in signoff/pending.
+     - Covered. The array check of the own layout rule (``python -m
+       samsha.rules array``) groups units by the net of their Metal5 bottom
+       plate. Its tests in tests/test_rules.py include this case (four bits
+       with the MSB in the left half fail) and the half-pitch edges in both
+       axes. tests/test_caparray.py and the msb_off_centre fault of the
+       primitives sign-off apply a generator patch that gives the MSB the
+       left columns of caparray_ch4, and the check fails it.
    * - R8
      - At alpha = 0.9 and alpha_o = 0.5, equation (7) of the reference paper
        (section II-C) is 7.2 dB from an exact ideal-switch model at 50 kHz,

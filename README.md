@@ -32,6 +32,8 @@ Every Python package that the project names is served by PyPI, so none is replac
 | tg_n4p8 | transmission gate | a b en enb vdd vss | nMOS 4 um, pMOS 8 um, L 0.13 um, 4 fingers |
 | tg_n12p24 | transmission gate | a b en enb vdd vss | nMOS 12 um, pMOS 24 um, L 0.13 um, 8 fingers |
 | guardring_ptap | guard ring around a test nMOS | ring d g s | 10 um by 10 um inside |
+| caparray_ch4 | capacitor array, 4 binary bits | top bot0 bot1 bot2 bot3 vss | 15 cap_cmim units of 8.11 um (1, 2, 4, 8), 20 dummies |
+| caparray_cs | capacitor array, 4 fixed parts | top bot0 bot1 bot2 bot3 vss | 12 cap_cmim units of 8.11 um (4, 2, 2, 4), 18 dummies |
 
 The sizes are set in sizing/primitives.toml. The schematics in cells/ are written from them by `python -m samsha.netlist`, never from the layout. The LEF views in lef/ and the xschem symbols in xschem/ are generated, committed, and compared with a fresh build at every sign-off. After a change to a cell, `make update-views` copies the fresh views over the committed ones.
 
