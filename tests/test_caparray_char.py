@@ -52,42 +52,26 @@ def test_both_arrays_share_one_unit():
     assert len({params["unit"] for params in SIZING.values()}) == 1
 
 
-def test_unit_matches_the_pcell_specification():
+@pytest.mark.parametrize("corner, factor", [("typ", 1.0), ("bcs", 0.9), ("wcs", 1.1)])
+def test_each_corner_matches_the_pcell_specification(corner, factor):
     rules = kit.rules()
-    area = capacitance.evaluate(rules["cmim_caspec"], {})
-    perimeter = capacitance.evaluate(rules["cmim_cpspec"], {})
-    expected = area * SIDE * SIDE + perimeter * 4 * SIDE
-    assert capacitance.capacitance(SIDE, SIDE, "typ") == pytest.approx(expected, rel=1e-12)
-
-
-def test_corner_scales_the_area_term_alone():
-    typical = capacitance.Unit(SIDE, SIDE, "typ")
-    area = typical.value("cj") * (SIDE / typical.parameters["sf"]) ** 2
-    for corner, factor in (("bcs", 0.9), ("wcs", 1.1)):
-        unit = capacitance.Unit(SIDE, SIDE, corner)
-        assert unit.corner_scaled() == {"cj": {"cap_carea"}}
-        assert unit.value("cjsw") == typical.value("cjsw")
-        assert unit.capacitance() - typical.capacitance() == pytest.approx((factor - 1) * area, rel=1e-9)
-
-
-@pytest.mark.parametrize("corner", ["typ", "bcs", "wcs"])
-def test_each_corner_and_its_mismatch_section_agree(corner):
-    nominal = capacitance.capacitance(SIDE, SIDE, corner)
-    drawn = capacitance.Unit(SIDE, SIDE, corner, mismatch=True)
-    assert drawn.capacitance() == pytest.approx(nominal, rel=1e-12)
-    assert drawn.series_ohm == pytest.approx(0.055)
+    area = capacitance.number(rules["cmim_caspec"], "cmim_caspec")
+    perimeter = capacitance.number(rules["cmim_cpspec"], "cmim_cpspec")
+    expected = factor * area * SIDE * SIDE + perimeter * 4 * SIDE
+    assert capacitance.capacitance(SIDE, SIDE, corner) == pytest.approx(expected, rel=1e-12)
 
 
 def test_temperature_follows_the_model_coefficients():
-    unit = capacitance.Unit(SIDE, SIDE, "typ")
-    assert unit.capacitance(unit.value("tnom")) == unit.capacitance()
-    assert unit.capacitance(85) > unit.capacitance() > unit.capacitance(-40)
-    assert unit.capacitance(85) / unit.capacitance() - 1 < 3e-4
+    nominal = capacitance.capacitance(SIDE, SIDE, "typ")
+    assert capacitance.capacitance(SIDE, SIDE, "typ", 27) == nominal
+    assert capacitance.capacitance(SIDE, SIDE, "typ", 85) > nominal > capacitance.capacitance(SIDE, SIDE, "typ", -40)
+    assert capacitance.capacitance(SIDE, SIDE, "typ", 85) / nominal - 1 < 3e-4
 
 
 def test_unit_sigma_scales_with_the_inverse_side():
     assert capacitance.unit_sigma(SIDE, SIDE) == pytest.approx(0.01e-6 / SIDE, rel=1e-9)
     assert capacitance.unit_sigma(2 * SIDE, 2 * SIDE) == pytest.approx(0.005e-6 / SIDE, rel=1e-9)
+    assert capacitance.unit_sigma(SIDE, SIDE, "wcs") == capacitance.unit_sigma(SIDE, SIDE)
 
 
 def test_ratio_sigma_of_a_group():
@@ -103,36 +87,42 @@ def test_ratio_sigma_refuses_a_group_outside_the_array(count, total):
         capacitance.ratio_sigma(count, total, SIDE, SIDE)
 
 
-def test_sides_just_past_the_kit_range_fail():
+@pytest.mark.parametrize("read", [capacitance.capacitance, capacitance.unit_sigma])
+def test_sides_just_past_the_kit_range_fail(read):
     least, greatest = capacitance.drawable_sides()
-    assert capacitance.capacitance(least, least, "typ") > 0
-    assert capacitance.capacitance(greatest, SIDE, "typ") > 0
+    assert read(least, least, "typ") > 0
+    assert read(greatest, SIDE, "typ") > 0
     for side in (least * 0.999, greatest * 1.001, math.nan):
         with pytest.raises(CapacitanceError, match="outside the kit's cmim sides"):
-            capacitance.capacitance(side, SIDE, "typ")
+            read(side, SIDE, "typ")
+        with pytest.raises(CapacitanceError, match="outside the kit's cmim sides"):
+            read(SIDE, side, "typ")
+
+
+@pytest.mark.parametrize("rules, says", [
+    ({"cmim_minLW": "1.14u"}, "gives no cmim_maxLW"),
+    ({"cmim_minLW": "1.14x", "cmim_maxLW": "1m"}, "'1.14x' is not a number"),
+])
+def test_garbled_side_rules_fail(monkeypatch, rules, says):
+    monkeypatch.setattr(kit, "rules", lambda: rules)
+    with pytest.raises(CapacitanceError, match=says):
+        capacitance.capacitance(SIDE, SIDE, "typ")
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(CapacitanceError, match="no complete section cap_tt"):
+    with pytest.raises(CapacitanceError, match="expected one section cap_tt, found 0"):
         capacitance.capacitance(SIDE, SIDE, "tt")
 
 
-@pytest.mark.parametrize("text, value", [
-    ("55m", 0.055), ("8.11u", 8.11e-6), ("1meg", 1e6), ("0.9*1.5E-15", 1.35e-15), ("'2**3'", 8),
-    ("{-sqrt(4)}", -2), ("(mm_ok != 1 ? 0 : 1)", 1), ("agauss(1, 0.01, 1)", 1), ("1 > 2 || 3 >= 3", 1),
-])
-def test_expressions(text, value):
-    assert capacitance.evaluate(text, {"mm_ok": 1}) == pytest.approx(value)
+@pytest.mark.parametrize("text, value", [("0.9*1.5E-15", 1.35e-15), ("40E-18", 40e-18), ("1.14u", 1.14e-6), ("27", 27)])
+def test_numbers(text, value):
+    assert capacitance.number(text, "test") == pytest.approx(value, rel=1e-15)
 
 
-@pytest.mark.parametrize("text, says", [
-    ("40E-18x", "cannot read"), ("cap_carea", "has no value"), ("1/0", "division by zero"),
-    ("1.1*", "expected more"), ("(1", "expected \\)"), ("2 3", "cannot read past"), ("", "empty"),
-    ("sqrt(-1)", "has no value"), ("gauss(1)", "not known"),
-])
-def test_garbled_expressions_fail(text, says):
-    with pytest.raises(CapacitanceError, match=says):
-        capacitance.evaluate(text, {})
+@pytest.mark.parametrize("text", ["40E-18x", "1.1*", "", "1e999", "cap_carea", "1.1+0.1", "sqrt(4)"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(CapacitanceError, match="is not a number"):
+        capacitance.number(text, "test")
 
 
 # garbled and missing kit files
@@ -152,24 +142,34 @@ def garble(path, old, new):
 
 def test_copied_files_read_like_the_kit(models):
     assert capacitance.capacitance(SIDE, SIDE, "wcs", models=models) == capacitance.capacitance(SIDE, SIDE, "wcs")
+    assert capacitance.unit_sigma(SIDE, SIDE, "wcs", models=models) == capacitance.unit_sigma(SIDE, SIDE)
+
+
+CMIM_PARAMETERS = ".param sf=1E-6\n.param ic=1E10\nR1 PLUS 1 r=55m"
+AREA = ".param cap_carea = 1.1*1.5E-15\n"
+INCLUDE = ".include capacitors_mod.lib\n"
+WCS_SECTION = f"{AREA}.param cap_cpara  = 1.1\n\n{INCLUDE}.ENDL cap_wcs\n"
 
 
 @pytest.mark.parametrize("name, old, new, says", [
-    ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=40E-18x", "cannot read"),
-    ("capacitors_mod.lib", " CJSW=40E-18", "", "gives no cjsw"),
-    ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=40E-18 NARROW=0.1", "leaves out"),
-    ("capacitors_mod.lib", ".model cmim_core", ".model cmim_other", "0 models cmim_core"),
-    ("capacitors_mod.lib", ".subckt cap_cmim", ".subckt cap_other", "0 subcircuits cap_cmim"),
-    ("capacitors_mod.lib", "R1 PLUS 1 r=55m", "R1 PLUS 1 r=55q", "cannot read"),
-    ("capacitors_mod.lib", "R1 PLUS 1 r=55m", "R1 PLUS 1 rval=55m", "not given as r = value"),
-    ("capacitors_mod.lib", "scale=1\n.else", "scale=1 m=2\n.else", "leaves out"),
-    ("capacitors_mod.lib", "ic=ic scale=1\n.endif  \n.ends cap_cmim", "ic=ic scale=1\n.ends cap_cmim", "has no .endif"),
-    ("capacitors_mod.lib", ".if (ic>1E9)\n  C1 1 MINUS cmim_core", "  C1 1 MINUS cmim_core", "without .if"),
-    ("capacitors_mod.lib", ".if (ic>1E9)\n  C1 1 MINUS cmim_core", ".if (ic>>1E9)\n  C1 1 MINUS cmim_core", "unexpected '>'"),
-    ("cornerCAP.lib", ".param cap_carea = 1.1*1.5E-15", ".param cap_carea = 1.1*", "expected more"),
-    ("cornerCAP.lib", ".ENDL cap_wcs\n", "", "cannot read '.LIB cap_wcs_mismatch'"),
-    ("cornerCAP.lib", ".LIB cap_wcs\n", ".LIB cap_worst\n", "no complete section cap_wcs"),
-    ("cornerCAP.lib", ".include capacitors_mod.lib\n.ENDL cap_wcs", ".ENDL cap_wcs", "includes 0 files"),
+    ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=40E-18x", "'40E-18x' is not a number"),
+    ("capacitors_mod.lib", "TC2=2E-9", "TC2=2E-9*", "'2E-9\\*' is not a number"),
+    ("capacitors_mod.lib", " CJSW=40E-18", "", "model cmim_core, found 0"),
+    ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=40E-18 NARROW=0.1", "model cmim_core, found 0"),
+    ("capacitors_mod.lib", "CJ=cap_carea", "CJ=1.5E-15", "model cmim_core, found 0"),
+    ("capacitors_mod.lib", ".model cmim_core", ".model cmim_other", "model cmim_core, found 0"),
+    ("capacitors_mod.lib", ".subckt cap_cmim", ".subckt cap_other", "subcircuit cap_cmim, found 0"),
+    ("capacitors_mod.lib", CMIM_PARAMETERS, CMIM_PARAMETERS.replace("1E-6", "1E-6q"), "'1E-6q' is not a number"),
+    ("capacitors_mod.lib", CMIM_PARAMETERS, CMIM_PARAMETERS.replace(".param sf=1E-6\n", ""), "sf in cap_cmim, found 0"),
+    ("capacitors_mod.lib", "l=l/sf w=w/sf scale=1\n.else", "l=l w=w scale=1\n.else", "C1 of cap_cmim is not"),
+    ("capacitors_mod.lib", "scale=1\n.else", "scale=2\n.else", "C1 of cap_cmim is not"),
+    ("capacitors_mod.lib", "scale=1\n.endif", "scale=1 m=2\n.endif", "C1 of cap_cmim is not"),
+    ("cornerCAP.lib", ".param cap_carea = 1.1*1.5E-15", ".param cap_carea = 1.1*", "'1.1\\*' is not a number"),
+    ("cornerCAP.lib", WCS_SECTION, WCS_SECTION.replace(AREA, ""), "cap_carea in cap_wcs, found 0"),
+    ("cornerCAP.lib", WCS_SECTION, WCS_SECTION.replace(INCLUDE, ""), ".include in cap_wcs, found 0"),
+    ("cornerCAP.lib", INCLUDE, ".include capacitors_other.lib\n", "capacitors_other.lib is missing"),
+    ("cornerCAP.lib", WCS_SECTION, WCS_SECTION.replace(".ENDL cap_wcs\n", ""), "section cap_wcs, found 0"),
+    ("cornerCAP.lib", ".LIB cap_wcs\n", ".LIB cap_worst\n", "section cap_wcs, found 0"),
 ])
 def test_garbled_kit_files_fail(models, name, old, new, says):
     garble(models / name, old, new)
@@ -178,27 +178,27 @@ def test_garbled_kit_files_fail(models, name, old, new, says):
 
 
 DRAW = "cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
-SCALE = "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'\n.else"
+SCALE = "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'"
+MISMATCH_PARAMETERS = ".param mm_ok=1\n.param sf=1E-6"
 
 
-@pytest.mark.parametrize("old, new, says", [
-    (DRAW, "cap_carea_mm=1", "0 agauss draws"),
-    (DRAW, "cap_carea_mm='agauss(1, 0.01, 0)'", "has no spread"),
-    (DRAW, "cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1)'", "expected \\)"),
-    (SCALE, "scale='cap_carea_mm**2'\n.else", "not linear"),
-    (SCALE, "scale='1.1*cap_carea_mm'\n.else", "not 1"),
-    (".ENDL cap_wcs_mismatch", "", "no complete section cap_wcs_mismatch"),
-    (".ENDL cap_wcs_mismatch", ".ENDL cap_wcs", "ends as '.ENDL cap_wcs'"),
+@pytest.mark.parametrize("name, old, new, says", [
+    ("capacitors_mod_mismatch.lib", DRAW, "cap_carea_mm=1", "agauss line of cap_carea_mm, found 0"),
+    ("capacitors_mod_mismatch.lib", DRAW, "cap_carea_mm='agauss(1, 0.01, 1)'", "agauss line of cap_carea_mm, found 0"),
+    ("capacitors_mod_mismatch.lib", DRAW, DRAW.replace(": 1", ": 0"), "has no spread"),
+    ("capacitors_mod_mismatch.lib", DRAW, DRAW.replace("0.01", "0.01x"), "'0.01x' is not a number"),
+    ("capacitors_mod_mismatch.lib", MISMATCH_PARAMETERS, MISMATCH_PARAMETERS.replace("=1", "=0"), "no mismatch"),
+    ("capacitors_mod_mismatch.lib", SCALE, "scale='cap_carea_mm**2'", "C1 of cap_cmim is not"),
+    ("capacitors_mod_mismatch.lib", SCALE, SCALE.replace("1e12", "1e12x"), "'1e12x' is not a number"),
+    ("capacitors_mod_mismatch.lib", f"{SCALE}\n.else", "scale=1\n.else", "C1 of cap_cmim is not"),
+    ("cornerCAP.lib", "_mismatch.lib\n.ENDL cap_wcs_mismatch", ".lib\n.ENDL cap_wcs_mismatch", "draws no mismatch"),
+    ("cornerCAP.lib", ".ENDL cap_wcs_mismatch", "", "section cap_wcs_mismatch, found 0"),
+    ("cornerCAP.lib", ".ENDL cap_wcs_mismatch", ".ENDL cap_wcs", "section cap_wcs_mismatch, found 0"),
 ])
-def test_garbled_mismatch_files_fail(models, old, new, says):
-    garble(models / ("cornerCAP.lib" if "ENDL" in old else "capacitors_mod_mismatch.lib"), old, new)
+def test_garbled_mismatch_files_fail(models, name, old, new, says):
+    garble(models / name, old, new)
     with pytest.raises(CapacitanceError, match=says):
         capacitance.unit_sigma(SIDE, SIDE, "wcs", models=models)
-
-
-def test_bare_endl_closes_a_section(models):
-    garble(models / "cornerCAP.lib", ".ENDL cap_wcs_mismatch", ".ENDL")
-    assert capacitance.unit_sigma(SIDE, SIDE, "wcs", models=models) == capacitance.unit_sigma(SIDE, SIDE)
 
 
 @pytest.mark.parametrize("name, read", [
