@@ -1,13 +1,12 @@
 import math
-import os
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
+import schematic_bench
 
 from samsha import capacitance, kit, measure, netlist, sizing
 from samsha.capacitance import CapacitanceError
@@ -22,9 +21,6 @@ KIT_FILES = ["cornerCAP.lib", "capacitors_mod.lib", "capacitors_mod_mismatch.lib
 # the schematic has no wiring, so only the print precision of 7 digits separates it from the
 # hand figure, and 1e-4 still catches a missed temperature coefficient (2e-4 at 85 C)
 TOLERANCE = 1e-4
-
-# a hang guard only: one run takes about 30 ms
-TIMEOUT_SECONDS = 60
 
 # 99.9 % range of a sigma estimated from 30 samples, as in the stretch rows
 SAMPLES = 30
@@ -222,13 +218,7 @@ def test_missing_kit_fails(tmp_path):
 
 def ngspice(folder, section, temp, seed=None, probes=()):
     """Run the bench in its own folder with the kit's models, the schematics and one thread."""
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit_file().read_text() + "\nset num_threads=1\n")
-    for cell in ARRAYS:
-        shutil.copy(ROOT / "cells" / f"{cell}.spice", folder)
 
     # the bench leaves models, temperature, seed and cells to signoff, so they are added here
     title, *body = (ROOT / "benches" / "caparray_char.sp").read_text().splitlines()
@@ -237,18 +227,9 @@ def ngspice(folder, section, temp, seed=None, probes=()):
         header.insert(0, f".option seed={seed}")
     ending = body.index(".endc")
     body[ending:ending] = [f"print {probe}" for probe in probes]
-    (folder / "bench.sp").write_text("\n".join([title, *header, *body]) + "\n")
-
-    environment = os.environ | {"PDK": kit.KIT_NAME, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run([program, "-b", "bench.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice exited with {done.returncode} in {folder}")
-    if errors := re.findall(r"(?im)^.*\b(?:error|warning)\b.*$", log):
-        pytest.fail(f"ngspice reported {errors[0]!r} in {folder}")
-    return log
+    deck = folder / "bench.sp"
+    deck.write_text("\n".join([title, *header, *body]) + "\n")
+    return schematic_bench.run(folder, deck, ARRAYS, refuse=r"\b(?:error|warning)\b")
 
 
 def unit_capacitances(log):
@@ -262,7 +243,7 @@ def unit_capacitances(log):
 
 
 def disagreements(units, hand):
-    return [f"{name}: {value * 1e15:.5f} fF against {hand * 1e15:.5f} fF by hand"
+    return [f"{name}: {value * 1e15:.5f} fF against {hand * 1e15:.5f} fF calculated"
             for name, value in units.items() if abs(value / hand - 1) > TOLERANCE]
 
 
@@ -359,7 +340,7 @@ def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path):
     sigmas = numpy.array(ratios).std(axis=0, ddof=1)
     for name, sigma in zip(names, sigmas):
         hand = 100 * capacitance.ratio_sigma(*group_counts()[name], SIDE, SIDE)
-        assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{name}: {sigma:.4f} % against {hand:.4f} % by hand"
+        assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{name}: {sigma:.4f} % against {hand:.4f} % calculated"
 
 
 # sign-off rows

@@ -165,16 +165,18 @@ def test_one_ring_does_not_cover_a_second_device(tmp_path, capsys):
 
 # unreadable input
 
-def test_missing_file_cannot_be_read(tmp_path, capsys):
-    assert check(str(tmp_path / "absent.gds")) == 2
+@pytest.mark.parametrize("name", rules.CHECKS)
+def test_missing_file_cannot_be_read(tmp_path, capsys, name):
+    assert rules.main([name, str(tmp_path / "absent.gds")]) == 2
     assert "file is missing" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("name", rules.CHECKS)
 @pytest.mark.parametrize("content", [b"", random.Random(1).randbytes(4096)], ids=["empty", "random"])
-def test_garbled_file_cannot_be_read(tmp_path, content):
+def test_garbled_file_cannot_be_read(tmp_path, content, name):
     path = tmp_path / "garbled.gds"
     path.write_bytes(content)
-    assert check(str(path)) == 2
+    assert rules.main([name, str(path)]) == 2
 
 
 def test_layout_without_cells_cannot_be_read(tmp_path, capsys):
@@ -524,18 +526,6 @@ def test_centred_takes_equality_on_either_side(total, expected):
 
 
 # unreadable input and exit codes
-
-def test_array_check_of_missing_file_cannot_run(tmp_path, capsys):
-    assert array_check(str(tmp_path / "absent.gds")) == 2
-    assert "file is missing" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("content", [b"", random.Random(1).randbytes(4096)], ids=["empty", "random"])
-def test_array_check_of_garbled_file_cannot_run(tmp_path, content):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(content)
-    assert array_check(str(path)) == 2
-
 
 def test_cell_without_mim_cannot_be_judged(tmp_path, capsys):
     layout = kit.new_layout()

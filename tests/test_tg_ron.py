@@ -1,39 +1,19 @@
-import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+import schematic_bench
 
-from samsha import kit, measure
+from samsha import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = {"tg_n4p8": "n4p8", "tg_n12p24": "n12p24"}
 STEP_OUTPUTS = {"tg_n4p8": "v(out4)", "tg_n12p24": "v(out12)"}
 TOLERANCE = 0.15
 
-# a hang guard only: both runs together take about a second
-TIMEOUT_SECONDS = 120
-
 
 def ngspice(folder, deck):
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / ".spiceinit").write_text(kit.spiceinit_file().read_text() + "\nset num_threads=1\n")
-    for cell in CELLS:
-        shutil.copy(ROOT / "cells" / f"{cell}.spice", folder)
-    environment = os.environ | {"PDK": kit.KIT_NAME, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice exited with {done.returncode} on {deck}, see {folder / 'ngspice.log'}")
-    if errors := re.findall(r"(?im)^.*\berror\b.*$", log):
-        pytest.fail(f"ngspice reported {errors[0]!r} on {deck}")
-    return log
+    return schematic_bench.run(folder, deck, CELLS)
 
 
 @pytest.fixture(scope="module")

@@ -148,7 +148,7 @@ The kit draws each cap_cmim unit on its own, with a relative sigma of 0.01 / sqr
 
    * - group
      - sigma of the ratio error, 30 samples
-     - by hand
+     - calculated
    * - ch4 bit 0
      - 0.102 %
      - 0.119 %
@@ -174,7 +174,7 @@ The kit draws each cap_cmim unit on its own, with a relative sigma of 0.01 / sqr
      - 0.053 %
      - 0.050 %
 
-Each stretch row holds its sigma between 0.59 and 1.45 times the hand figure, the 99.9 % range of a sigma estimated from 30 samples, and every group lies inside it. A sigma under that range would show units that share a draw. A ratio sigma of 0.1 % is small against the 3.3 % bandwidth sigma that the specification allows, which the shaper's own bench will measure.
+Each stretch row holds its sigma between 0.59 and 1.45 times the calculated figure, the 99.9 % range of a sigma estimated from 30 samples, and every group lies inside it. A sigma under that range would show units that share a draw. A ratio sigma of 0.1 % is small against the 3.3 % bandwidth sigma that the specification allows, which the shaper's own bench will measure.
 
 Bottom plates
 -------------
@@ -205,13 +205,13 @@ Most of it is the side coupling of neighbouring Metal2 tracks in the channels. A
 Cross-check
 -----------
 
-``samsha.capacitance`` works out one unit by hand from the kit's model files: C = CJ w l + 2 CJSW (w + l), with CJ the area coefficient of the corner's section of cornerCAP.lib and CJSW the fixed perimeter coefficient of the cmim_core model in capacitors_mod.lib, times the model's temperature coefficients. Only the area term follows the corner.
+``samsha.capacitance`` calculates one unit from the kit's model files: C = CJ w l + 2 CJSW (w + l), with CJ the area coefficient of the corner's section of cornerCAP.lib and CJSW the fixed perimeter coefficient of the cmim_core model in capacitors_mod.lib, times the model's temperature coefficients. Only the area term follows the corner.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - by hand
+     - calculated
      - schematic, bit 3 / 8
      - extraction, bit 3 / 8
    * - tt, 27 C
@@ -227,7 +227,7 @@ Cross-check
      - 90.069 fF
      - 91.57 fF
 
-tests/test_caparray_char.py runs the testbench on the schematic at the three corners and requires every group to agree with the hand figure within 1e-4. It also runs 30 fixed-seed mismatch samples on the schematic and holds each group's sigma to the same range as the stretch rows. The extraction reads 1.5 fF a unit more than the hand figure, which is the wiring between top and the bottom plates.
+tests/test_caparray_char.py runs the testbench on the schematic at the three corners and requires every group to agree with the calculated figure within 1e-4. It also runs 30 fixed-seed mismatch samples on the schematic and holds each group's sigma to the same range as the stretch rows. The extraction reads 1.5 fF a unit more than the calculated figure, which is the wiring between top and the bottom plates.
 
 Own layout rule
 ---------------
