@@ -253,7 +253,7 @@ Phase schedule and charge model
 Sign-off
 --------
 
-Two configurations are signed off by ``make check``. signoff/primitives.toml covers every drawn primitive, at the corners of the locked primitives limits, with the switch bench and the guard-ring fault. signoff/shaper.toml covers the shaper against the specification's rows, at the corners of the locked shaper limits. Both include their locked limits files, which are exact copies and never edited.
+Two configurations are signed off by ``make check``. signoff/primitives.toml covers every drawn primitive, at the corners of the locked primitives limits, with the switch and capacitor-array benches and three faults of the own layout rule (no_guardring, no_dummies and msb_off_centre). signoff/shaper.toml covers the shaper against the specification's rows, at the corners of the locked shaper limits. Both include their locked limits files, which are exact copies and never edited.
 
 signoff/pending lists every row that is not met and every cell, study, fault and review finding that is not built yet, each with its reason. A row under which nothing fails is removed once its part is built.
 

@@ -160,18 +160,18 @@ def caparray_cell(layout, name, size):
 
     # guard ring, tied to the dummy ring at both top corners
     outer_top = origin(rows - 1, 0)[1] + side + reach
-    inner = (
+    ring_inner = (
         -reach - CLEARANCE,
         buses[-1][1] - CLEARANCE,
         origin(0, columns - 1)[0] + side + reach + CLEARANCE,
         outer_top + CLEARANCE,
     )
-    ring = guardring.ring(cell, "ptap", inner)
+    ring = guardring.ring(cell, "ptap", ring_inner)
     width = guardring.ring_width()
     tie_y = draw.snap(outer_top - reach / 2)
     for column in (0, columns - 1):
         x = draw.snap(origin(0, column)[0] + side / 2)
-        draw.box(cell, "Metal1.drawing", x - 0.2, tie_y - 0.2, x + 0.2, inner[3])
+        draw.box(cell, "Metal1.drawing", x - 0.2, tie_y - 0.2, x + 0.2, ring_inner[3])
         via_stack(cell, x, tie_y, 1, 5)
 
     # ports
