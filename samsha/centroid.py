@@ -1,6 +1,14 @@
 import math
 
 
+def counts(bits, fixed=()):
+    """Unit counts of an array's groups: binary bits first (bit i holds 2^i units), then the fixed groups."""
+    found = [2**bit for bit in range(bits)] + list(fixed)
+    if not found or min(found) < 1:
+        raise ValueError(f"groups {found} need one group or more, each of one unit or more")
+    return found
+
+
 def shape(total):
     """Rows and columns of the inner grid that holds exactly total units, as square as the count allows."""
     if total < 1:

@@ -11,11 +11,7 @@ PORTS = {
 
 
 def groups(params):
-    """Unit counts of a capacitor array's bottom plates: binary bits first, then fixed groups."""
-    counts = [2**bit for bit in range(params["bits"])] + list(params["fixed"])
-    if not counts or min(counts) < 1:
-        raise ValueError(f"capacitor array groups {counts} need at least one group of one unit or more")
-    return counts
+    return centroid.counts(params["bits"], params["fixed"])
 
 
 def ports(kind, params):

@@ -41,6 +41,15 @@ def test_groups_without_a_common_centroid_fail(counts):
         centroid.plan(counts)
 
 
+def test_counts_are_bits_then_fixed_groups():
+    assert centroid.counts(4) == [1, 2, 4, 8]
+    assert centroid.counts(0, [4, 2, 2, 4]) == [4, 2, 2, 4]
+    assert centroid.counts(2, [3]) == [1, 2, 3]
+    for bits, fixed in ((0, []), (2, [0]), (1, [-1])):
+        with pytest.raises(ValueError):
+            centroid.counts(bits, fixed)
+
+
 def test_grid_is_as_square_as_the_count_allows():
     assert centroid.shape(15) == (3, 5)
     assert centroid.shape(12) == (3, 4)

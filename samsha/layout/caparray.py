@@ -30,7 +30,7 @@ class CapArraySize:
 
     @property
     def counts(self):
-        return [2**bit for bit in range(self.bits)] + list(self.fixed)
+        return centroid.counts(self.bits, self.fixed)
 
 
 def pad_size():
