@@ -106,6 +106,38 @@ def shaper(fs_mhz=10.0, phases=5, staircase=True, reset_parts=False, gap_ns=GAP_
     return Schedule(period_ns=period, phases=phases, signals=signals, exclusive=tuple(exclusive))
 
 
+def incremental_signals(index, stage=None):
+    """The name of the signal that engages incremental capacitor index, split by history capacitor where stage is given."""
+    return f"pih{index}" if stage is None else f"pih{index}h{stage}"
+
+
+def own_phase(plan, stages):
+    """plan with each history capacitor re-engaging its incremental capacitors only in its own main phase.
+
+    pihI is split into pihIhN for stages N = 1 to stages, each high only in main phase N.
+    """
+    if not 1 <= stages < plan.phases:
+        raise ScheduleError(f"{stages} history capacitors do not fit {plan.phases} main phases")
+    signals = {name: intervals for name, intervals in plan.signals.items() if not name.startswith("pih")}
+    exclusive = [group for group in plan.exclusive if not group[0].startswith("pih")]
+    for stage in range(1, stages + 1):
+        for index in range(1, HIGH_SUBPHASES):
+            signals[incremental_signals(index, stage)] = (plan.signals[incremental_signals(index)][stage - 1],)
+        exclusive.append(tuple(incremental_signals(index, stage) for index in range(1, HIGH_SUBPHASES)))
+    return Schedule(period_ns=plan.period_ns, phases=plan.phases, signals=signals, exclusive=tuple(exclusive))
+
+
+def held_to_phase_end(plan, gap_ns=GAP_NS):
+    """plan with each incremental capacitor, once engaged, held until its main phase ends."""
+    main = plan.period_ns / plan.phases
+    signals = dict(plan.signals)
+    for index in range(1, HIGH_SUBPHASES):
+        name = incremental_signals(index)
+        signals[name] = tuple((rise, (rise // main + 1) * main - gap_ns) for rise, _ in plan.signals[name])
+    exclusive = tuple(group for group in plan.exclusive if not group[0].startswith("pih"))
+    return Schedule(period_ns=plan.period_ns, phases=plan.phases, signals=signals, exclusive=exclusive)
+
+
 def first_order(fs_mhz=10.0, gap_ns=GAP_NS):
     """Two phases: ph1 shares the sampling capacitor with the history capacitor, ph2 resets it."""
     period = 1e3 / fs_mhz

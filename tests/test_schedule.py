@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from samsha.schedule import Schedule, ScheduleError, check, first_order, shaper, source
+from samsha.schedule import (Schedule, ScheduleError, check, first_order, held_to_phase_end, own_phase, shaper,
+                             source)
 
 PERIOD = 100.0
 PARTS = {"pis1": 1 / 3, "pis2": 1 / 6, "pis3": 1 / 6}
@@ -12,6 +13,8 @@ DRAWN = {
     "three phases": lambda: shaper(phases=3),
     "three phases, no staircase": lambda: shaper(phases=3, staircase=False),
     "first order": lambda: first_order(),
+    "three phases, own main phase": lambda: own_phase(shaper(phases=3, staircase=False), 2),
+    "three phases, held": lambda: held_to_phase_end(shaper(phases=3, staircase=False)),
 }
 PULSE = re.compile(r"pulse\((\S+) (\S+) (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)")
 
@@ -130,6 +133,39 @@ def test_gap_that_does_not_fit_a_staircase_subphase_raises():
 def test_reset_parts_need_the_staircase():
     with pytest.raises(ScheduleError):
         shaper(staircase=False, reset_parts=True)
+
+
+# readings of equation (7)
+
+def test_own_phase_engages_each_history_capacitor_in_its_phase():
+    plan = own_phase(shaper(phases=3, staircase=False), 2)
+    assert not {"pih1", "pih2", "pih3"} & set(plan.signals)
+    main = PERIOD / 3
+    for stage in (1, 2):
+        for index in (1, 2, 3):
+            (rise, fall), = plan.signals[f"pih{index}h{stage}"]
+            assert rise == pytest.approx(main * (stage - 1) + main / 4 * index + 0.5)
+            assert fall == pytest.approx(main * (stage - 1) + main / 4 * (index + 1) - 0.5)
+            assert plan.high(f"ph{stage}", rise + 0.1) and plan.high(f"ph{stage}", fall - 0.1)
+
+
+@pytest.mark.parametrize("stages", [0, 3])
+def test_own_phase_refuses_stages_that_do_not_fit(stages):
+    with pytest.raises(ScheduleError):
+        own_phase(shaper(phases=3, staircase=False), stages)
+
+
+def test_held_incremental_capacitors_stay_to_the_phase_end():
+    plain = shaper(phases=3, staircase=False)
+    plan = held_to_phase_end(plain)
+    main = PERIOD / 3
+    for index in (1, 2, 3):
+        for (rise, fall), (plain_rise, _) in zip(plan.signals[f"pih{index}"], plain.signals[f"pih{index}"]):
+            assert rise == plain_rise
+            assert fall == pytest.approx((rise // main + 1) * main - 0.5)
+    last = main - main / 8
+    assert all(plan.high(f"pih{index}", last) for index in (1, 2, 3))
+    assert not any(plan.high(f"pih{index}", main / 8) for index in (1, 2, 3))
 
 
 # check
