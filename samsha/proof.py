@@ -104,11 +104,21 @@ def equation3(folder, frequencies_hz, step=STEP, main_phases=60):
 
 # equations (7) and (11): second-order filters with three phases
 
-def second_order_network(local, cs, ch, cih):
+# the first sub-phase of ph2, just before pih1, where equation (7) reads v2
+MARKER_NS = 42.0
+SECOND_ORDER_PERIODS = 400
+
+
+def _engage(split):
+    """Signal of each incremental capacitor of CH1 and CH2, shared by both or split by history capacitor."""
+    return [[schedule.incremental_signals(index, stage if split else None) for index in (1, 2, 3)] for stage in (1, 2)]
+
+
+def second_order_network(local, cs, ch, cih, split=False):
     capacitors, switches = {"cs": ("bus", cs)}, []
-    for stage in (1, 2):
+    for stage, signals in zip((1, 2), _engage(split)):
         if local:
-            own_capacitors, own_switches = model.history(f"h{stage}", f"h{stage}", ch, [cih] * 3)
+            own_capacitors, own_switches = model.history(f"h{stage}", f"h{stage}", ch, [cih] * 3, signals)
         else:
             own_capacitors, own_switches = {f"ch{stage}": (f"h{stage}", ch)}, []
         capacitors.update(own_capacitors)
@@ -117,21 +127,29 @@ def second_order_network(local, cs, ch, cih):
     return model.Network(capacitors=capacitors, switches=tuple(switches))
 
 
-def second_order(folder, frequencies_hz, local, step=STEP, periods=400):
+def _second_order_run(folder, local, ch, cih, plan, split, step, periods):
+    deck = sim.render("proof/equation7.sp.j2", phases=3, local=local, cs=CS_F, ch=ch, cih=cih, engage=_engage(split),
+                      sources=_sources(plan), step=step, stop=_ns(periods * plan.period_ns),
+                      output="second_order.txt", **_packet())
+    return sim.run(deck, folder, "second_order.txt")
+
+
+def _second_order_read(data, plan, read_ns, periods, frequencies_hz):
+    """V2/Qin of a packet bench record, read once per period at read_ns."""
+    reads = numpy.arange(periods) * plan.period_ns * 1e-9 + read_ns * 1e-9
+    record = sim.sample(data["time"], data["v(h2)"], reads)
+    return measure.dtft(record, frequencies_hz, FS_HZ) / PACKET_C
+
+
+def second_order(folder, frequencies_hz, local, step=STEP, periods=SECOND_ORDER_PERIODS):
     """V2/Qin at the first sub-phase of ph2, from the bench, the paper's equation and the exact model."""
     plan = schedule.shaper(phases=3, staircase=False)
     ch, cih = _ratio_caps()
-    read_ns = 42.0
-    deck = sim.render("proof/equation7.sp.j2", phases=3, local=local, cs=CS_F, ch=ch, cih=cih,
-                      sources=_sources(plan), step=step, stop=_ns(periods * plan.period_ns),
-                      output="second_order.txt", **_packet())
-    data = sim.run(deck, folder, "second_order.txt")
-    reads = numpy.arange(periods) * plan.period_ns * 1e-9 + read_ns * 1e-9
-    record = sim.sample(data["time"], data["v(h2)"], reads)
-    bench = measure.dtft(record, frequencies_hz, FS_HZ) / PACKET_C
+    data = _second_order_run(folder, local, ch, cih, plan, False, step, periods)
+    bench = _second_order_read(data, plan, MARKER_NS, periods, frequencies_hz)
 
     network = second_order_network(local, CS_F, ch, cih)
-    exact = model.ChargeModel(network, plan, read_ns).response(frequencies_hz, "h1", "h2", [PACKET_CENTRE_NS])
+    exact = model.ChargeModel(network, plan, MARKER_NS).response(frequencies_hz, "h1", "h2", [PACKET_CENTRE_NS])
     if local:
         equation = model.equation7(frequencies_hz, FS_HZ, ALPHA, [ALPHA_O] * 3, CS_F)
         name = "equation (7)"
@@ -141,6 +159,73 @@ def second_order(folder, frequencies_hz, local, step=STEP, periods=400):
     frequencies_hz = numpy.asarray(frequencies_hz)
     return (Comparison(name, frequencies_hz, bench, equation, "V2/Qin"),
             Comparison(f"exact model, {name} bench", frequencies_hz, bench, exact, "V2/Qin"))
+
+
+# readings of equation (7), each on the circuit of its bench
+
+def _composite_caps(alpha=ALPHA, alpha_o=ALPHA_O, cs=CS_F):
+    """ch and cih that give alpha = (CH + 3 CIH)/(CH + 3 CIH + CS) and alpha_o = CIH/(CIH + CH + CS)."""
+    total = cs * alpha / (1 - alpha)
+    share = alpha_o / (1 - alpha_o)
+    ch = (total - 3 * share * cs) / (1 + 3 * share)
+    if ch <= 0:
+        raise ValueError(f"alpha = {alpha} and alpha_o = {alpha_o} leave no fixed history capacitor")
+    return ch, share * (ch + cs)
+
+
+ENGAGEMENTS = {
+    "every main phase": lambda plan: plan,
+    "own main phase": lambda plan: schedule.own_phase(plan, 2),
+    "held": schedule.held_to_phase_end,
+}
+
+READINGS = (
+    ("as stated", "every main phase", False),
+    ("incremental capacitors engaged in their own main phase only", "own main phase", False),
+    ("incremental capacitors held to the end of the main phase", "held", False),
+    ("alpha of the composite history capacitor", "every main phase", True),
+)
+
+
+def least(differences):
+    """The key whose (difference, frequency) holds the least difference, the earliest key on a tie."""
+    if not differences:
+        raise ValueError("no differences to choose from")
+    return min(sorted(differences), key=lambda key: differences[key][0])
+
+
+def equation7_readings(folder, frequencies_hz, step=STEP, periods=SECOND_ORDER_PERIODS, readings=READINGS):
+    """Largest difference of equation (7) from its bench under each reading, at the marker and at the best instant.
+
+    The best instant is the middle of the stretch, of all stretches between two edges
+    of the period, at which the difference up to the highest frequency is least.
+    """
+    frequencies_hz = numpy.asarray(frequencies_hz, dtype=float)
+    equation = model.equation7(frequencies_hz, FS_HZ, ALPHA, [ALPHA_O] * 3, CS_F)
+    results = []
+    for name, engagement, composite in readings:
+        plan = ENGAGEMENTS[engagement](schedule.shaper(phases=3, staircase=False))
+        ch, cih = _composite_caps() if composite else _ratio_caps()
+        split = engagement == "own main phase"
+        data = _second_order_run(Path(folder) / f"reading{len(results)}", True, ch, cih, plan, split, step, periods)
+
+        def difference(instant):
+            bench = _second_order_read(data, plan, instant, periods, frequencies_hz)
+            largest, index = measure.largest_difference_db(bench, equation)
+            return largest, float(frequencies_hz[index]), bench
+
+        marker_db, marker_hz, bench = difference(MARKER_NS)
+        network = second_order_network(True, CS_F, ch, cih, split)
+        exact = model.ChargeModel(network, plan, MARKER_NS).response(frequencies_hz, "h1", "h2", [PACKET_CENTRE_NS])
+        instants = {(start + end) / 2: difference((start + end) / 2)[:2] for start, end, _ in plan.intervals()}
+        best_ns = least(instants)
+        results.append({
+            "reading": name, "ch": ch, "cih": cih,
+            "marker_db": marker_db, "marker_hz": marker_hz,
+            "exact_db": measure.largest_difference_db(bench, exact)[0],
+            "best_ns": best_ns, "best_db": instants[best_ns][0], "best_hz": instants[best_ns][1],
+        })
+    return results
 
 
 # first-order filter
@@ -260,7 +345,7 @@ ATTENUATION_HZ = 3e6
 
 
 def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False):
-    """Gain at 50 kHz over gm/(Cs fs), -3 dB frequency and attenuation at 3 MHz, from the exact model."""
+    """Gain at 50 kHz over gm/(Cs fs), -3 dB frequency against DC and against 50 kHz, and attenuation at 3 MHz."""
     # a vanishing CH keeps code 0 inside the model, which needs every capacitor positive
     ch = max(ch, 1e-6 * cs)
     charge = shaper_charge(cs, ch, cih, staircase, reset_parts)
@@ -269,6 +354,7 @@ def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False):
     return {
         "gain_db": 20 * math.log10(low * cs * FS_HZ),
         "bandwidth_hz": measure.corner(response, 0.0, 1e3, FS_HZ / 2 - 1e3),
+        "bandwidth_50k_hz": measure.corner(response, GAIN_HZ, GAIN_HZ, FS_HZ / 2 - 1e3),
         "attenuation_db": 20 * math.log10(low / high),
     }
 
@@ -310,6 +396,7 @@ def write_sizing(path, table):
             f"ch = {code}",
             f"gain_db = {row['gain_db']:.3f}",
             f"bandwidth_khz = {row['bandwidth_hz'] / 1e3:.1f}",
+            f"bandwidth_50k_khz = {row['bandwidth_50k_hz'] / 1e3:.1f}",
             f"attenuation_3mhz_db = {row['attenuation_db']:.2f}",
         ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -396,6 +483,15 @@ def study(out, doc, sizing):
                                f"{20 * math.log10(abs(other) * scale):.3f}"))
     _write_csv(doc / "points.csv", ["comparison", "frequency (kHz)", "bench (dB)", "model or equation (dB)"], detail)
 
+    # equation (7) under other readings of the paper
+    readings = equation7_readings(out / "equation7_readings", frequencies[frequencies <= 1e6])
+    _write_csv(doc / "equation7_readings.csv",
+               ["reading", "CH (pF)", "CIH (pF)", "at 42 ns (dB)", "at (kHz)", "exact model at 42 ns (dB)",
+                "best read instant (ns)", "there (dB)", "at (kHz)"],
+               [(row["reading"], f"{row['ch'] * 1e12:.2f}", f"{row['cih'] * 1e12:.2f}", f"{row['marker_db']:.2f}",
+                 f"{row['marker_hz'] / 1e3:.0f}", f"{row['exact_db']:.3f}", f"{row['best_ns']:.2f}",
+                 f"{row['best_db']:.2f}", f"{row['best_hz'] / 1e3:.0f}") for row in readings])
+
     # the first-order estimate
     first_rows = []
     for ratio in (0.02, 0.05, 1 / 9, 0.2, 0.5, 1.0, 2.0):
@@ -433,10 +529,11 @@ def study(out, doc, sizing):
     # ratios, and the Cs-doubled fault
     table = code_table()
     write_sizing(sizing, table)
-    _write_csv(doc / "codes.csv", ["CIH (units)", "CH code (units)", "gain at 50 kHz (dB)", "bandwidth (kHz)",
+    _write_csv(doc / "codes.csv", ["CIH (units)", "CH code (units)", "gain at 50 kHz (dB)",
+                                   "bandwidth against DC (kHz)", "bandwidth against 50 kHz (kHz)",
                                    "attenuation at 3 MHz (dB)"],
                [(row["cih_units"], row["ch_code"], f"{row['gain_db']:.3f}", f"{row['bandwidth_hz'] / 1e3:.1f}",
-                 f"{row['attenuation_db']:.2f}") for row in table])
+                 f"{row['bandwidth_50k_hz'] / 1e3:.1f}", f"{row['attenuation_db']:.2f}") for row in table])
     doubled_bench = shaper_bench(out / "doubled", tones, 2 * cs, ch, cih)
     doubled = shaper_figures(2 * cs, ch, cih)
     nominal = shaper_figures(cs, ch, cih)
@@ -452,7 +549,10 @@ def study(out, doc, sizing):
     ]
     for label, ratios in (("nominal ratios", (cs, ch, cih)), ("first sizing of the plan", (1.0, 0.9, 1.9))):
         checks.append((f"bandwidth, {label}, equation (10) (kHz)", f"{equation10_corner(*ratios) / 1e3:.1f}"))
-        checks.append((f"bandwidth, {label}, exact model (kHz)", f"{shaper_figures(*ratios)['bandwidth_hz'] / 1e3:.1f}"))
+        figures = shaper_figures(*ratios)
+        checks.append((f"bandwidth, {label}, exact model (kHz)", f"{figures['bandwidth_hz'] / 1e3:.1f}"))
+        checks.append((f"bandwidth against 50 kHz, {label}, exact model (kHz)",
+                       f"{figures['bandwidth_50k_hz'] / 1e3:.1f}"))
     _write_csv(doc / "shaper_checks.csv", ["figure", "value"], checks)
 
     # the staircase

@@ -60,6 +60,75 @@ def test_equation7_miss_is_the_one_analysed(benches):
     assert 6.5 < at_50k < 8.0
 
 
+# equation (7) under other readings of the paper
+
+MISSES = {
+    "as stated": "20.9 dB at 355 kHz at the marker, and no read instant of the period does better",
+    "incremental capacitors engaged in their own main phase only": "21.9 dB at 398 kHz in the proof study",
+    "incremental capacitors held to the end of the main phase": "21.0 dB at 355 kHz in the proof study",
+    "alpha of the composite history capacitor": (
+        "8.3 dB at 1 MHz at the marker, and 1.0 dB at 794 kHz at best, read in the last sub-phase of ph2"),
+}
+
+
+@pytest.fixture(scope="module")
+def readings(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("readings")
+    return {row["reading"]: row for row in proof.equation7_readings(folder, FREQUENCIES)}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: equation (7), {name}: {miss}"))
+    for name, miss in MISSES.items()])
+def test_equation7_matches_its_bench_under_a_reading(readings, name):
+    row = readings[name]
+    assert min(row["marker_db"], row["best_db"]) <= proof.BOUND_DB
+
+
+def test_every_reading_is_listed():
+    assert set(MISSES) == {name for name, _, _ in proof.READINGS}
+
+
+@pytest.mark.parametrize("name", list(MISSES))
+def test_exact_model_matches_the_bench_under_every_reading(readings, name):
+    assert readings[name]["exact_db"] <= 0.1
+
+
+def test_best_instant_as_stated_lies_in_the_marker_stretch(readings):
+    row = readings["as stated"]
+    assert 33.83 < row["best_ns"] < 42.17
+    assert row["best_db"] == pytest.approx(row["marker_db"], abs=0.01)
+
+
+def test_composite_reading_keeps_both_alphas():
+    ch, cih = proof._composite_caps()
+    total = ch + 3 * cih
+    assert total / (total + proof.CS_F) == pytest.approx(proof.ALPHA, rel=1e-12)
+    assert cih / (cih + ch + proof.CS_F) == pytest.approx(proof.ALPHA_O, rel=1e-12)
+    assert (ch, cih) == pytest.approx((1.5e-12, 2.5e-12), rel=1e-12, abs=0)
+
+
+def test_composite_reading_refuses_alphas_without_a_fixed_capacitor():
+    with pytest.raises(ValueError):
+        proof._composite_caps(alpha=0.5, alpha_o=0.6)
+
+
+@pytest.mark.parametrize("differences, key", [
+    ({38.0: (20.9, 355e3), 62.5: (23.7, 708e3)}, 38.0),
+    ({38.0: (23.7, 708e3), 62.5: (20.9, 355e3)}, 62.5),
+    ({62.5: (1.0, 794e3), 38.0: (8.3, 1e6)}, 62.5),
+    ({62.5: (8.3, 1e6), 38.0: (1.0, 794e3)}, 38.0),
+    ({62.5: (1.0, 794e3), 38.0: (1.0, 1e6)}, 38.0),
+])
+def test_least_picks_the_smallest_difference(differences, key):
+    assert proof.least(differences) == key
+
+
+def test_least_refuses_nothing_to_choose():
+    with pytest.raises(ValueError):
+        proof.least({})
+
+
 def test_equation11_matches_its_bench(benches):
     equation, _ = benches["equation11"]
     assert equation.largest()[0] <= proof.BOUND_DB
@@ -126,6 +195,7 @@ def test_sizing_holds_the_models_figures():
         written = sizing["model"][label]
         figures = proof.shaper_figures(cs, written["ch"] * unit, cih)
         assert written["bandwidth_khz"] == pytest.approx(figures["bandwidth_hz"] / 1e3, abs=0.05)
+        assert written["bandwidth_50k_khz"] == pytest.approx(figures["bandwidth_50k_hz"] / 1e3, abs=0.05)
         assert written["attenuation_3mhz_db"] == pytest.approx(figures["attenuation_db"], abs=0.005)
         assert written["gain_db"] == pytest.approx(figures["gain_db"], abs=0.0005)
     assert sum(sizing["units"]["cs_parts"]) == sizing["units"]["cs"]

@@ -15,7 +15,7 @@ cs bus 0 {cs}
 {% for stage in range(1, phases) %}ch{{ stage }} h{{ stage }} 0 {ch}
 sph{{ stage }} bus h{{ stage }} ph{{ stage }} 0 ideal
 {% if local %}{% for index in range(1, 4) %}cih{{ stage }}{{ index }} h{{ stage }}i{{ index }} 0 {cih}
-sih{{ stage }}{{ index }} h{{ stage }} h{{ stage }}i{{ index }} pih{{ index }} 0 ideal
+sih{{ stage }}{{ index }} h{{ stage }} h{{ stage }}i{{ index }} {{ engage[stage - 1][index - 1] }} 0 ideal
 {% endfor %}{% endif %}{% endfor %}sreset bus 0 ph{{ phases }} 0 ideal
 
 * one charge packet into the first history capacitor
