@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,6 +13,19 @@ BENCHES = ROOT / "benches"
 
 # a hang guard only: a run that reaches it fails
 HANG_GUARD_S = 900
+
+# exact stripped lines that may stand in a good log, each with its reason
+KNOWN_WARNINGS = (
+    ("Warning: Interpolated raw file data!",
+     "The interp option writes the output on the TSTEP grid by interpolation, as the deck asked."),
+)
+
+# ngspice reports some convergence aids and failures as a note or with no prefix at all
+TROUBLE = re.compile(
+    r"\berrors?\b|\bwarnings?\b|gmin\s+stepping|source\s+stepping|timestep\s+too\s+small"
+    r"|simulation(?:\(s\))?\s+aborted|too\s+many\s+iterations",
+    re.IGNORECASE,
+)
 
 
 class SimulationError(RuntimeError):
@@ -35,6 +49,20 @@ def render(template, **values):
         raise SimulationError(f"{template}: {error}") from None
 
 
+def check_log(log, folder):
+    """Refuse an ngspice log on its first line that reports an error, an unknown warning or a convergence aid."""
+    known = {line for line, _ in KNOWN_WARNINGS}
+    lines = [line.strip() for line in log.splitlines()]
+
+    # a good run prints at least its circuit title
+    if not any(lines):
+        raise SimulationError(f"{folder}: ngspice printed nothing")
+
+    for line in lines:
+        if line not in known and TROUBLE.search(line):
+            raise SimulationError(f'{folder}: ngspice printed "{line}"')
+
+
 def run(deck, folder, output):
     """Run one deck in batch ngspice in its own folder and read the wrdata file that it writes."""
     if shutil.which("ngspice") is None:
@@ -49,14 +77,11 @@ def run(deck, folder, output):
                                 timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice did not end within {HANG_GUARD_S} s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{folder}: ngspice ended with status {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        words = line.strip().lower()
-        # ngspice drops a line it cannot read with only a warning and carries on
-        if words.startswith("error") or (words.startswith("warning") and "ignored" in words):
-            raise SimulationError(f"{folder}: {line.strip()}")
+    check_log(log, folder)
     if not target.exists():
         raise SimulationError(f"{folder}: ngspice wrote no {output}")
     try:

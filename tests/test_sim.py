@@ -84,6 +84,96 @@ def test_render_refuses_garbled_template(monkeypatch):
         sim.render("garbled.sp.j2", cs=1e-12)
 
 
+# check_log
+
+LOG = """
+Note: No compatibility mode selected!
+
+
+Circuit: rc step response, 1 ns
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+drive                                        0
+out                                          0
+vdrive#branch                                0
+
+
+No. of Data Rows : 818
+Note: Simulation executed from .control section 
+"""
+
+
+def with_line(line):
+    return LOG.replace("Using SPARSE 1.3 as Direct Linear Solver\n", f"Using SPARSE 1.3 as Direct Linear Solver\n{line}\n")
+
+
+def test_check_log_passes_an_ordinary_log():
+    sim.check_log(LOG, "rc")
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Interpolated raw file data!",
+    "  Warning: Interpolated raw file data!  ",
+    "Note: vx: has no value, DC 0 assumed",
+    "Note: Transient op finished successfully",
+])
+def test_check_log_passes(line):
+    sim.check_log(with_line(line), "rc")
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: vdrive: no DC value, transient time 0 value used",
+    "WaRnInG: vdrive: no DC value, transient time 0 value used",
+    "WARNING: Interpolated raw file data!",
+    "warning: interpolated raw file data!",
+    "Warning: Interpolated raw file data",
+    "WARNING - Interpolated raw file data!",
+    "Warning (Factor): KLU Matrix is SINGULAR",
+    "*** warning(vdrive): breakpoint in the past",
+    "Warning: singular matrix:  check node fl3",
+    "Warning: 'c1 out 0' is not a valid capacitor instance line, ignored!",
+    "Error: no such vector drive",
+    "ERROR: fatal error in ngspice, exit(1)",
+    "Simulation interrupted due to error!",
+    "PPerror: syntax error in line segment",
+    "Note: Starting dynamic gmin stepping",
+    "Dynamic gmin stepping completed",
+    "Starting source stepping",
+    'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "a"',
+    "tran simulation(s) aborted",
+    "Too many iterations without convergence",
+])
+def test_check_log_refuses(line):
+    with pytest.raises(SimulationError) as refused:
+        sim.check_log(with_line(line), "rc/step")
+    assert str(refused.value) == f'rc/step: ngspice printed "{line.strip()}"'
+
+
+def test_check_log_names_the_first_line():
+    log = with_line("Note: Starting source stepping\nWarning: source stepping failed")
+    with pytest.raises(SimulationError, match="Note: Starting source stepping"):
+        sim.check_log(log, "rc")
+
+
+@pytest.mark.parametrize("log", ["", "\n\n", "  \n"], ids=["empty", "blank_lines", "spaces"])
+def test_check_log_refuses_an_empty_log(log):
+    with pytest.raises(SimulationError, match="printed nothing"):
+        sim.check_log(log, "rc")
+
+
+def test_known_warnings_have_reasons():
+    for line, reason in sim.KNOWN_WARNINGS:
+        assert line == line.strip() and reason
+
+
 # run
 
 def test_run_rc_step(tmp_path):
