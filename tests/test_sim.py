@@ -209,6 +209,19 @@ def test_run_refuses_syntax_error(tmp_path, elements, control):
         sim.run(deck(elements, control), tmp_path, "out.txt")
 
 
+def test_run_reads_interpolated_output(tmp_path):
+    data = sim.run(deck(ELEMENTS + "\n.options interp"), tmp_path, "out.txt")
+    assert "Warning: Interpolated raw file data!" in (tmp_path / "ngspice.log").read_text()
+    assert len(data["time"]) == 801
+    assert numpy.diff(data["time"]) == pytest.approx(numpy.full(800, 0.01e-9), rel=1e-6)
+
+
+def test_run_refuses_singular_matrix(tmp_path):
+    with pytest.raises(SimulationError, match="singular matrix"):
+        sim.run(deck(ELEMENTS + "\nc2 fl fl2 1p\nc3 fl2 fl3 1p"), tmp_path, "out.txt")
+    assert (tmp_path / "out.txt").exists()
+
+
 def test_run_refuses_missing_output(tmp_path):
     with pytest.raises(SimulationError, match="wrote no out.txt"):
         sim.run(deck(write=""), tmp_path, "out.txt")
