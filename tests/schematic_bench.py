@@ -1,12 +1,11 @@
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from samsha import kit
+from samsha import kit, sim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -14,10 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_SECONDS = 120
 
 
-def run(folder, deck, cells, refuse=r"\berror\b"):
+def run(folder, deck, cells):
     """Run deck (a file in folder) in batch ngspice on the schematics of cells, with the kit's models and one thread.
 
-    The log is kept beside the deck. A run that ends badly, or whose log has a line matching refuse, fails the test.
+    The log is kept beside the deck. A run that ends badly, or whose log sim.check_log refuses, fails the test.
     """
     program = shutil.which("ngspice")
     if program is None:
@@ -32,6 +31,8 @@ def run(folder, deck, cells, refuse=r"\berror\b"):
     (folder / "ngspice.log").write_text(log)
     if done.returncode != 0:
         pytest.fail(f"ngspice exited with {done.returncode} on {deck}, see {folder / 'ngspice.log'}")
-    if errors := re.findall(rf"(?im)^.*{refuse}.*$", log):
-        pytest.fail(f"ngspice reported {errors[0]!r} on {deck}")
+    try:
+        sim.check_log(log, folder)
+    except sim.SimulationError as error:
+        pytest.fail(str(error))
     return log
