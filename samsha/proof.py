@@ -197,10 +197,14 @@ def least(differences):
 def equation7_readings(folder, frequencies_hz, step=STEP, periods=SECOND_ORDER_PERIODS, readings=READINGS):
     """Largest difference of equation (7) from its bench under each reading, at the marker and at the best instant.
 
-    The best instant is the middle of the stretch, of all stretches between two edges
-    of the period, at which the difference up to the highest frequency is least.
+    The frequencies must hold 50 kHz, where the signed difference at the marker is given
+    too. The best instant is the middle of the stretch, of all stretches between two
+    edges of the period, at which the difference up to the highest frequency is least.
     """
     frequencies_hz = numpy.asarray(frequencies_hz, dtype=float)
+    low = numpy.flatnonzero(frequencies_hz == GAIN_HZ)
+    if low.size != 1:
+        raise ValueError(f"the frequencies must hold {GAIN_HZ:g} Hz once")
     equation = model.equation7(frequencies_hz, FS_HZ, ALPHA, [ALPHA_O] * 3, CS_F)
     results = []
     for name, engagement, composite in readings:
@@ -215,13 +219,14 @@ def equation7_readings(folder, frequencies_hz, step=STEP, periods=SECOND_ORDER_P
             return largest, float(frequencies_hz[index]), bench
 
         marker_db, marker_hz, bench = difference(MARKER_NS)
+        low_db = 20 * math.log10(abs(bench[low[0]]) / abs(equation[low[0]]))
         network = second_order_network(True, CS_F, ch, cih, split)
         exact = model.ChargeModel(network, plan, MARKER_NS).response(frequencies_hz, "h1", "h2", [PACKET_CENTRE_NS])
         instants = {(start + end) / 2: difference((start + end) / 2)[:2] for start, end, _ in plan.intervals()}
         best_ns = least(instants)
         results.append({
             "reading": name, "ch": ch, "cih": cih,
-            "marker_db": marker_db, "marker_hz": marker_hz,
+            "marker_db": marker_db, "marker_hz": marker_hz, "low_db": low_db,
             "exact_db": measure.largest_difference_db(bench, exact)[0],
             "best_ns": best_ns, "best_db": instants[best_ns][0], "best_hz": instants[best_ns][1],
         })
@@ -486,10 +491,11 @@ def study(out, doc, sizing):
     # equation (7) under other readings of the paper
     readings = equation7_readings(out / "equation7_readings", frequencies[frequencies <= 1e6])
     _write_csv(doc / "equation7_readings.csv",
-               ["reading", "CH (pF)", "CIH (pF)", "at 42 ns (dB)", "at (kHz)", "exact model at 42 ns (dB)",
-                "best read instant (ns)", "there (dB)", "at (kHz)"],
+               ["reading", "CH (pF)", "CIH (pF)", "at 42 ns (dB)", "at (kHz)", "bench over equation at 50 kHz (dB)",
+                "exact model at 42 ns (dB)", "best read instant (ns)", "there (dB)", "at (kHz)"],
                [(row["reading"], f"{row['ch'] * 1e12:.2f}", f"{row['cih'] * 1e12:.2f}", f"{row['marker_db']:.2f}",
-                 f"{row['marker_hz'] / 1e3:.0f}", f"{row['exact_db']:.3f}", f"{row['best_ns']:.2f}",
+                 f"{row['marker_hz'] / 1e3:.0f}", f"{row['low_db']:+.2f}", f"{row['exact_db']:.3f}",
+                 f"{row['best_ns']:.2f}",
                  f"{row['best_db']:.2f}", f"{row['best_hz'] / 1e3:.0f}") for row in readings])
 
     # the first-order estimate

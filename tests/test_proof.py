@@ -94,6 +94,12 @@ def test_exact_model_matches_the_bench_under_every_reading(readings, name):
     assert readings[name]["exact_db"] <= 0.1
 
 
+def test_composite_reading_meets_the_low_frequency_gain(readings):
+    # alpha on the composite capacitor puts the low-frequency pole where equation (7) has it
+    assert abs(readings["alpha of the composite history capacitor"]["low_db"]) <= proof.BOUND_DB
+    assert abs(readings["as stated"]["low_db"]) > 6.0
+
+
 def test_best_instant_as_stated_lies_in_the_marker_stretch(readings):
     row = readings["as stated"]
     assert 33.83 < row["best_ns"] < 42.17
@@ -122,6 +128,13 @@ def test_composite_reading_refuses_alphas_without_a_fixed_capacitor():
 ])
 def test_least_picks_the_smallest_difference(differences, key):
     assert proof.least(differences) == key
+
+
+@pytest.mark.parametrize("frequencies", [[10e3, 100e3], [10e3, 50e3, 50e3]], ids=["without_50k", "50k_twice"])
+def test_readings_need_50k_once(tmp_path, frequencies):
+    with pytest.raises(ValueError, match="50000 Hz"):
+        proof.equation7_readings(tmp_path, frequencies)
+    assert not any(tmp_path.iterdir())
 
 
 def test_least_refuses_nothing_to_choose():
