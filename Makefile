@@ -62,7 +62,7 @@ rules: gds
 	$(PYTHON) -m samsha.rules array build/gds/caparray_*.gds
 
 test: .venv/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 check: all rules test
 	status=0; \
