@@ -553,7 +553,8 @@ def study(out, doc, sizing):
         ("bandwidth, Cs doubled, bench tones (kHz)",
          f"{measure.corner_from_points(tones[:-1], doubled_bench[1:-1], abs(doubled_bench[0])) / 1e3:.1f}"),
     ]
-    for label, ratios in (("nominal ratios", (cs, ch, cih)), ("first sizing of the plan", (1.0, 0.9, 1.9))):
+    for label, ratios in (("nominal ratios", (cs, ch, cih)), ("first sizing of the plan", (1.0, 0.9, 1.9)),
+                          ("first sizing of the plan without CH", (1.0, 0.0, 1.9))):
         checks.append((f"bandwidth, {label}, equation (10) (kHz)", f"{equation10_corner(*ratios) / 1e3:.1f}"))
         figures = shaper_figures(*ratios)
         checks.append((f"bandwidth, {label}, exact model (kHz)", f"{figures['bandwidth_hz'] / 1e3:.1f}"))
