@@ -3,7 +3,7 @@ Proof study
 
 Every capacitor ratio of the shaper comes from ``samsha.model.ChargeModel``, an exact charge-conservation model of the phase schedule with ideal switches. This page compares that model, and the z-domain equations (3), (7), (10) and (11) of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection (section II-C and II-D), with ideal-switch ngspice testbenches at fs = 10 MHz, alpha = 0.9 and alpha_o = 0.5. The bound is 0.5 dB up to 1 MHz. It also recomputes the first-order estimate, fixes the shaper's ratios and reports the staircase of the sampling capacitor.
 
-Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 911cb25, in 2 min 57 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
+Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 2fa3acd, in 2 min 32 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
 
 Phase schedule
 --------------
@@ -93,6 +93,24 @@ Equation (3), read as vn3/vn in one testbench, and equation (11) agree within 0.
 
 Equation (7) misses by up to 20.9 dB (at 355 kHz), and by 7.2 dB at 50 kHz and 16.5 dB at 1 MHz, so it fails the 0.5 dB bound. The miss is kept and listed in the tests. Its recursion for v1, the last line of equation (4), has CH1 share only with Cs, with alpha = CH/(CH + Cs). In the circuit the incremental capacitors of CH1 return the charge that they took in the previous main phase, so the history capacitance at low frequency is CH + 3 CIH (39 pF here against 9 pF) and the pole sits near Cs fs / (2 pi 40 pF), about 40 kHz, instead of near 170 kHz. The exact model, which carries that charge, agrees with the testbench within 0.03 dB, so the testbench is not the cause. The same error puts equation (10) a factor of two to five off in bandwidth (see the ratios below).
 
+Readings of equation (7)
+------------------------
+
+The miss of equation (7) was run again under other readings of the paper. Each keeps the circuit of Fig. 8(a) with ideal switches, alpha = 0.9 and alpha_o = 0.5, and each testbench is read at the marker of equation (4) (the first sub-phase of ph2, just before pih1, at 42 ns) and at the middle of every stretch of the period between two edges. The exact model of each testbench's circuit is run beside it, and agrees with it at the marker within 0.04 dB, so every figure belongs to the reading and not to the testbench.
+
+.. csv-table::
+   :file: proof/equation7_readings.csv
+   :header-rows: 1
+
+Four readings were run.
+
+1. Read instant. As stated, the best instant of the period lies in the marker's own stretch (33.8 ns to 42.2 ns) and gives the same 20.9 dB, so no instant that the marker can mean, nor any other, brings equation (7) within the bound.
+2. Own main phase. Footnote 1 of section II-B and Fig. 9 can be read to engage the incremental capacitors of a history capacitor only in the main phase that drives it. Section II-B also says that the local filtering happens continuously and irrespective of the phase, which the drawn schedule follows. This reading misses by 21.9 dB.
+3. Held to the end of the main phase. Section II-B says that each incremental capacitor joins in its own sub-phase, and does not say whether the one before it leaves. Holding each one engaged to the end of its main phase misses by 21.0 dB. The alpha_o of equation (5) each count one incremental capacitor beside CH and Cs, which fits the drawn schedule.
+4. Alpha of the composite history capacitor. Section II-B calls CH with its incremental capacitors the composite CH. With alpha = 0.9 taken on CH + 3 CIH and alpha_o = 0.5 as equation (5) defines it, Cs = 1 pF gives CH = 1.5 pF and CIH = 2.5 pF. The low-frequency pole of the testbench then sits where equation (7) puts it, and the difference at 50 kHz falls to 0.13 dB. The miss moves to high frequency, 8.3 dB at 1 MHz at the marker. Read in the last sub-phase of ph2 it is 1.0 dB at 794 kHz, still over the bound, and the marker cannot mean that instant.
+
+No faithful reading meets the 0.5 dB bound. Equation (4) carries each history voltage from one period to the next with only alpha, and each incremental node with only alpha_o, as if the exchange inside the composite capacitor left the fixed capacitor's charge unchanged. In the circuit CH and its incremental capacitors trade charge in every main phase, so the testbench has more poles, at other places, than equation (7) has. A choice of capacitors can place the slowest pole right, as the fourth reading does, but not all of them. The miss is listed in signoff/pending with its best figure, and the tests keep each reading as a strict xfail.
+
 First-order estimate
 --------------------
 
@@ -115,13 +133,17 @@ Cs is 12 units, so that its parts Cs/3, Cs/6, Cs/6 and Cs/3 are 4, 2, 2 and 4 un
    :file: proof/codes.csv
    :header-rows: 1
 
-CIH = 3 units (0.25 Cs) and CH code 5 (0.42 Cs) were chosen. This puts the nominal at 455.7 kHz with 37.5 dB at 3 MHz. A transistor-level model in the kit notes read about 13 % more bandwidth and 2.7 dB less attenuation than the exact model of the same ratios, so the nominal sits below 500 kHz to keep margin on both rows. With CIH = 2 units the code that gives the same bandwidth leaves less attenuation, and the codes near 500 kHz leave 31.5 to 33.4 dB. One code step moves the bandwidth by 6.6 % up and 5.8 % down. The CH code alone spans 286 to 652 kHz, so the bandwidth codes of 200 kHz to 1 MHz need more than the CH code.
+The bandwidth is read against the DC gain, and also against the gain at 50 kHz, where the transistor-level tf bench will read it because the ac-coupled input has no gain at DC.
+
+CIH = 3 units (0.25 Cs) and CH code 5 (0.42 Cs) were chosen. This puts the nominal at 455.7 kHz against DC (458.9 kHz against 50 kHz) with 37.5 dB at 3 MHz. A transistor-level model in the kit notes read about 13 % more bandwidth and 2.7 dB less attenuation than the exact model of the same ratios, so the nominal sits below 500 kHz to keep margin on both rows. With CIH = 2 units the code that gives the same bandwidth leaves less attenuation, and the codes near 500 kHz leave 31.5 to 33.4 dB. One code step moves the bandwidth by 6.6 % up and 5.8 % down. The CH code alone spans 286 to 652 kHz, so the bandwidth codes of 200 kHz to 1 MHz need more than the CH code.
 
 .. csv-table::
    :file: proof/shaper_checks.csv
    :header-rows: 1
 
 The testbench holds the DC gain to gm/(Cs fs) within 0.0001 dB with the corrected schedule. Doubling Cs to 24 units moves the bandwidth to 745 kHz, out of the 400 kHz to 600 kHz window. The testbench bandwidths are read between tones 50 kHz apart, in dB, and agree with the model within 0.1 kHz. Equation (10) gives 890 kHz for the chosen ratios, and 492 kHz for the plan's first sizing (CH 0.9 Cs, CIH 1.9 Cs), where the exact model gives 104 kHz.
+
+The design review read its bandwidths against the gain at 50 kHz. Read that way, the exact model gives 117.8 kHz for the plan's first sizing and 458.9 kHz at the chosen ratios, where the review gives 117.6 kHz and 458.1 kHz on a 1 kHz grid. Read against DC, the review's model gives 104.25 kHz and 454.8 kHz, against 104.4 kHz and 455.7 kHz here. The difference between the review and this study is therefore the reference of the -3 dB point.
 
 Staircase of the sampling capacitor
 -----------------------------------
@@ -139,7 +161,7 @@ As drawn, the staircase changes the rejection at fs + 100 kHz by 0.05 dB in the 
 Misses
 ------
 
-- Equation (7) misses its testbench by up to 20.9 dB, analysed above.
+- Equation (7) misses its testbench by up to 20.9 dB as stated and by 8.3 dB at best under the other readings, analysed above.
 - Worked exactly, the first-order corner at alpha = 0.9 is 167.84 kHz, which rounds to 167.8 kHz and not to 167.9 kHz, and the estimate is 5.36 % above it, not 5.3 %. Both figures are kept as listed test cases.
-- The exact model gives 104.4 kHz for the plan's first sizing, where the design review gives 117.6 kHz, and 144.7 kHz with CH removed, where the review gives 147 kHz. The difference was not traced. Both are far from 500 kHz.
+- With CH removed from the plan's first sizing the exact model gives 144.7 kHz against DC and 153.8 kHz against 50 kHz, where the design review gives 147 kHz for code zero. The review does not state the capacitance that its code zero leaves, and the difference was not traced. Both are far from 500 kHz.
 - Only one connection in which a part's charge leaves the group was run.
