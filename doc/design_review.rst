@@ -45,10 +45,18 @@ Findings of the review
        exact model within 0.1 dB of the ideal-switch shaper testbench up to
        3 MHz (0.0006 dB in the proof study), and
        test_doubled_cs_leaves_the_bandwidth_window runs the Cs-doubled ratios
-       on that testbench (745 kHz at the chosen ratios). The first sizing
-       gives 104.4 kHz in this model against the 117.6 kHz stated here. tf at
-       three corners and the Cs-doubled fault of the shaper sign-off are not
-       built yet, so the row stays in signoff/pending.
+       on that testbench (745 kHz at the chosen ratios). The review read each
+       -3 dB point against the gain at 50 kHz, while the proof study reads it
+       against the DC gain. Read against DC, the review's model gives
+       104.25 kHz for the first sizing and 454.8 kHz at the chosen ratios,
+       where the study gives 104.4 and 455.7 kHz. Read against 50 kHz, the
+       study gives 117.8 and 458.9 kHz, where the review gives 117.6 and
+       458.1 kHz on its 1 kHz grid. The code table of the study and
+       sizing/shaper.toml carry both readings, and the transistor-level tf
+       bench will read against 50 kHz because the ac-coupled input has no
+       gain at DC. tf at three corners and the Cs-doubled fault of the
+       shaper sign-off are not built yet, so the row stays in
+       signoff/pending.
    * - R2
      - pis1 to pis3 were high only inside phase 1, so the switched two thirds
        of Cs never carried charge to CH2 to CH4 and were never reset. The gain

@@ -24,7 +24,7 @@ The ratios come from the exact charge model of the phase schedule and are writte
      - 5 (code 5 of a 4-bit code)
      - the code steps one unit
 
-With ideal switches the nominal code gives 455.7 kHz and 37.5 dB of attenuation at 3 MHz, and codes 4 and 6 give 485.6 kHz and 429.4 kHz. The nominal sits below 500 kHz because switch capacitance and settling raised the bandwidth and lowered the attenuation in the transistor-level model of the kit notes. The code re-centres the bandwidth once the extracted figures are known.
+With ideal switches the nominal code gives 455.7 kHz and 37.5 dB of attenuation at 3 MHz, and codes 4 and 6 give 485.6 kHz and 429.4 kHz. These bandwidths are read against the DC gain. The transistor-level tf bench, which is not built yet, will read against the gain at 50 kHz, because the ac-coupled input has no gain at DC, and there the nominal code gives 458.9 kHz, and codes 4 and 6 give 488.6 kHz and 432.9 kHz. The nominal sits below 500 kHz because switch capacitance and settling raised the bandwidth and lowered the attenuation in the transistor-level model of the kit notes. The code re-centres the bandwidth once the extracted figures are known.
 
 Output load
 -----------
