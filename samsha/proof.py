@@ -489,14 +489,13 @@ def study(out, doc, sizing):
     _write_csv(doc / "points.csv", ["comparison", "frequency (kHz)", "bench (dB)", "model or equation (dB)"], detail)
 
     # equation (7) under other readings of the paper
-    readings = equation7_readings(out / "equation7_readings", frequencies[frequencies <= 1e6])
+    readings = equation7_readings(out / "equation7_readings", frequencies)
     _write_csv(doc / "equation7_readings.csv",
                ["reading", "CH (pF)", "CIH (pF)", "at 42 ns (dB)", "at (kHz)", "bench over equation at 50 kHz (dB)",
                 "exact model at 42 ns (dB)", "best read instant (ns)", "there (dB)", "at (kHz)"],
                [(row["reading"], f"{row['ch'] * 1e12:.2f}", f"{row['cih'] * 1e12:.2f}", f"{row['marker_db']:.2f}",
                  f"{row['marker_hz'] / 1e3:.0f}", f"{row['low_db']:+.2f}", f"{row['exact_db']:.3f}",
-                 f"{row['best_ns']:.2f}",
-                 f"{row['best_db']:.2f}", f"{row['best_hz'] / 1e3:.0f}") for row in readings])
+                 f"{row['best_ns']:.2f}", f"{row['best_db']:.2f}", f"{row['best_hz'] / 1e3:.0f}") for row in readings])
 
     # the first-order estimate
     first_rows = []
