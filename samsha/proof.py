@@ -210,7 +210,7 @@ def equation7_readings(folder, frequencies_hz, step=STEP, periods=SECOND_ORDER_P
     for name, engagement, composite in readings:
         plan = ENGAGEMENTS[engagement](schedule.shaper(phases=3, staircase=False))
         ch, cih = _composite_caps() if composite else _ratio_caps()
-        split = engagement == "own main phase"
+        split = schedule.incremental_signals(1, 1) in plan.signals
         data = _second_order_run(Path(folder) / f"reading{len(results)}", True, ch, cih, plan, split, step, periods)
 
         def difference(instant):
