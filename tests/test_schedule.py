@@ -160,9 +160,10 @@ def test_held_incremental_capacitors_stay_to_the_phase_end():
     plan = held_to_phase_end(plain)
     main = PERIOD / 3
     for index in (1, 2, 3):
-        for (rise, fall), (plain_rise, _) in zip(plan.signals[f"pih{index}"], plain.signals[f"pih{index}"]):
+        pairs = zip(plan.signals[f"pih{index}"], plain.signals[f"pih{index}"])
+        for phase, ((rise, fall), (plain_rise, _)) in enumerate(pairs, start=1):
             assert rise == plain_rise
-            assert fall == pytest.approx((rise // main + 1) * main - 0.5)
+            assert fall == pytest.approx(phase * main - 0.5)
     last = main - main / 8
     assert all(plan.high(f"pih{index}", last) for index in (1, 2, 3))
     assert not any(plan.high(f"pih{index}", main / 8) for index in (1, 2, 3))
