@@ -7,7 +7,12 @@ from samsha import centroid, sizing
 PORTS = {
     "tg": ["a", "b", "en", "enb", "vdd", "vss"],
     "guardring": ["ring", "d", "g", "s"],
+    "pair": ["da", "db", "ga", "gb", "s", "b"],
+    "mirror": ["iin", "iout", "s", "b"],
+    "rppd": ["p", "n", "b"],
 }
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
 def groups(params):
@@ -32,6 +37,21 @@ def subcircuit(kind, name, params):
         lines.append(f"XMP a enb b vdd sg13_lv_pmos w={_um(params['wp'])} l=0.13u ng={fingers} m=1")
     elif kind == "guardring":
         lines.append("XMT d g s ring sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    elif kind == "pair":
+        # the dummy fingers have drain, gate and source on s, so LVS drops them and they are left out here
+        model, size = MODELS[params["model"]], f"w={_um(params['width'])} l={_um(params['length'])} ng={params['fingers']} m=1"
+        lines.append(f"XMA da ga s b {model} {size}")
+        lines.append(f"XMB db gb s b {model} {size}")
+    elif kind == "mirror":
+        model, length, ratio = MODELS[params["model"]], _um(params["length"]), params["ratio"]
+        lines.append(f"XMR iin iin s b {model} w={_um(params['width'])} l={length} ng={params['fingers']} m=1")
+        lines.append(f"XMO iout iin s b {model} w={_um(params['width'] * ratio)} l={length} ng={params['fingers'] * ratio} m=1")
+    elif kind == "rppd":
+        # one instance a segment, so that mismatch draws each on its own as in the extraction
+        count = params["segments"]
+        nodes = ["p"] + [f"n{index}" for index in range(1, count)] + ["n"]
+        for index in range(count):
+            lines.append(f"XR{index} {nodes[index]} {nodes[index + 1]} b rppd w={_um(params['width'])} l={_um(params['length'])} b=0 ps=0.18u m=1")
     elif kind == "caparray":
         # one instance a unit, so that mismatch draws each unit on its own
         side = _um(params["unit"])
