@@ -5,7 +5,7 @@ from pathlib import Path
 import pya
 
 from samsha import kit, sizing
-from samsha.layout import caparray, guardring, tg
+from samsha.layout import caparray, guardring, rppd, tg
 
 
 def draw_cell(kind, name, params):
@@ -17,6 +17,8 @@ def draw_cell(kind, name, params):
     elif kind == "caparray":
         size = caparray.CapArraySize(params["unit"], params["bits"], tuple(params["fixed"]))
         cell = caparray.caparray_cell(layout, name, size)
+    elif kind == "rppd":
+        cell = rppd.rppd_cell(layout, name, rppd.RppdSize(params["width"], params["length"], params["segments"]))
     else:
         raise ValueError(f"no generator for cell kind '{kind}'")
     return layout, cell

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from samsha import build, netlist, sizing
-from samsha.layout import draw, tg
+from samsha import build, kit, netlist, sizing
+from samsha.layout import draw, rppd, tg
 
 LAYOUT = Path(__file__).resolve().parent.parent / "samsha" / "layout"
 
@@ -30,6 +30,28 @@ def test_tg_sizes_are_checked():
     with pytest.raises(ValueError, match="1 um"):
         tg.TgSize(3.9, 8.0, 4)
     tg.TgSize(4.0, 8.0, 4)
+
+
+def test_rppd_sizes_are_checked():
+    with pytest.raises(ValueError, match="at least"):
+        rppd.RppdSize(0.495, 9.5, 4)
+    with pytest.raises(ValueError, match="at least"):
+        rppd.RppdSize(0.5, 0.495, 4)
+    with pytest.raises(ValueError, match="one segment"):
+        rppd.RppdSize(0.5, 9.5, 0)
+    with pytest.raises(ValueError, match="grid"):
+        rppd.RppdSize(0.5, 9.502, 4)
+    rppd.RppdSize(0.5, 0.5, 1)
+
+
+@pytest.mark.parametrize("segments", [1, 2, 3])
+def test_rppd_ends_are_the_free_pads(segments):
+    layout = kit.new_layout()
+    cell = rppd.rppd_cell(layout, "r", rppd.RppdSize(0.5, 2.0, segments))
+    pitch = rppd.spacing(0.5)
+    first, last = (pad for pad in draw.boxes_on(cell, "Metal1.pin") if pad[2] - pad[0] < 1.0)
+    assert last[0] - first[0] == pytest.approx((segments - 1) * pitch)
+    assert (first[1] == last[1]) == (segments % 2 == 0)
 
 
 def test_unknown_kind_fails():

@@ -163,6 +163,19 @@ def test_one_ring_does_not_cover_a_second_device(tmp_path, capsys):
     assert "pmos gate is not inside" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("name", [name for kind, name, _ in sizing.cells("primitives") if kind == "rppd"])
+def test_resistor_whose_ring_has_a_gap_fails(tmp_path, capsys, name):
+    kind, _, params = next(entry for entry in sizing.cells("primitives") if entry[1] == name)
+    layout, cell = build.draw_cell(kind, name, params)
+    extent = cell.dbbox()
+    middle = (extent.bottom + extent.top) / 2
+    cut(cell, (extent.left - 0.1, middle, extent.left + guardring.ring_width() + 0.1, middle + 0.3))
+    assert check(write(layout, tmp_path / "gap.gds")) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == f"rules: {params['segments']} failures in 1 cells"
+    assert all("resistor body is not inside a closed tap ring" in line for line in lines[:-1])
+
+
 # unreadable input
 
 @pytest.mark.parametrize("name", rules.CHECKS)
