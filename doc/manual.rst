@@ -165,7 +165,7 @@ Extraction
 
 The sign-off command makes its own extraction, and its figures are the signed-off ones. The project's own extraction (scripts/extract.tcl) serves the sizing loop. It reads the GDS into Magic with the kit's technology, flattens the cell as the sign-off extraction does, extracts with every Magic option on except resistance, and writes a flat ngspice netlist with the ports of the top cell.
 
-``make pexcheck`` compares the two extractions of every cell of signoff/primitives.toml, and ``make check`` runs it after the primitives sign-off. It sums the coupling capacitance of every pair of nets in each netlist, where the sign-off extraction's pieces of a net (NET__PIECE) count as that net, and a pair found in one netlist only is read as 0 fF in the other. Each pair must agree within 10 % of the larger figure or 0.5 fF, whichever is larger. A missing or unreadable netlist fails the check. Nothing of either extraction is committed.
+``make pexcheck`` compares the two extractions of every cell of signoff/primitives.toml, and ``make check`` runs it after the primitives sign-off. It sums the coupling capacitance of every pair of nets in each netlist, where the sign-off extraction's pieces of a net (NET__PIECE) count as that net, and a pair found in one netlist only is read as 0 fF in the other. The two extractions name the inner nets of a cell differently (the nodes between the segments of a resistor, for example), so every net that is no port of the subcircuit is read as one net, (inner), and the coupling between two different inner nets is summed under the pair (inner) (inner). Each pair must agree within 10 % of the larger figure or 0.5 fF, whichever is larger. A missing or unreadable netlist fails the check. Nothing of either extraction is committed.
 
 The first version of the script turned every option off with ``extract no all`` and turned capacitance, coupling and local files back on. The coupling it wrote was far too large, for example 71.37 fF between a and b of tg_n4p8 against 2.06 fF from the sign-off extraction, while the pair en and enb agreed at 7.46 aF. The tries on tg_n4p8 below located the cause. The large figures were already in the .ext file, so ext2spice was not the cause.
 

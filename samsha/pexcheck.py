@@ -7,6 +7,7 @@ from pathlib import Path
 
 RELATIVE = 0.10
 ABSOLUTE_FF = 0.5
+INNER = "(inner)"
 
 # spice scale letters, in fF; case does not matter, so 1F is a femtofarad as in spice
 SCALE = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
@@ -51,7 +52,9 @@ def coupling(path, pieces=False):
     """Total capacitance between each pair of nets of a netlist, in fF, keyed by the sorted pair.
 
     With pieces, a node named NET__PIECE counts as NET, which is how the sign-off extraction
-    names the pieces of a net. Capacitance within one net is dropped.
+    names the pieces of a net. Capacitance within one net is dropped. A net that is no port of the
+    subcircuit counts as INNER, because the two extractions name such nets differently, and
+    capacitance between two different inner nets is kept under the pair (INNER, INNER).
     """
     path = Path(path)
     if not path.is_file():
@@ -65,12 +68,14 @@ def coupling(path, pieces=False):
 
     totals = {}
     subcircuits = 0
+    ports = set()
     for number, line in lines:
         words = line.split("$")[0].split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             subcircuits += 1
+            ports = set(words[2:])
             continue
         if words[0][0] not in "cC":
             continue
@@ -87,6 +92,7 @@ def coupling(path, pieces=False):
             raise NetlistError(f"{path}: line {number}: negative capacitance {words[3]}")
         if first == second:
             continue
+        first, second = (net if net in ports else INNER for net in (first, second))
         key = tuple(sorted((first, second)))
         totals[key] = totals.get(key, 0.0) + value
 

@@ -49,6 +49,24 @@ def test_own_netlist_sums_both_orders_of_a_pair():
     assert coupling(CASES / "own" / "switch.spice")[("a", "b")] == pytest.approx(2.5561)
 
 
+@pytest.mark.parametrize("side, pieces", [("own", False), ("signoff", True)])
+def test_nets_that_are_no_port_count_as_one_inner_net(side, pieces):
+    totals = coupling(CASES / side / "resistor.spice", pieces=pieces)
+    assert totals == pytest.approx({("(inner)", "b"): 1.5, ("(inner)", "(inner)"): 0.02,
+                                    ("b", "p"): 0.12, ("(inner)", "n"): 0.03})
+
+
+def test_inner_nets_of_both_extractions_agree():
+    pairs = compare(coupling(CASES / "own" / "resistor.spice"),
+                    coupling(CASES / "signoff" / "resistor.spice", pieces=True))
+    assert all(pair.agrees for pair in pairs)
+
+
+def test_a_port_missing_from_the_subcircuit_line_is_inner(tmp_path):
+    path = write(tmp_path, ".subckt x a\nC0 a b 1f\nC1 b c 2f\n.ends\n")
+    assert coupling(path) == pytest.approx({("(inner)", "a"): 1.0, ("(inner)", "(inner)"): 2.0})
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError, match="missing"):
         coupling(tmp_path / "none.spice")
