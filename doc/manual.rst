@@ -108,6 +108,13 @@ TopMetal1 covers every unit it connects with 0.6 um to spare on each side, becau
 
 The unit side must be a multiple of 10 nm within the MIM width and area rules. The schematic lists each active unit as its own instance, so that mismatch draws every unit apart, and the dummies as one instance with both plates on vss.
 
+Bias resistor
+-------------
+
+``rppd`` is a serpentine of straight rppd segments of one width and length, in series, drawn by the kit's rppd PCell with its own segment option (SegmentConnection Serial), so that no segment is bent. Metal1 jumpers join neighbouring segments at alternate ends, and the two pads that no jumper reaches are the ports p and n. An even segment count puts both ports at the bottom of the cell. The segment pitch is the body width plus the salicide block on both sides (Sal_c) plus the largest of the salicide block spacing (Sal_b), the EXTBlock spacing (EXTB_b) and the EXTBlock spacing to the next segment's pSD (EXTB_c). A ptap ring 0.6 um clear of the PCell surrounds the resistor and is its body (port b).
+
+The schematic lists each segment as its own rppd instance without bends, so that mismatch draws every segment apart as it does on the extraction, and LVS merges the series segments. The generator refuses a width or length under the kit's rppd_minW and rppd_minL, a size off the 5 nm grid and a count under one segment.
+
 Own layout rule
 ---------------
 
