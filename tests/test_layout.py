@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from samsha import build, netlist, sizing
-from samsha.layout import draw, tg
+from samsha.layout import draw, row, tg
 
 LAYOUT = Path(__file__).resolve().parent.parent / "samsha" / "layout"
 
@@ -30,6 +30,74 @@ def test_tg_sizes_are_checked():
     with pytest.raises(ValueError, match="1 um"):
         tg.TgSize(3.9, 8.0, 4)
     tg.TgSize(4.0, 8.0, 4)
+
+
+@pytest.mark.parametrize("arguments, match", [
+    (("nmos", 8.0, 0.5, 3), "even"),
+    (("nmos", 6.0, 0.5, 4), "2 um"),
+    (("nmos", 8.1, 0.5, 4), "10 nm"),
+    (("nmos", 4.0, 0.5, 2), "both odd"),
+    (("nmos", 12.0, 0.5, 6), "both odd"),
+    (("nmos", 8.0, 0.1, 4), "minimum"),
+    (("hvnmos", 8.0, 0.5, 4), "neither"),
+])
+def test_pair_sizes_are_checked(arguments, match):
+    with pytest.raises(ValueError, match=match):
+        row.PairSize(*arguments)
+
+
+@pytest.mark.parametrize("arguments, match", [
+    (("pmos", 4.0, 1.0, 2, 1), "both odd"),
+    (("pmos", 4.0, 1.0, 2, 3), "both odd"),
+    (("pmos", 4.0, 1.0, 2, 0), "positive"),
+    (("pmos", 4.0, 1.0, 2, 2.0), "positive"),
+    (("pmos", 3.0, 1.0, 2, 4), "2 um"),
+    (("pmos", 4.0, 1.0, 1, 4), "even"),
+])
+def test_mirror_sizes_are_checked(arguments, match):
+    with pytest.raises(ValueError, match=match):
+        row.MirrorSize(*arguments)
+
+
+def test_drawn_sizes_are_accepted():
+    row.PairSize("nmos", 8.0, 0.5, 4)
+    row.PairSize("pmos", 16.0, 1.0, 8)
+    row.MirrorSize("nmos", 8.0, 1.0, 4, 1)
+    row.MirrorSize("pmos", 4.0, 1.0, 2, 4)
+
+
+# unit order
+
+@pytest.mark.parametrize("count_a, count_b, expected", [
+    (2, 2, "ABBA"),
+    (4, 4, "ABBAABBA"),
+    (1, 4, "BBABB"),
+    (2, 8, "BBABBBBABB"),
+    (2, 0, "AA"),
+])
+def test_arrangement_of_the_drawn_rows(count_a, count_b, expected):
+    assert "".join(row.arrangement(count_a, count_b)) == expected
+
+
+@pytest.mark.parametrize("count_a", range(0, 9))
+@pytest.mark.parametrize("count_b", range(1, 9))
+def test_both_centroids_lie_at_the_centre(count_a, count_b):
+    if count_a % 2 and count_b % 2:
+        with pytest.raises(ValueError, match="both odd"):
+            row.arrangement(count_a, count_b)
+        return
+    order = row.arrangement(count_a, count_b)
+    assert order == order[::-1]
+    assert order.count("A") == count_a and order.count("B") == count_b
+    centre = (len(order) - 1) / 2
+    for device, count in (("A", count_a), ("B", count_b)):
+        if count:
+            assert row.centroid(order, device) == centre
+
+
+def test_empty_row_is_refused():
+    with pytest.raises(ValueError, match="cannot arrange"):
+        row.arrangement(0, 0)
 
 
 def test_unknown_kind_fails():
