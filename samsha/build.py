@@ -5,7 +5,7 @@ from pathlib import Path
 import pya
 
 from samsha import kit, sizing
-from samsha.layout import caparray, guardring, tg
+from samsha.layout import caparray, guardring, row, tg
 
 
 def draw_cell(kind, name, params):
@@ -17,6 +17,12 @@ def draw_cell(kind, name, params):
     elif kind == "caparray":
         size = caparray.CapArraySize(params["unit"], params["bits"], tuple(params["fixed"]))
         cell = caparray.caparray_cell(layout, name, size)
+    elif kind == "pair":
+        size = row.PairSize(params["model"], params["width"], params["length"], params["fingers"])
+        cell = row.pair_cell(layout, name, size)
+    elif kind == "mirror":
+        size = row.MirrorSize(params["model"], params["width"], params["length"], params["fingers"], params["ratio"])
+        cell = row.mirror_cell(layout, name, size)
     else:
         raise ValueError(f"no generator for cell kind '{kind}'")
     return layout, cell

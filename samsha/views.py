@@ -7,7 +7,7 @@ from samsha import sizing
 
 PIN_PITCH = 20
 BODY_WIDTH = 120
-DIRECTIONS = {"en": "in", "enb": "in", "g": "in"}
+DIRECTIONS = {"en": "in", "enb": "in", "g": "in", "ga": "in", "gb": "in"}
 RIGHT_SIDE = {"b", "s", "vdd", "vss", "ring"}
 
 
