@@ -104,6 +104,26 @@ def test_ring_with_one_gap_fails(tmp_path, capsys):
     assert "nmos gate is not inside a closed tap ring" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("name, model", [
+    ("pair_n8", "nmos"), ("pair_p16", "pmos"), ("mirror_n1x1", "nmos"), ("mirror_p1x4", "pmos"),
+])
+def test_row_ring_with_one_gap_fails(tmp_path, capsys, name, model):
+    kind, _, params = next(entry for entry in sizing.cells("primitives") if entry[1] == name)
+    layout, cell = build.draw_cell(kind, name, params)
+    outer = cell.dbbox()
+    middle = outer.center().y
+
+    # the window reaches past the NWell that overhangs an ntap ring
+    cut(cell, (outer.right - guardring.ring_width() - 0.5, middle - 0.15, outer.right + 0.1, middle + 0.15))
+    assert check(write(layout, tmp_path / "gap.gds")) == 1
+
+    # every finger fails, the dummies included
+    lines = capsys.readouterr().out.splitlines()
+    gates = params["fingers"] * (1 + params.get("ratio", 1)) + 2
+    assert lines[-1] == f"rules: {gates} failures in 1 cells"
+    assert all(f"{model} gate is not inside a closed tap ring" in line for line in lines[:-1])
+
+
 @pytest.mark.parametrize("layer", ["Activ.drawing", "Metal1.drawing"])
 def test_gap_on_one_layer_fails(tmp_path, layer):
     layout, cell = ringed("gap")
