@@ -5,7 +5,7 @@ from pathlib import Path
 import pya
 
 from samsha import kit, sizing
-from samsha.layout import caparray, guardring, rppd, tg
+from samsha.layout import caparray, guardring, row, rppd, tg
 
 
 def draw_cell(kind, name, params):
@@ -19,6 +19,12 @@ def draw_cell(kind, name, params):
         cell = caparray.caparray_cell(layout, name, size)
     elif kind == "rppd":
         cell = rppd.rppd_cell(layout, name, rppd.RppdSize(params["width"], params["length"], params["segments"]))
+    elif kind == "pair":
+        size = row.PairSize(params["model"], params["width"], params["length"], params["fingers"])
+        cell = row.pair_cell(layout, name, size)
+    elif kind == "mirror":
+        size = row.MirrorSize(params["model"], params["width"], params["length"], params["fingers"], params["ratio"])
+        cell = row.mirror_cell(layout, name, size)
     else:
         raise ValueError(f"no generator for cell kind '{kind}'")
     return layout, cell
