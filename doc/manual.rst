@@ -108,6 +108,17 @@ TopMetal1 covers every unit it connects with 0.6 um to spare on each side, becau
 
 The unit side must be a multiple of 10 nm within the MIM width and area rules. The schematic lists each active unit as its own instance, so that mismatch draws every unit apart, and the dummies as one instance with both plates on vss.
 
+Pair and mirror
+---------------
+
+``pair`` and ``mirror`` are drawn by one row generator (``samsha.layout.row``). The row is a single SG13_dev transistor whose fingers are taken two at a time as units: a unit is a drain strip between two gates, and neighbouring units share their source strips. One dummy finger at each end of the row has its gate and both strips on s, so that every active finger sees the same neighbours. LVS drops the dummies as shorted devices, and the schematic leaves them out.
+
+The order of the units is mirror-symmetric about the row's centre, so that both devices have their centroid there. ``row.arrangement`` builds the first half of the row the same way where it can, which gives ABBA for a pair of two units a side, ABBAABBA for four, R O O R for a 1:1 mirror and O O R O O for a 1:4 mirror. Two devices that both have an odd unit count cannot share a centre, and the generator refuses them.
+
+Each run of neighbouring units on one gate net gets its own poly bar, contacted to Metal1. The first gate net of the row (ga, or iin in a mirror) has its Metal1 line below the row, and the second (gb) above it, so a bar never touches a gate of the other device. In a mirror the reference drains drop in Metal1 onto the iin line below. Three Metal2 buses cross the fingers at 1/6, 1/2 and 5/6 of the finger width: da, s and db in a pair, iin, s and iout in a mirror. Each finger must therefore be 2 um wide or more, and a multiple of 10 nm, because the PCell rounds other widths. A bus with one via is stretched to the minimum Metal2 area. An nMOS row sits in a ptap ring and a pMOS row in an ntap ring inside NWell, and the ring is the body (port b).
+
+The drains of the pair are matched as devices only. da spans the outer units and db the inner ones, so their bus wiring differs in length and capacitance.
+
 Bias resistor
 -------------
 
