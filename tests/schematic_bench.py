@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -36,3 +37,36 @@ def run(folder, deck, cells):
     except sim.SimulationError as error:
         pytest.fail(str(error))
     return log
+
+
+def corners():
+    """Corners of the primitives sign-off by name."""
+    with (ROOT / "signoff" / "primitives.limits.toml").open("rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def bench(folder, name, cells, corner, seed=None, control=(), edit=None):
+    """Run benches/NAME.sp at a corner of the primitives sign-off, as signoff would on the schematics.
+
+    The models, temperature, seed and vdd that signoff supplies are added, edit (a function of the
+    deck's body) may change the circuit, and control lines go at the end of the control block.
+    """
+    folder.mkdir(parents=True)
+    title, *body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    if edit is not None:
+        body = edit("\n".join(body)).splitlines()
+    ending = "_mismatch" if seed is not None else ""
+    header = [f".lib cornerMOSlv.lib mos_{corner['process']}{ending}",
+              f".lib cornerRES.lib res_{corner.get('res', 'typ')}{ending}",
+              f".temp {corner['temp']}", *(f".include {cell}.spice" for cell in cells)]
+    if seed is not None:
+        header.insert(0, f".option seed={seed}")
+
+    # the last .param wins, as in signoff's own deck
+    start = body.index(".control")
+    body[start:start] = [f".param vdd={corner['vdd']}"]
+    end = body.index(".endc")
+    body[end:end] = list(control)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([title, *header, *body]) + "\n")
+    return run(folder, deck, cells)
