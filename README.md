@@ -36,7 +36,7 @@ Every Python package that the project names is served by PyPI, so none is replac
 | caparray_cs | capacitor array, 4 fixed parts | top bot0 bot1 bot2 bot3 vss | 12 cap_cmim units of 8.11 um (4, 2, 2, 4), 18 dummies |
 | pair_n8 | interdigitated nMOS pair | da db ga gb s b | 8 um a side, L 0.5 um, 4 fingers a side, ABBA, a dummy finger at each end |
 | pair_p16 | interdigitated pMOS pair | da db ga gb s b | 16 um a side, L 1 um, 8 fingers a side, ABBAABBA, a dummy finger at each end |
-| mirror_n1x1 | nMOS current mirror 1:1 | iin iout s b | 8 um and 8 um, L 1 um, 4 fingers each, a dummy finger at each end |
+| mirror_n1x1 | nMOS current mirror 1:1 | iin iout s b | 8 um and 8 um, L 8 um, 4 fingers each, a dummy finger at each end |
 | mirror_p1x4 | pMOS current mirror 1:4 | iin iout s b | 4 um and 16 um, L 1 um, 2 and 8 fingers, a dummy finger at each end |
 | rppd_20k | rppd bias resistor | p n b | 4 straight segments of 0.5 um by 9.5 um in series |
 | rppd_200k | rppd bias resistor | p n b | 20 straight segments of 0.5 um by 19.5 um in series |
