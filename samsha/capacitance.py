@@ -1,8 +1,10 @@
 import math
 import re
+from functools import partial
 from pathlib import Path
 
-from samsha import kit
+from samsha import kit, kitfile
+from samsha.kitfile import LINES
 
 
 class CapacitanceError(ValueError):
@@ -11,7 +13,6 @@ class CapacitanceError(ValueError):
 
 # kit lines
 
-LINES = re.IGNORECASE | re.MULTILINE
 AREA = re.compile(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", LINES)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", LINES)
 MODEL = re.compile(r"^\.model\s+cmim_core\s+C\s*\(\s*TC1=(\S+)\s+TC2=(\S+)\s+TNOM=(\S+)"
@@ -24,30 +25,11 @@ MISMATCH_ON = re.compile(r"^\.param\s+mm_ok\s*=\s*(\S+)\s*$", LINES)
 DRAW = re.compile(r"^\.param\s+cap_carea_mm\s*=\s*'agauss\(1,\s*([^\s,]+),\s*"
                   r"\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*([^\s)]+)\)\)'\s*$", LINES)
 
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
-SUFFIXES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def number(text, source):
-    """Value of a number or a product of numbers (0.9*1.5E-15), with SPICE suffixes."""
-    matches = [NUMBER.fullmatch(factor.strip()) for factor in text.split("*")]
-    value = math.prod(float(match[1]) * SUFFIXES[match[2].lower()] for match in matches if match)
-    if None in matches or not math.isfinite(value):
-        raise CapacitanceError(f"{source}: '{text}' is not a number or a product of numbers")
-    return value
-
-
-def find(pattern, text, path, what):
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise CapacitanceError(f"{path}: expected one {what}, found {len(found)}")
-    return found[0]
-
-
-def read(path):
-    if not path.is_file():
-        raise CapacitanceError(f"{path} is missing")
-    return path.read_text()
+number = partial(kitfile.number, error=CapacitanceError)
+find = partial(kitfile.find, error=CapacitanceError)
+read = partial(kitfile.read, error=CapacitanceError)
 
 
 # kit files
@@ -57,8 +39,7 @@ def section(corner, models, mismatch):
     models = Path(models) if models is not None else kit.ngspice_models_dir()
     name = f"cap_{corner}_mismatch" if mismatch else f"cap_{corner}"
     path = models / "cornerCAP.lib"
-    pattern = re.compile(rf"^\.LIB\s+{re.escape(name)}\s*$(.*?)^\.ENDL\s+{re.escape(name)}\s*$", LINES | re.DOTALL)
-    body = find(pattern, read(path), path, f"section {name}")
+    body = kitfile.library_section(path, name, CapacitanceError)
     area = number(find(AREA, body, path, f"cap_carea in {name}"), path)
     included = models / find(INCLUDE, body, path, f".include in {name}")
     return area, read(included), included

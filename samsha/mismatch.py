@@ -1,8 +1,10 @@
 import math
 import re
+from functools import partial
 from pathlib import Path
 
-from samsha import capacitance, kit
+from samsha import kit, kitfile
+from samsha.kitfile import LINES
 
 
 class MismatchError(ValueError):
@@ -10,22 +12,12 @@ class MismatchError(ValueError):
 
 
 KINDS = ("nmos", "pmos")
-LINES = re.IGNORECASE | re.MULTILINE
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", LINES)
 SWITCH = r"\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*([^\s)]+)\)"
 
 
-def number(text, source):
-    try:
-        return capacitance.number(text, source)
-    except capacitance.CapacitanceError as error:
-        raise MismatchError(str(error)) from None
-
-
-def read(path):
-    if not path.is_file():
-        raise MismatchError(f"{path} is missing")
-    return path.read_text()
+number = partial(kitfile.number, error=MismatchError)
+read = partial(kitfile.read, error=MismatchError)
 
 
 def draws(kind):
@@ -44,11 +36,7 @@ def section(process, models):
     """Text of every file that the mos_<process>_mismatch section of cornerMOSlv.lib includes."""
     name = f"mos_{process}_mismatch"
     path = models / "cornerMOSlv.lib"
-    pattern = re.compile(rf"^\.LIB\s+{re.escape(name)}\s*$(.*?)^\.ENDL\s+{re.escape(name)}\s*$", LINES | re.DOTALL)
-    found = pattern.findall(read(path))
-    if len(found) != 1:
-        raise MismatchError(f"{path}: expected one section {name}, found {len(found)}")
-    included = INCLUDE.findall(found[0])
+    included = INCLUDE.findall(kitfile.library_section(path, name, MismatchError))
     if not included:
         raise MismatchError(f"{path}: section {name} includes no file")
     return [(read(models / file), models / file) for file in included]

@@ -1,9 +1,11 @@
 import math
 import re
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
-from samsha import capacitance, kit
+from samsha import kit, kitfile
+from samsha.kitfile import LINES
 
 
 class ResistanceError(ValueError):
@@ -12,7 +14,6 @@ class ResistanceError(ValueError):
 
 # kit lines
 
-LINES = re.IGNORECASE | re.MULTILINE
 SHEET = re.compile(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)\s*$", LINES)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", LINES)
 SUBCIRCUIT = re.compile(r"^\.subckt\s+rppd\s.*?^\.ends\s+rppd\s*$", LINES | re.DOTALL)
@@ -31,24 +32,9 @@ UNCOVERED = ("xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1l", "tc2l", "tc1
              "scale", "shrink")
 
 
-def number(text, source):
-    try:
-        return capacitance.number(text, source)
-    except capacitance.CapacitanceError as error:
-        raise ResistanceError(str(error)) from None
-
-
-def find(pattern, text, path, what):
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise ResistanceError(f"{path}: expected one {what}, found {len(found)}")
-    return found[0]
-
-
-def read(path):
-    if not path.is_file():
-        raise ResistanceError(f"{path} is missing")
-    return path.read_text()
+number = partial(kitfile.number, error=ResistanceError)
+find = partial(kitfile.find, error=ResistanceError)
+read = partial(kitfile.read, error=ResistanceError)
 
 
 def joined(text):
@@ -100,8 +86,7 @@ def section(corner, models):
     """rsh_rppd of a cornerRES.lib section, and the text and path of the model file it includes."""
     name = f"res_{corner}"
     path = models / "cornerRES.lib"
-    pattern = re.compile(rf"^\.LIB\s+{re.escape(name)}\s*$(.*?)^\.ENDL\s+{re.escape(name)}\s*$", LINES | re.DOTALL)
-    body = find(pattern, read(path), path, f"section {name}")
+    body = kitfile.library_section(path, name, ResistanceError)
     sheet = number(find(SHEET, body, path, f"rsh_rppd in {name}"), path)
     included = models / find(INCLUDE, body, path, f".include in {name}")
     return sheet, joined(read(included)), included

@@ -93,16 +93,16 @@ Every row is met. The extraction reads 0.1 % to 0.25 % more resistance than the 
 Cross-check
 -----------
 
-samsha.resistance reads rsh_rppd from the kit's cornerRES.lib, the rppd subcircuit's width, length and end-resistance expressions from resistors_mod.lib and the model's coefficients and nominal temperature from the r3_cmc model card and source, never retyped, and gives the resistance and coefficient of a segment by hand. tests/test_rppd_char.py runs the bench on the schematics at every corner and requires the resistance within 1e-5 of the hand figure, at the corner's temperature and at 10 K either side, and the coefficient within 0.1 ppm/K. The readings below were taken from the same bench at commit f878c87.
+samsha.resistance reads rsh_rppd from the kit's cornerRES.lib, the rppd subcircuit's width, length and end-resistance expressions from resistors_mod.lib and the model's coefficients and nominal temperature from the r3_cmc model card and source, never retyped, and calculates the resistance and coefficient of a segment from them. tests/test_rppd_char.py runs the bench on the schematics at every corner and requires the resistance within 1e-5 of the hand figure, at the corner's temperature and at 10 K either side, and the coefficient within 0.1 ppm/K. The readings below were taken from the same bench at commit f878c87.
 
 .. list-table::
    :header-rows: 1
 
    * - cell, corner
      - resistance read
-     - resistance by hand
+     - resistance calculated
      - coefficient read
-     - coefficient by hand
+     - coefficient calculated
    * - rppd_20k, tt
      - 19.85688 kOhm
      - 19.85687 kOhm
