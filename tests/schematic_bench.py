@@ -4,9 +4,10 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
-from samsha import kit, sim
+from samsha import kit, measure, sim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -70,3 +71,37 @@ def bench(folder, name, cells, corner, seed=None, control=(), edit=None):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([title, *header, *body]) + "\n")
     return run(folder, deck, cells)
+
+
+def sample_sigmas(folder, name, cells, corner, figures, samples):
+    """Sigma of each printed figure over seeds 1 to samples, each run in its own folder."""
+    readings = []
+    for seed in range(1, samples + 1):
+        log = bench(folder / f"seed_{seed}", name, cells, corner, seed=seed)
+        values = measure.figures(log, figures)
+        readings.append([values[figure] for figure in figures])
+    return dict(zip(figures, numpy.array(readings).std(axis=0, ddof=1)))
+
+
+def rows(name):
+    """The [[bench]] entries and [[spec]] rows of one bench in the primitives sign-off."""
+    with (ROOT / "signoff" / "primitives.toml").open("rb") as handle:
+        table = tomllib.load(handle)
+    return {
+        "bench": [entry for entry in table["bench"] if entry["name"] == name],
+        "spec": [row for row in table["spec"] if row["figure"].startswith(f"{name}.")],
+    }
+
+
+# kit file copies
+
+def copy_kit_files(folder, names):
+    for name in names:
+        shutil.copy(kit.ngspice_models_dir() / name, folder)
+    return folder
+
+
+def garble(path, old, new, count=-1):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path.name}"
+    path.write_text(text.replace(old, new, count))

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -125,15 +124,10 @@ def test_garbled_numbers_fail(text):
 
 @pytest.fixture
 def models(tmp_path):
-    for name in KIT_FILES:
-        shutil.copy(kit.ngspice_models_dir() / name, tmp_path)
-    return tmp_path
+    return schematic_bench.copy_kit_files(tmp_path, KIT_FILES)
 
 
-def garble(path, old, new):
-    text = path.read_text()
-    assert old in text, f"{old!r} is not in {path.name}"
-    path.write_text(text.replace(old, new))
+garble = schematic_bench.garble
 
 
 def test_copied_files_read_like_the_kit(models):

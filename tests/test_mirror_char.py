@@ -1,15 +1,11 @@
 import math
 import re
-import tomllib
-from pathlib import Path
 
-import numpy
 import pytest
 import schematic_bench
 
 from samsha import measure, mismatch, sizing
 
-ROOT = Path(__file__).resolve().parents[1]
 SIZING = sizing.load()["mirror"]
 CELLS = {"mirror_n1x1": "n1x1", "mirror_p1x4": "p1x4"}
 CURRENTS = {"low": 2.5e-6, "high": 10e-6}
@@ -160,14 +156,9 @@ def hand_sigma_pct(cell, log):
 
 
 def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path, corner_logs):
-    typical = schematic_bench.corners()["tt"]
-    errors = []
-    for seed in range(1, SAMPLES + 1):
-        log = schematic_bench.bench(tmp_path / f"seed_{seed}", "mirror_char", CELLS, typical, seed=seed)
-        figures = measure.figures(log, [f"{prefix}_ratio_low_pct" for prefix in CELLS.values()])
-        errors.append([figures[f"{prefix}_ratio_low_pct"] for prefix in CELLS.values()])
-    sigmas = numpy.array(errors).std(axis=0, ddof=1)
-    for cell, sigma in zip(CELLS, sigmas):
+    figures = [f"{prefix}_ratio_low_pct" for prefix in CELLS.values()]
+    sigmas = schematic_bench.sample_sigmas(tmp_path, "mirror_char", CELLS, schematic_bench.corners()["tt"], figures, SAMPLES)
+    for cell, sigma in zip(CELLS, sigmas.values()):
         hand = hand_sigma_pct(cell, corner_logs["tt"])
         assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{cell}: {sigma:.3f} % against {hand:.3f} % calculated"
 
@@ -175,12 +166,7 @@ def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path, corner_lo
 # sign-off rows
 
 def rows():
-    with (ROOT / "signoff" / "primitives.toml").open("rb") as handle:
-        table = tomllib.load(handle)
-    return {
-        "bench": [bench for bench in table["bench"] if bench["name"] == "mirror_char"],
-        "spec": [row for row in table["spec"] if row["figure"].startswith("mirror_char.")],
-    }
+    return schematic_bench.rows("mirror_char")
 
 
 def test_rows_name_only_printed_figures(corner_logs):

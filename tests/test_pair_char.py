@@ -1,17 +1,12 @@
 import math
 import re
-import shutil
-import tomllib
-from pathlib import Path
 
-import numpy
 import pytest
 import schematic_bench
 
-from samsha import kit, measure, mismatch, sizing
+from samsha import measure, mismatch, sizing
 from samsha.mismatch import MismatchError
 
-ROOT = Path(__file__).resolve().parents[1]
 SIZING = sizing.load()["pair"]
 CELLS = {"pair_n8": "n8", "pair_p16": "p16"}
 KIT_FILES = ["cornerMOSlv.lib", "sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib"]
@@ -109,15 +104,10 @@ def test_unknown_kind_and_process_fail():
 
 @pytest.fixture
 def models(tmp_path):
-    for name in KIT_FILES:
-        shutil.copy(kit.ngspice_models_dir() / name, tmp_path)
-    return tmp_path
+    return schematic_bench.copy_kit_files(tmp_path, KIT_FILES)
 
 
-def garble(path, old, new, count=-1):
-    text = path.read_text()
-    assert old in text, f"{old!r} is not in {path.name}"
-    path.write_text(text.replace(old, new, count))
+garble = schematic_bench.garble
 
 
 def test_copied_files_read_like_the_kit(models):
@@ -208,14 +198,9 @@ def hand_sigma_mv(cell, log):
 
 
 def test_offset_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path, corner_logs):
-    typical = schematic_bench.corners()["tt"]
-    offsets = []
-    for seed in range(1, SAMPLES + 1):
-        log = schematic_bench.bench(tmp_path / f"seed_{seed}", "pair_char", CELLS, typical, seed=seed)
-        figures = measure.figures(log, [f"{prefix}_offset_mv" for prefix in CELLS.values()])
-        offsets.append([figures[f"{prefix}_offset_mv"] for prefix in CELLS.values()])
-    sigmas = numpy.array(offsets).std(axis=0, ddof=1)
-    for cell, sigma in zip(CELLS, sigmas):
+    figures = [f"{prefix}_offset_mv" for prefix in CELLS.values()]
+    sigmas = schematic_bench.sample_sigmas(tmp_path, "pair_char", CELLS, schematic_bench.corners()["tt"], figures, SAMPLES)
+    for cell, sigma in zip(CELLS, sigmas.values()):
         hand = hand_sigma_mv(cell, corner_logs["tt"])
         assert SIGMA_BAND[0] < sigma / hand < SIGMA_BAND[1], f"{cell}: {sigma:.3f} mV against {hand:.3f} mV calculated"
 
@@ -223,12 +208,7 @@ def test_offset_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path, corner_l
 # sign-off rows
 
 def rows():
-    with (ROOT / "signoff" / "primitives.toml").open("rb") as handle:
-        table = tomllib.load(handle)
-    return {
-        "bench": [bench for bench in table["bench"] if bench["name"] == "pair_char"],
-        "spec": [row for row in table["spec"] if row["figure"].startswith("pair_char.")],
-    }
+    return schematic_bench.rows("pair_char")
 
 
 def test_rows_name_only_printed_figures(corner_logs):

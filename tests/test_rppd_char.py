@@ -1,8 +1,5 @@
 import math
 import re
-import shutil
-import tomllib
-from pathlib import Path
 
 import pytest
 import schematic_bench
@@ -10,7 +7,6 @@ import schematic_bench
 from samsha import kit, measure, resistance, sizing
 from samsha.resistance import ResistanceError
 
-ROOT = Path(__file__).resolve().parents[1]
 SIZING = sizing.load()["rppd"]
 CELLS = {"rppd_20k": "20k", "rppd_200k": "200k"}
 WIDTH = SIZING["rppd_20k"]["width"] * 1e-6
@@ -111,15 +107,10 @@ def test_unknown_corner_and_temperature_fail():
 
 @pytest.fixture
 def models(tmp_path):
-    for name in KIT_FILES:
-        shutil.copy(kit.ngspice_models_dir() / name, tmp_path)
-    return tmp_path
+    return schematic_bench.copy_kit_files(tmp_path, KIT_FILES)
 
 
-def garble(path, old, new):
-    text = path.read_text()
-    assert old in text, f"{old!r} is not in {path.name}"
-    path.write_text(text.replace(old, new))
+garble = schematic_bench.garble
 
 
 def test_copied_files_read_like_the_kit(models):
@@ -244,12 +235,7 @@ def test_halved_reading_and_swapped_coefficient_are_caught(corner_logs):
 # sign-off rows
 
 def rows():
-    with (ROOT / "signoff" / "primitives.toml").open("rb") as handle:
-        table = tomllib.load(handle)
-    return {
-        "bench": [bench for bench in table["bench"] if bench["name"] == "rppd_char"],
-        "spec": [row for row in table["spec"] if row["figure"].startswith("rppd_char.")],
-    }
+    return schematic_bench.rows("rppd_char")
 
 
 def test_rows_name_only_printed_figures(corner_logs):
