@@ -51,7 +51,7 @@ def subcircuit(kind, name, params):
         count = params["segments"]
         nodes = ["p"] + [f"n{index}" for index in range(1, count)] + ["n"]
         for index in range(count):
-            lines.append(f"XR{index} {nodes[index]} {nodes[index + 1]} b rppd w={_um(params['width'])} l={_um(params['length'])} b=0 ps=0.18u m=1")
+            lines.append(f"XR{index} {nodes[index]} {nodes[index + 1]} b rppd w={_um(params['width'])} l={_um(params['length'])} b=0 m=1")
     elif kind == "caparray":
         # one instance a unit, so that mismatch draws each unit on its own
         side = _um(params["unit"])

@@ -44,7 +44,7 @@ def end_pads(device):
 
 def rppd_cell(layout, name, size):
     cell = layout.create_cell(name)
-    device = kit.pcell(layout, "rppd", w=f"{size.width:g}u", l=f"{size.length:g}u", b=0, ps="0.18u",
+    device = kit.pcell(layout, "rppd", w=f"{size.width:g}u", l=f"{size.length:g}u", b=0,
                        NumberOfSegments=size.segments, SegmentConnection="Serial",
                        SegmentSpacing=f"{spacing(size.width):g}u")
     draw.place(cell, device)
