@@ -93,6 +93,15 @@ def rows(name):
     }
 
 
+def assert_rows_printed(name, log, count=None):
+    """The bench's one deck is benches/NAME.sp, it holds count rows, and the log prints every figure they name once."""
+    table = rows(name)
+    assert [entry["deck"] for entry in table["bench"]] == [f"benches/{name}.sp"]
+    if count is not None:
+        assert len(table["spec"]) == count
+    measure.figures(log, sorted({row["figure"].split(".", 1)[1] for row in table["spec"]}))
+
+
 # kit file copies
 
 def copy_kit_files(folder, names):

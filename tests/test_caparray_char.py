@@ -340,21 +340,11 @@ def test_ratio_sigma_over_fixed_seeds_matches_the_hand_sigma(tmp_path):
 # sign-off rows
 
 def rows():
-    """The capacitor array's bench and rows of the primitives sign-off."""
-    with (ROOT / "signoff" / "primitives.toml").open("rb") as handle:
-        table = tomllib.load(handle)
-    return {
-        "bench": [bench for bench in table["bench"] if bench["name"] == "caparray_char"],
-        "spec": [row for row in table["spec"] if row["figure"].startswith("caparray_char.")],
-    }
+    return schematic_bench.rows("caparray_char")
 
 
 def test_rows_name_only_printed_figures(corner_logs):
-    table = rows()
-    assert [bench["deck"] for bench in table["bench"]] == ["benches/caparray_char.sp"]
-    figures = [row["figure"].split(".", 1)[1] for row in table["spec"]]
-    assert all(row["figure"].startswith("caparray_char.") for row in table["spec"])
-    measure.figures(corner_logs["tt"], sorted(set(figures)))
+    schematic_bench.assert_rows_printed("caparray_char", corner_logs["tt"])
 
 
 def test_capacitance_rows_hold_the_hand_figure_at_every_corner():

@@ -170,10 +170,7 @@ def rows():
 
 
 def test_rows_name_only_printed_figures(corner_logs):
-    table = rows()
-    assert [bench["deck"] for bench in table["bench"]] == ["benches/mirror_char.sp"]
-    assert len(table["spec"]) == 10
-    measure.figures(corner_logs["tt"], sorted({row["figure"].split(".", 1)[1] for row in table["spec"]}))
+    schematic_bench.assert_rows_printed("mirror_char", corner_logs["tt"], 10)
 
 
 def test_output_resistance_rows_hold_four_volts_over_the_output_current():

@@ -212,10 +212,7 @@ def rows():
 
 
 def test_rows_name_only_printed_figures(corner_logs):
-    table = rows()
-    assert [bench["deck"] for bench in table["bench"]] == ["benches/pair_char.sp"]
-    assert len(table["spec"]) == 4
-    measure.figures(corner_logs["tt"], sorted({row["figure"].split(".", 1)[1] for row in table["spec"]}))
+    schematic_bench.assert_rows_printed("pair_char", corner_logs["tt"], 4)
 
 
 def test_gm_rows_stop_at_the_weak_inversion_ceiling():

@@ -239,10 +239,7 @@ def rows():
 
 
 def test_rows_name_only_printed_figures(corner_logs):
-    table = rows()
-    assert [bench["deck"] for bench in table["bench"]] == ["benches/rppd_char.sp"]
-    assert len(table["spec"]) == 4
-    measure.figures(corner_logs["tt"], sorted({row["figure"].split(".", 1)[1] for row in table["spec"]}))
+    schematic_bench.assert_rows_printed("rppd_char", corner_logs["tt"], 4)
 
 
 def test_rows_hold_the_hand_figures_at_every_corner():

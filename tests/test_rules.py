@@ -51,6 +51,12 @@ def check(path, *more):
     return rules.main(["guard", path, *more])
 
 
+def primitive(name):
+    """Sizes, layout and top cell of one cell of sizing/primitives.toml, drawn in memory."""
+    kind, _, params = next(entry for entry in sizing.cells("primitives") if entry[1] == name)
+    return (params, *build.draw_cell(kind, name, params))
+
+
 # clean cells
 
 @pytest.mark.parametrize("kind, name, params", sizing.cells("primitives"), ids=lambda value: str(value))
@@ -108,8 +114,7 @@ def test_ring_with_one_gap_fails(tmp_path, capsys):
     ("pair_n8", "nmos"), ("pair_p16", "pmos"), ("mirror_n1x1", "nmos"), ("mirror_p1x4", "pmos"),
 ])
 def test_row_ring_with_one_gap_fails(tmp_path, capsys, name, model):
-    kind, _, params = next(entry for entry in sizing.cells("primitives") if entry[1] == name)
-    layout, cell = build.draw_cell(kind, name, params)
+    params, layout, cell = primitive(name)
     outer = cell.dbbox()
     middle = outer.center().y
 
@@ -185,8 +190,7 @@ def test_one_ring_does_not_cover_a_second_device(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", [name for kind, name, _ in sizing.cells("primitives") if kind == "rppd"])
 def test_resistor_whose_ring_has_a_gap_fails(tmp_path, capsys, name):
-    kind, _, params = next(entry for entry in sizing.cells("primitives") if entry[1] == name)
-    layout, cell = build.draw_cell(kind, name, params)
+    params, layout, cell = primitive(name)
     extent = cell.dbbox()
     middle = (extent.bottom + extent.top) / 2
     cut(cell, (extent.left - 0.1, middle, extent.left + guardring.ring_width() + 0.1, middle + 0.3))
