@@ -19,6 +19,7 @@ gds: .venv/installed
 
 netlists: .venv/installed
 	$(PYTHON) -m samsha.netlist --out cells
+	$(PYTHON) -m samsha.netlist --sizing gmcell --out cells
 
 views: lef xschem
 
@@ -34,6 +35,7 @@ lef: gds
 
 xschem: netlists
 	$(PYTHON) -m samsha.views --out build/xschem
+	$(PYTHON) -m samsha.views --sizing gmcell --out build/xschem
 
 extract: gds
 	rm -rf build/pex && mkdir -p build/pex

@@ -224,3 +224,44 @@ def largest_difference_db(first, second):
     differences = numpy.abs(20 * numpy.log10(first / second))
     index = int(numpy.argmax(differences))
     return float(differences[index]), index
+
+
+
+def fit_tone(record, cycles, highest):
+    """Least-squares fit of an offset, a straight drift and harmonics 1 to highest of a tone that completes
+    exactly `cycles` periods in the record.
+
+    Returns the offset at the record's middle, the drift from its first sample to its last, and the complex
+    amplitude of each harmonic, so that A cos(wt + p) gives A e^(jp). Fitting the drift keeps a slow settling
+    out of the harmonics, where a plain DFT would spread it over every bin.
+    """
+    record = _finite_record(record, "record")
+    if not _whole(cycles) or cycles < 1 or not _whole(highest) or highest < 1:
+        raise MeasureError(f"{cycles} cycles and harmonic {highest} must be whole and positive")
+    if highest * cycles >= record.size / 2:
+        raise MeasureError(f"harmonic {highest} of {cycles} cycles does not fit under half of {record.size} samples")
+    steps = numpy.arange(record.size)
+    position = steps / (record.size - 1) - 0.5
+    columns = [numpy.ones(record.size), position]
+    for order in range(1, int(highest) + 1):
+        angle = 2 * math.pi * order * cycles * steps / record.size
+        columns += [numpy.cos(angle), numpy.sin(angle)]
+    solution, *_ = numpy.linalg.lstsq(numpy.column_stack(columns), record, rcond=None)
+    amplitudes = solution[2::2] - 1j * solution[3::2]
+    return float(solution[0]), float(solution[1]), amplitudes
+
+
+def distortion_db(record, cycles, order):
+    """Harmonic `order` against the fundamental, in dB, from fit_tone."""
+    _, _, amplitudes = fit_tone(record, cycles, order)
+    if abs(amplitudes[0]) <= 0:
+        raise MeasureError("the record holds no fundamental")
+    return 20 * math.log10(max(abs(amplitudes[-1]), 1e-300) / abs(amplitudes[0]))
+
+
+def thd_db(record, cycles, highest=5):
+    """Harmonics 2 to highest, summed as power, against the fundamental, in dB, from fit_tone."""
+    _, _, amplitudes = fit_tone(record, cycles, highest)
+    if abs(amplitudes[0]) <= 0:
+        raise MeasureError("the record holds no fundamental")
+    return 10 * math.log10(max(numpy.sum(numpy.abs(amplitudes[1:]) ** 2), 1e-300) / abs(amplitudes[0]) ** 2)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from samsha import centroid, sizing
+from samsha import centroid, gmcell, sizing
 
 PORTS = {
     "tg": ["a", "b", "en", "enb", "vdd", "vss"],
@@ -10,6 +10,7 @@ PORTS = {
     "pair": ["da", "db", "ga", "gb", "s", "b"],
     "mirror": ["iin", "iout", "s", "b"],
     "rppd": ["p", "n", "b"],
+    "gmcell": gmcell.PORTS,
 }
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -30,6 +31,8 @@ def _um(value):
 
 
 def subcircuit(kind, name, params):
+    if kind == "gmcell":
+        return gmcell.subcircuit(name, params)
     lines = [f"* {name}: written by samsha.netlist from sizing/primitives.toml", f".subckt {name} {' '.join(ports(kind, params))}"]
     if kind == "tg":
         fingers = params["fingers"]

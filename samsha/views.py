@@ -7,7 +7,8 @@ from samsha import sizing
 
 PIN_PITCH = 20
 BODY_WIDTH = 120
-DIRECTIONS = {"en": "in", "enb": "in", "g": "in", "ga": "in", "gb": "in"}
+DIRECTIONS = {"en": "in", "enb": "in", "g": "in", "ga": "in", "gb": "in", "inp": "in", "inn": "in", "start": "in",
+              "ph2": "in", "ph2b": "in", "ph4": "in", "ph4b": "in", "outp": "out", "outn": "out", "vcm": "out"}
 RIGHT_SIDE = {"b", "s", "vdd", "vss", "ring"}
 
 

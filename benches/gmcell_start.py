@@ -1,0 +1,50 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from samsha import measure  # noqa: E402
+from samsha.benchplan import START_RECORD_US, START_US  # noqa: E402
+
+# the operating point is read as the mean over the last microsecond
+TAIL_US = 1.0
+
+
+def figures(data):
+    try:
+        time = data["time"]
+        columns = {name: data[name] for name in ("v(outp)", "v(outn)", "v(vdd_ramp)")}
+        pairs = [(data[f"v(xramp.{node})"], data[f"v(xsteady.{node})"]) for node in ("vbp", "vbn", "vgr")]
+    except KeyError as error:
+        raise measure.MeasureError(f"the record has no column {error.args[0]}") from None
+    end = (START_US + START_RECORD_US) * 1e-6
+    if time.size < 2 or time[-1] < end * (1 - 1e-9):
+        raise measure.MeasureError("the run ends before the record does")
+    tail = time >= end - TAIL_US * 1e-6
+    common = (columns["v(outp)"] + columns["v(outn)"]) / 2 - columns["v(vdd_ramp)"] / 2
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    return {
+        "start_cm_mv": 1e3 * abs(float(numpy.mean(common[tail]))),
+        "start_dm_mv": 1e3 * abs(float(numpy.mean(differential[tail]))),
+        "start_bias_mv": 1e3 * max(abs(float(numpy.mean(ramp[tail] - steady[tail]))) for ramp, steady in pairs),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(measure.waveform(folder / "gmcell_start.txt"))
+    except (measure.MeasureError, OSError) as error:
+        print(f"gmcell_start: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from samsha import measure  # noqa: E402
+from samsha.benchplan import PERIOD_NS, RECORD_START_US, RECORD_US, SAMPLE_NS, TONE_HZ, TONE_MVPP  # noqa: E402
+
+COLUMNS = ("v(hp)", "v(hn)", "v(vdd_dut)", "i(vsensep)", "i(vsensen)", "i(vheldp)", "i(vheldn)", "i(vdut)")
+
+
+def column(data, name):
+    try:
+        return data[name]
+    except KeyError:
+        raise measure.MeasureError(f"the record has no column {name}") from None
+
+
+def charge_per_period(time, current, starts):
+    """Charge of a current over each clock period that begins at one of starts."""
+    ends = starts + PERIOD_NS * 1e-9
+    charges = []
+    for start, end in zip(starts, ends):
+        inside = (time > start) & (time < end)
+        grid = numpy.concatenate(([start], time[inside], [end]))
+        charges.append(numpy.trapezoid(numpy.interp(grid, time, current), grid))
+    return numpy.array(charges)
+
+
+def power_ratio_db(amplitudes):
+    """Harmonics 2 and up, summed as power, against the fundamental."""
+    return 10 * numpy.log10(numpy.sum(numpy.abs(amplitudes[1:]) ** 2) / abs(amplitudes[0]) ** 2)
+
+
+def figures(data):
+    time = column(data, "time")
+    if time.size < 2 or time[-1] < (RECORD_START_US + RECORD_US) * 1e-6 * (1 - 1e-9):
+        raise measure.MeasureError("the run ends before the record does")
+    periods = int(round(RECORD_US * 1e3 / PERIOD_NS))
+    cycles = int(round(RECORD_US * 1e-6 * TONE_HZ))
+    first = RECORD_START_US * 1e-6
+    starts = first + numpy.arange(periods) * PERIOD_NS * 1e-9
+    instants = starts + SAMPLE_NS * 1e-9
+
+    high = numpy.interp(instants, time, column(data, "v(hp)"))
+    low = numpy.interp(instants, time, column(data, "v(hn)"))
+    differential = high - low
+    offset, drift, amplitudes = measure.fit_tone(differential, cycles, 5)
+    _, common_drift, _ = measure.fit_tone((high + low) / 2, cycles, 1)
+    input_amplitude = TONE_MVPP / 2000
+
+    # charge into the load, and into the held outputs, over each clock period
+    loaded = charge_per_period(time, column(data, "i(vsensep)") - column(data, "i(vsensen)"), starts)
+    held = charge_per_period(time, column(data, "i(vheldp)") - column(data, "i(vheldn)"), starts)
+    _, _, loaded_tones = measure.fit_tone(loaded, cycles, 5)
+    _, _, held_tones = measure.fit_tone(held, cycles, 3)
+    _, _, conductance_tones = measure.fit_tone(loaded - held, cycles, 3)
+
+    inside = (time >= first) & (time <= first + RECORD_US * 1e-6)
+    supply = column(data, "v(vdd_dut)")[inside]
+    swing = {side: column(data, f"v({side})")[inside] for side in ("hp", "hn")}
+    margins = []
+    for side, nmos, pmos in (("hp", "xmnp", "xmpp"), ("hn", "xmnn", "xmpn")):
+        saturation_n = numpy.abs(column(data, f"@n.xdut.{nmos}.nsg13_lv_nmos[vdss]")[inside])
+        saturation_p = numpy.abs(column(data, f"@n.xdut.{pmos}.nsg13_lv_pmos[vdss]")[inside])
+        margins.append(numpy.min(swing[side] - saturation_n))
+        margins.append(numpy.min(supply - swing[side] - saturation_p))
+    current = -numpy.trapezoid(column(data, "i(vdut)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    return {
+        "gain_db": 20 * numpy.log10(abs(amplitudes[0]) / input_amplitude),
+        "thd_dbc": power_ratio_db(loaded_tones),
+        "ch1_thd_dbc": power_ratio_db(amplitudes),
+        "ch1_hd3_dbc": 20 * numpy.log10(abs(amplitudes[2]) / abs(amplitudes[0])),
+        "hd3_dbc": 20 * numpy.log10(abs(held_tones[2]) / abs(held_tones[0])),
+        "gds_dbc": 20 * numpy.log10(abs(conductance_tones[2]) / abs(held_tones[0])),
+        "gm_us": abs(held_tones[0]) / (PERIOD_NS * 1e-9) / input_amplitude * 1e6,
+        "ch1_max_v": max(numpy.max(values) for values in swing.values()),
+        "ch1_min_v": min(numpy.min(values) for values in swing.values()),
+        "sat_margin_mv": 1e3 * min(margins),
+        "idd_ua": 1e6 * current,
+        "offset_mv": 1e3 * offset,
+        "drift_mv": 1e3 * abs(drift),
+        "cm_drift_mv": 1e3 * abs(common_drift),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        data = measure.waveform(folder / "gmcell_thd.txt")
+        values = figures(data)
+    except (measure.MeasureError, OSError) as error:
+        print(f"gmcell_thd: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not numpy.isfinite(value):
+            print(f"gmcell_thd: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

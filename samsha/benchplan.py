@@ -1,0 +1,28 @@
+# shared by the bench generator and the bench post scripts, which import numpy and nothing more
+
+FS_HZ = 10e6
+PERIOD_NS = 1e9 / FS_HZ
+
+# the first sub-phase of ph1 ends 0.5 ns before the period's 20 ns, and every part of Cs is joined to CH1
+# from 16 ns on, so CH1 is read 0.1 ns before ph1 falls
+SAMPLE_NS = 19.4
+
+START_US = 2.0
+STEP_NS = 1.0
+
+TONE_HZ = 100e3
+TONE_MVPP = 200.0
+SETTLE_TONE_HZ = 1e6
+SETTLE_TONE_MVPP = 20.0
+
+# the last whole tone period before the run ends is read
+RECORD_START_US = START_US + 1.0
+RECORD_US = 1e6 / TONE_HZ
+
+# after start falls, the held transconductance is read in windows of one settle-tone period
+SETTLE_WINDOW_US = 1.0
+SETTLE_WINDOWS = 8
+SETTLE_BAND_DB = 0.05
+
+RAMP_US = 0.2
+START_RECORD_US = 6.0

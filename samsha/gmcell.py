@@ -1,0 +1,139 @@
+PORTS = ["inp", "inn", "outp", "outn", "vcm", "start", "ph2", "ph2b", "ph4", "ph4b", "vdd", "vss"]
+
+SWITCH_LENGTH = 0.13
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def _mos(name, drain, gate, source, bulk, model, width, length, fingers=1):
+    return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{model} w={_um(width)} l={_um(length)} ng={fingers} m=1"
+
+
+def _unit(name, drain, gate, source, kind, params, fingers):
+    """fingers of the unit device, of which the signal inverters and every bias copy are made."""
+    device = params["unit"][kind]
+    bulk = "vss" if kind == "nmos" else "vdd"
+    return _mos(name, drain, gate, source, bulk, kind, device["width"] * fingers, device["length"], fingers)
+
+
+def _cap(name, top, bottom, side, count=1):
+    if count == 0:
+        return ""
+    return f"{name} {top} {bottom} cap_cmim w={_um(side)} l={_um(side)} m={count}"
+
+
+def _switch(name, a, b, on, off, params, size=None):
+    """A transmission gate, conducting while on is high."""
+    size = size or params["switch"]["clocked"]
+    width_n, width_p = size["nmos"], size["pmos"]
+    return [
+        _mos(f"{name}N", a, on, b, "vss", "nmos", width_n, SWITCH_LENGTH),
+        _mos(f"{name}P", a, off, b, "vdd", "pmos", width_p, SWITCH_LENGTH),
+    ]
+
+
+def _gate_bias(prefix, gate, bias, params):
+    """A switched MIM between a bias line and a gate, clocked at fs, and the start bypass."""
+    side = params["gate_bias"]["side"]
+    lines = [_cap(f"XC{prefix}S", f"{prefix.lower()}s", "vss", side)]
+    lines += _switch(f"XS{prefix}A", bias, f"{prefix.lower()}s", "ph2", "ph2b", params)
+    lines += _switch(f"XS{prefix}B", f"{prefix.lower()}s", gate, "ph4", "ph4b", params)
+    lines += _switch(f"XS{prefix}S", bias, gate, "start", "startb", params, params["switch"]["start"])
+    return lines
+
+
+def subcircuit(name, params):
+    inverter, reference, bias, cmfb = params["inverter"], params["reference"], params["bias_lines"], params["cmfb"]
+    unit = params["unit_side"]
+    lines = [f"* {name}: written by samsha.netlist from sizing/gmcell.toml", f".subckt {name} {' '.join(PORTS)}"]
+
+    # start inverter
+    lines.append(_mos("XMSTN", "startb", "start", "vss", "vss", "nmos", 0.15, SWITCH_LENGTH))
+    lines.append(_mos("XMSTP", "startb", "start", "vdd", "vdd", "pmos", 0.3, SWITCH_LENGTH))
+
+    # signal inverters
+    coupling = params["coupling"]["side"]
+    for half, source in (("P", "inp"), ("N", "inn")):
+        out = f"out{half.lower()}"
+        gate_n, gate_p = f"gn{half.lower()}", f"gp{half.lower()}"
+        for kind, gate, rail in (("nmos", gate_n, "vss"), ("pmos", gate_p, "vdd")):
+            device = inverter[kind]
+            lines.append(_mos(f"XM{kind[0].upper()}{half}", out, gate, rail, rail, kind,
+                              device["finger_width"] * device["fingers"], device["length"], device["fingers"]))
+        lines.append(_cap(f"XCCN{half}", source, gate_n, coupling))
+        lines.append(_cap(f"XCCP{half}", source, gate_p, coupling))
+        lines += _gate_bias(f"N{half}", gate_n, "vbn", params)
+        lines += _gate_bias(f"P{half}", gate_p, "vbp", params)
+
+    # constant-gm reference of single fingers
+    width = reference["fingers"]
+    lines.append(_unit("XMR1", "vgr", "vgr", "vss", "nmos", params, width))
+    lines.append(_unit("XMR2", "vbr", "vgr", "rs", "nmos", params, width * reference["k"]))
+    lines.append(_unit("XMR3", "vbr", "vbr", "vdd", "pmos", params, width))
+    lines.append(_unit("XMR4", "vgr", "vbr", "vdd", "pmos", params, width))
+    lines.append(_cap("XCRH", "rs", "vss", unit, reference["hold_units"]))
+    for group, (connect, discharge) in (("A", ("ph2", "ph4")), ("B", ("ph4", "ph2"))):
+        node = f"r{group.lower()}"
+        lines.append(_cap(f"XCR{group}", node, "vss", unit, reference["units"]))
+        lines.append(_mos(f"XMRS{group}", "rs", connect, node, "vss", "nmos", reference["switch_width"], SWITCH_LENGTH))
+        lines.append(_mos(f"XMRD{group}", node, discharge, "vss", "vss", "nmos", reference["switch_width"], SWITCH_LENGTH))
+
+    # start-up: injects into the reference while the reference is off; a weak, always-on pull-down holds su low
+    # until the reference's own mirror lifts it, so the falling start edge leaves the reference undisturbed
+    startup = reference["startup"]
+    lines.append(_mos("XMSU1", "vgr", "su", "vdd", "vdd", "pmos", 0.15, startup["inject_length"]))
+    lines.append(_mos("XMSU2", "su", "vbr", "vdd", "vdd", "pmos", startup["sense_width"], startup["sense_length"]))
+    lines.append(_mos("XMSU3", "su", "vdd", "vss", "vss", "nmos", 0.15, startup["pull_length"]))
+
+    # the switched resistor leaves a ripple at fs on vgr, which an rppd and MIM low-pass keeps off the bias lines
+    ripple = reference["filter"]
+    nodes = ["vgr"] + [f"vgf{index}" for index in range(1, ripple["segments"])] + ["vgrf"]
+    for index in range(ripple["segments"]):
+        lines.append(f"XRF{index} {nodes[index]} {nodes[index + 1]} vss rppd w={_um(ripple['width'])} l={_um(ripple['length'])} b=0 m=1")
+    lines.append(_cap("XCRF", "vgrf", "vss", unit, ripple["units"]))
+
+    # bias lines, scaled copies of the reference branch so that they charge the gates quickly
+    lines.append(_unit("XMBPN", "vbp", "vgrf", "vss", "nmos", params, bias["sink_fingers"]))
+    lines.append(_unit("XMBPP", "vbp", "vbp", "vdd", "pmos", params, bias["diode_fingers"]))
+    lines.append(_unit("XMBNP", "vbn", "vbp", "vdd", "pmos", params, bias["share_fingers"]))
+    lines.append(_unit("XMBNN", "vbn", "vbn", "vss", "nmos", params, bias["diode_fingers"]))
+
+    # common-mode sense: each output on a small MIM in ph4, both shared onto cms in ph2
+    sense = cmfb["sense_side"]
+    for half in ("P", "N"):
+        node = f"cs{half.lower()}"
+        lines.append(_cap(f"XCM{half}", node, "vss", sense))
+        lines += _switch(f"XSM{half}A", f"out{half.lower()}", node, "ph4", "ph4b", params)
+        lines += _switch(f"XSM{half}B", node, "cms", "ph2", "ph2b", params)
+    lines.append(_cap("XCMH", "cms", "vss", sense))
+
+    # common-mode amplifier and the sinks that it drives on each output
+    lines.append(_unit("XMCT", "ct", "vgrf", "vss", "nmos", params, cmfb["tail_fingers"]))
+    lines.append(_mos("XMC1", "cd", "cms", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
+    lines.append(_mos("XMC2", "vcmfb", "vcmr", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
+    lines.append(_mos("XMC3", "cd", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
+
+    # cmfb output device
+    lines.append(_mos("XMCMFB", "vcmfb", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
+
+    lines.append(_cap("XCCMFB", "vcmfb", "vss", cmfb["compensation_side"]))
+    # the sinks start from the replica bias, so that the amplifier only trims
+    lines += _switch("XSCS", "vcmfb", "vbn", "start", "startb", params, params["switch"]["start"])
+    for half in ("P", "N"):
+        lines.append(_mos(f"XMNC{half}", f"out{half.lower()}", "vcmfb", "vss", "vss", "nmos", cmfb["sink_width"], cmfb["sink_length"]))
+    lines.append(_cap("XCBP", "vdd", "vbp", unit, reference["decouple_units"]))
+
+    # vdd/2 dividers: one for the amplifier alone, and a stiffer one for the reset of the load
+    for name in ("vcmr", "vcm"):
+        divider = params["divider"][name]
+        count = divider["segments"]
+        nodes = ["vdd"] + [f"{name}{index}" for index in range(1, 2 * count)] + ["vss"]
+        nodes[count] = name
+        for index in range(2 * count):
+            lines.append(f"XR{name.upper()}{index} {nodes[index]} {nodes[index + 1]} vss rppd "
+                         f"w={_um(divider['width'])} l={_um(divider['length'])} b=0 m=1")
+        lines.append(_cap(f"XC{name.upper()}", name, "vss", unit, divider["decouple_units"]))
+    lines.append(".ends")
+    return "\n".join(line for line in lines if line) + "\n"

@@ -1,0 +1,158 @@
+import copy
+import math
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from samsha import benches, gmcell, measure, netlist, sim, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+
+
+def params():
+    (kind, name, values), = sizing.cells("gmcell")
+    assert (kind, name) == ("gmcell", "gmcell")
+    return values
+
+
+def instances(text):
+    body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends"))]
+    return [line.split() for line in body]
+
+
+def models(text):
+    found = {}
+    for words in instances(text):
+        model = next(word for word in words[1:] if "=" not in word and word in KIT_DEVICES | {"gmcell"}) \
+            if any(word in KIT_DEVICES for word in words) else None
+        found[words[0]] = model
+    return found
+
+
+def test_committed_schematic_is_the_generated_one():
+    assert (ROOT / "cells" / "gmcell.spice").read_text() == netlist.subcircuit("gmcell", "gmcell", params())
+
+
+def test_every_device_is_a_kit_device():
+    found = models(gmcell.subcircuit("gmcell", params()))
+    assert found and all(model in KIT_DEVICES for model in found.values()), \
+        [name for name, model in found.items() if model not in KIT_DEVICES]
+
+
+def test_cmfb_output_device_is_named_once():
+    names = [words[0] for words in instances(gmcell.subcircuit("gmcell", params()))]
+    assert names.count("XMCMFB") == 1
+    assert len(names) == len(set(names))
+
+
+def test_ports_follow_the_port_list():
+    text = gmcell.subcircuit("gmcell", params())
+    header = re.search(r"^\.subckt gmcell (.*)$", text, re.MULTILINE).group(1).split()
+    assert header == gmcell.PORTS == netlist.ports("gmcell", params())
+
+
+def test_signal_inverters_and_bias_copies_share_one_finger():
+    values = params()
+    for kind in ("nmos", "pmos"):
+        assert values["inverter"][kind]["finger_width"] == values["unit"][kind]["width"]
+        assert values["inverter"][kind]["length"] == values["unit"][kind]["length"]
+    for words in instances(gmcell.subcircuit("gmcell", values)):
+        if words[0].startswith(("XMR", "XMB", "XMN", "XMP")) and not words[0].startswith(("XMNC", "XMRS", "XMRD")):
+            kind = "nmos" if words[5] == "sg13_lv_nmos" else "pmos"
+            size = dict(word.split("=") for word in words[6:])
+            finger = float(size["w"].rstrip("u")) / int(size["ng"])
+            assert math.isclose(finger, values["unit"][kind]["width"]), words[0]
+            assert size["l"] == f"{values['unit'][kind]['length']:g}u", words[0]
+
+
+def test_zero_count_capacitor_is_left_out():
+    values = copy.deepcopy(params())
+    values["reference"]["decouple_units"] = 0
+    assert "XCBP" not in gmcell.subcircuit("gmcell", values)
+    values["reference"]["decouple_units"] = 2
+    assert "XCBP vdd vbp cap_cmim" in gmcell.subcircuit("gmcell", values)
+
+
+def test_missing_size_fails():
+    values = copy.deepcopy(params())
+    del values["cmfb"]["sink_width"]
+    with pytest.raises(KeyError):
+        gmcell.subcircuit("gmcell", values)
+
+
+@pytest.mark.parametrize("deck, template", sorted(benches.DECKS.items()))
+def test_committed_decks_are_rendered_from_the_schedule(deck, template):
+    assert (ROOT / "benches" / deck).read_text() == sim.render(template, **benches.values(params()))
+
+
+def test_tone_crosses_zero_at_the_gates_when_start_falls():
+    corner = benches.coupling_corner_hz(params(), 10e6)
+    phase = benches.tone_phase_deg(100e3, 2.0, corner)
+    lead = math.degrees(math.atan(corner / 100e3))
+    # the high-passed steady state leads the input by `lead`
+    at_fall = 360 * 100e3 * 2e-6 + phase + lead
+    assert abs(math.remainder(at_fall, 180)) < 1e-9
+
+
+def test_coupling_corner_is_the_capacitor_ratio():
+    values = copy.deepcopy(params())
+    first = benches.coupling_corner_hz(values, 10e6)
+    values["gate_bias"]["side"] = values["gate_bias"]["side"] * 2
+    assert 3 < benches.coupling_corner_hz(values, 10e6) / first < 4.1
+    assert benches.coupling_corner_hz(values, 5e6) == pytest.approx(benches.coupling_corner_hz(values, 10e6) / 2)
+
+
+# fit_tone, distortion_db and thd_db
+
+def tone(size=100, cycles=1, amplitude=0.3, harmonics=(), offset=0.0, drift=0.0, phase=0.4):
+    steps = numpy.arange(size)
+    record = amplitude * numpy.cos(2 * numpy.pi * cycles * steps / size + phase)
+    for order, level in harmonics:
+        record = record + level * numpy.cos(2 * numpy.pi * order * cycles * steps / size)
+    return record + offset + drift * (steps / (size - 1) - 0.5)
+
+
+def test_fit_reads_offset_drift_and_harmonics():
+    offset, drift, amplitudes = measure.fit_tone(tone(harmonics=[(3, 3e-4)], offset=0.01, drift=0.005), 1, 5)
+    assert offset == pytest.approx(0.01)
+    assert drift == pytest.approx(0.005)
+    assert abs(amplitudes[0]) == pytest.approx(0.3)
+    assert numpy.angle(amplitudes[0]) == pytest.approx(0.4)
+    assert abs(amplitudes[2]) == pytest.approx(3e-4)
+
+
+def test_drift_stays_out_of_the_harmonics():
+    # a plain DFT of this record reads the ramp as a third harmonic near -70 dBc
+    record = tone(drift=0.01)
+    assert measure.distortion_db(record, 1, 3) < -200
+
+
+@pytest.mark.parametrize("level, expected", [(3e-4, -60.0), (3.1e-4, -59.715)])
+def test_distortion_just_either_side_of_minus_60_dbc(level, expected):
+    assert measure.distortion_db(tone(harmonics=[(3, level)]), 1, 3) == pytest.approx(expected, abs=1e-3)
+
+
+def test_thd_sums_harmonics_as_power():
+    record = tone(amplitude=1.0, harmonics=[(2, 1e-3), (3, 1e-3)])
+    assert measure.thd_db(record, 1, 5) == pytest.approx(10 * math.log10(2e-6))
+
+
+@pytest.mark.parametrize("record, cycles, highest", [
+    (tone(), 1.5, 3),
+    (tone(), 0, 3),
+    (tone(), 1, 50),
+    (numpy.array([]), 1, 1),
+    (numpy.array([0.0, numpy.nan, 1.0, 0.0, 1.0]), 1, 1),
+    (["a", "b", "c"], 1, 1),
+])
+def test_fit_refuses_a_garbled_request(record, cycles, highest):
+    with pytest.raises(measure.MeasureError):
+        measure.fit_tone(record, cycles, highest)
+
+
+def test_distortion_of_a_silent_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.distortion_db(numpy.zeros(100), 1, 3)
