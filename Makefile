@@ -70,6 +70,7 @@ check: all rules test
 	status=0; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
 	$(MAKE) --no-print-directory pexcheck || status=1; \
+	$(SIGNOFF) run signoff/gmcell.toml || status=1; \
 	$(SIGNOFF) run signoff/shaper.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
