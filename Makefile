@@ -3,7 +3,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlists views lef xschem extract pexcheck proof update-views rules test check clean
+.PHONY: all gds netlists views lef xschem extract pexcheck proof gmid update-views rules test check clean
 
 all: gds netlists views extract
 
@@ -54,6 +54,10 @@ pexcheck:
 # ideal-switch benches against the paper's equations and the exact charge model; writes doc/proof and the ratios
 proof: .venv/installed
 	$(PYTHON) -m samsha.proof --out build/proof --doc doc/proof --sizing sizing/shaper.toml
+
+# gm/Id of the gm-cell's unit fingers at the sign-off corners, for its hand sizing
+gmid: .venv/installed
+	$(PYTHON) -m samsha.gmid --build build/gmid --out doc/datasheets/gmid.csv
 
 update-views: views
 	cp build/lef/*.lef lef/

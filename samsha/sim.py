@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -63,8 +64,11 @@ def check_log(log, folder):
             raise SimulationError(f'{folder}: ngspice printed "{line}"')
 
 
-def run(deck, folder, output):
-    """Run one deck in batch ngspice in its own folder and read the wrdata file that it writes."""
+def run(deck, folder, output, environment=None):
+    """Run one deck in batch ngspice in its own folder and read the wrdata file that it writes.
+
+    environment holds variables to set for ngspice on top of this process's own.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
     folder = Path(folder)
@@ -73,8 +77,8 @@ def run(deck, folder, output):
     target = folder / output
     target.unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=HANG_GUARD_S)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=os.environ | (environment or {}),
+                                capture_output=True, text=True, timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice did not end within {HANG_GUARD_S} s") from None
     log = result.stdout + result.stderr

@@ -209,6 +209,13 @@ def test_run_refuses_syntax_error(tmp_path, elements, control):
         sim.run(deck(elements, control), tmp_path, "out.txt")
 
 
+def test_run_sets_the_given_environment(tmp_path, monkeypatch):
+    # ngspice lowers the case of control lines, so the variable is named in lower case
+    monkeypatch.setenv("samsha_probe", "outer")
+    sim.run(deck(control=CONTROL + "\necho probe $samsha_probe"), tmp_path, "out.txt", {"samsha_probe": "inner"})
+    assert "probe inner" in (tmp_path / "ngspice.log").read_text()
+
+
 def test_run_reads_interpolated_output(tmp_path):
     data = sim.run(deck(ELEMENTS + "\n.options interp"), tmp_path, "out.txt")
     assert "Warning: Interpolated raw file data!" in (tmp_path / "ngspice.log").read_text()
