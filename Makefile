@@ -20,6 +20,7 @@ gds: .venv/installed
 netlists: .venv/installed
 	$(PYTHON) -m samsha.netlist --out cells
 	$(PYTHON) -m samsha.netlist --sizing gmcell --out cells
+	$(PYTHON) -m samsha.benches
 
 views: lef xschem
 

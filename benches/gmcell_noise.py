@@ -11,9 +11,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from samsha import capacitance, measure, schedule  # noqa: E402
-from samsha.benchplan import FS_HZ, START_US  # noqa: E402
+from samsha.benchplan import FS_HZ, START_US, TONE_MVPP  # noqa: E402
 
 NOISE_HZ = 200e3
+STATIC_SPAN_V = 0.1
+STATIC_STEP_V = 0.001
+# one half's share of the thd bench's differential tone
+TONE_AMPLITUDE_V = TONE_MVPP / 4000
 GAIN_HZ = 100e3
 HANG_GUARD_S = 600
 
@@ -60,6 +64,32 @@ setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end
+"""
+
+# the gates driven straight from the quiescent bias plus and minus the sweep, outputs held at vdd/2
+STATIC_DECK = """gm-cell continuous parts: differential output current against a gate swing, for the static third harmonic
+.include {header}
+vdd vdd 0 {vdd}
+vcm cm 0 {half}
+vsweep sweep 0 0
+bgnp gnp 0 v={gate_n}+v(sweep)
+bgpp gpp 0 v={gate_p}+v(sweep)
+bgnn gnn 0 v={gate_n}-v(sweep)
+bgpn gpn 0 v={gate_p}-v(sweep)
+{devices}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vsweep -{span} {span} {step}
+wrdata static.txt i(voutp) i(voutn)
+.endc
+.end
+"""
+
+DEVICES = """xmn{half} out{half} gn{half} 0 0 sg13_lv_nmos w={width_n}u l={length_n}u ng={fingers_n} m=1
+xmp{half} out{half} gp{half} vdd vdd sg13_lv_pmos w={width_p}u l={length_p}u ng={fingers_p} m=1
+vout{half} out{half} cm 0
 """
 
 HALF = """xcn{half} in{half} gn{half} cap_cmim w={coupling}u l={coupling}u m=1
@@ -126,6 +156,16 @@ def high_pass_corner(frequency, magnitude, reference):
     return -measure.corner_from_points(-frequency[below][::-1], magnitude[below][::-1], reference)
 
 
+def static_hd3_db(sweep, current, amplitude):
+    """Third harmonic of a sine of the given gate amplitude through a static transfer curve."""
+    if amplitude <= 0 or amplitude >= min(-sweep[0], sweep[-1]):
+        raise BenchError(f"a gate amplitude of {amplitude * 1e3:.3g} mV does not fit the sweep")
+    angles = 2 * math.pi * numpy.arange(256) / 256
+    samples = numpy.interp(amplitude * numpy.sin(angles), sweep, current)
+    amplitudes = measure.harmonics(samples, 1, 3)
+    return 20 * math.log10(amplitudes[2] / amplitudes[0])
+
+
 def figures(folder, header, netlist, corner, vdd, params):
     half = vdd / 2
     log = ngspice(BIAS_DECK.format(header=header, netlist=netlist, vdd=vdd, half=half, phases=phase_sources(vdd),
@@ -136,23 +176,35 @@ def figures(folder, header, netlist, corner, vdd, params):
     inverter = params["inverter"]
     switched = capacitance.capacitance(params["gate_bias"]["side"] * 1e-6, params["gate_bias"]["side"] * 1e-6,
                                        corner_cap(corner))
-    halves = "".join(HALF.format(
-        half=side, coupling=params["coupling"]["side"], resistance=f"{1 / (switched * FS_HZ):.6g}",
-        width_n=inverter["nmos"]["finger_width"] * inverter["nmos"]["fingers"], length_n=inverter["nmos"]["length"],
-        fingers_n=inverter["nmos"]["fingers"], width_p=inverter["pmos"]["finger_width"] * inverter["pmos"]["fingers"],
-        length_p=inverter["pmos"]["length"], fingers_p=inverter["pmos"]["fingers"]) for side in ("p", "n"))
+    sizes = {"width_n": inverter["nmos"]["finger_width"] * inverter["nmos"]["fingers"],
+             "length_n": inverter["nmos"]["length"], "fingers_n": inverter["nmos"]["fingers"],
+             "width_p": inverter["pmos"]["finger_width"] * inverter["pmos"]["fingers"],
+             "length_p": inverter["pmos"]["length"], "fingers_p": inverter["pmos"]["fingers"]}
+    halves = "".join(HALF.format(half=side, coupling=params["coupling"]["side"],
+                                 resistance=f"{1 / (switched * FS_HZ):.6g}", **sizes) for side in ("p", "n"))
     ngspice(NOISE_DECK.format(header=header, vdd=vdd, half=half, gate_n=gate_n, gate_p=gate_p, halves=halves),
             folder, "noise")
+    devices = "".join(DEVICES.format(half=side, **sizes) for side in ("p", "n"))
+    ngspice(STATIC_DECK.format(header=header, vdd=vdd, half=half, gate_n=gate_n, gate_p=gate_p, devices=devices,
+                               span=STATIC_SPAN_V, step=STATIC_STEP_V), folder, "static")
 
     response = measure.waveform(folder / "ac.txt")
     frequency, magnitude = response["frequency"], response["magnitude"]
     gain = numpy.interp(GAIN_HZ, frequency, magnitude)
+    static = measure.waveform(folder / "static.txt")
+    sweep = static[next(iter(static))]
+    differential = static["i(voutp)"] - static["i(voutn)"]
+    slope = abs(numpy.gradient(differential, sweep)[numpy.argmin(numpy.abs(sweep))])
+    # the coupling divides the input onto each gate, by the ratio of the ac and the static transconductance
+    gate = TONE_AMPLITUDE_V * min(1.0, gain * 1e-6 / (slope / 2))
+
     spectra = measure.waveform(folder / "noise.txt")
     density = numpy.interp(NOISE_HZ, spectra["frequency"], spectra["inoise_spectrum"])
     return {
         "irn_nv": 1e9 * density,
         "gm_us": gain,
         "hp_corner_khz": high_pass_corner(frequency, magnitude, gain) / 1e3,
+        "hd3_static_dbc": static_hd3_db(sweep, differential, gate),
         "gate_n_v": gate_n,
         "gate_p_v": gate_p,
     }

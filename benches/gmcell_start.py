@@ -17,7 +17,8 @@ def figures(data):
     try:
         time = data["time"]
         columns = {name: data[name] for name in ("v(outp)", "v(outn)", "v(vdd_ramp)")}
-        pairs = [(data[f"v(xramp.{node})"], data[f"v(xsteady.{node})"]) for node in ("vbp", "vbn", "vgr")]
+        lines = [(data[f"v(xramp.{node})"], data[f"v(xsteady.{node})"]) for node in ("vbp", "vbn", "vgr")]
+        gates = [(data[f"v(xramp.{node})"], data[f"v(xsteady.{node})"]) for node in ("gnp", "gpp", "gnn", "gpn")]
     except KeyError as error:
         raise measure.MeasureError(f"the record has no column {error.args[0]}") from None
     end = (START_US + START_RECORD_US) * 1e-6
@@ -29,7 +30,9 @@ def figures(data):
     return {
         "start_cm_mv": 1e3 * abs(float(numpy.mean(common[tail]))),
         "start_dm_mv": 1e3 * abs(float(numpy.mean(differential[tail]))),
-        "start_bias_mv": 1e3 * max(abs(float(numpy.mean(ramp[tail] - steady[tail]))) for ramp, steady in pairs),
+        "start_bias_mv": 1e3 * max(abs(float(numpy.mean(ramp[tail] - steady[tail]))) for ramp, steady in lines),
+        # the gates hold what they had when start fell, so an unsettled bias stays on them for about 100 us
+        "start_gate_mv": 1e3 * max(abs(float(numpy.mean(ramp[tail] - steady[tail]))) for ramp, steady in gates),
     }
 
 

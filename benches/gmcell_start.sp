@@ -70,11 +70,11 @@ vheldp heldp 0 {vdd/2}
 vheldn heldn 0 {vdd/2}
 
 .control
-save v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr)
+save v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
 tran 0.1n 8u 0 1.0n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr)
+wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
 .endc
 
 .end

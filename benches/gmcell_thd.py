@@ -30,9 +30,15 @@ def charge_per_period(time, current, starts):
     return numpy.array(charges)
 
 
+def ratio_db(part, whole):
+    if not abs(whole) > 0:
+        raise measure.MeasureError("a record holds no fundamental")
+    return 20 * numpy.log10(max(abs(part), 1e-300) / abs(whole))
+
+
 def power_ratio_db(amplitudes):
     """Harmonics 2 and up, summed as power, against the fundamental."""
-    return 10 * numpy.log10(numpy.sum(numpy.abs(amplitudes[1:]) ** 2) / abs(amplitudes[0]) ** 2)
+    return ratio_db(numpy.sqrt(numpy.sum(numpy.abs(amplitudes[1:]) ** 2)), amplitudes[0])
 
 
 def figures(data):
@@ -71,12 +77,12 @@ def figures(data):
     current = -numpy.trapezoid(column(data, "i(vdut)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
     return {
-        "gain_db": 20 * numpy.log10(abs(amplitudes[0]) / input_amplitude),
+        "gain_db": ratio_db(amplitudes[0], input_amplitude),
         "thd_dbc": power_ratio_db(loaded_tones),
         "ch1_thd_dbc": power_ratio_db(amplitudes),
-        "ch1_hd3_dbc": 20 * numpy.log10(abs(amplitudes[2]) / abs(amplitudes[0])),
-        "hd3_dbc": 20 * numpy.log10(abs(held_tones[2]) / abs(held_tones[0])),
-        "gds_dbc": 20 * numpy.log10(abs(conductance_tones[2]) / abs(held_tones[0])),
+        "ch1_hd3_dbc": ratio_db(amplitudes[2], amplitudes[0]),
+        "hd3_dbc": ratio_db(held_tones[2], held_tones[0]),
+        "gds_dbc": ratio_db(conductance_tones[2], held_tones[0]),
         "gm_us": abs(held_tones[0]) / (PERIOD_NS * 1e-9) / input_amplitude * 1e6,
         "ch1_max_v": max(numpy.max(values) for values in swing.values()),
         "ch1_min_v": min(numpy.min(values) for values in swing.values()),

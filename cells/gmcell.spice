@@ -39,7 +39,7 @@ XSPNBP pns ph4b gpn vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XSPNSN vbp start gpn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XSPNSP vbp startb gpn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMR1 vgr vgr vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMR2 vbr vgr rs vss sg13_lv_nmos w=12u l=4u ng=12 m=1
+XMR2 vbr vgr rs vss sg13_lv_nmos w=16u l=4u ng=16 m=1
 XMR3 vbr vbr vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
 XMR4 vgr vbr vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
 XCRH rs vss cap_cmim w=8.11u l=8.11u m=5

@@ -151,6 +151,15 @@ The array part takes every merged MIM rectangle as a unit and traces its plates 
 
 Every boundary unit must be a dummy. Every group's centroid must lie within half a pitch of the array centre in each axis, and a centroid exactly half a pitch off passes. The comparison is made in whole database units (2|S - n c| <= n p with S the sum of the group's n centres, c the centre and p the pitch), so the equality is exact. Units are grouped by the bottom plate because every active unit shares the top plate, and a grouping by the top plate would judge one group that is always centred. A unit that is not a rectangle, units of unequal size in one array, a unit without Metal5 under it and an array without an active unit also fail.
 
+gm-cell
+-------
+
+The gm-cell has a schematic only. ``samsha.gmcell`` writes it from sizing/gmcell.toml, and ``python -m samsha.netlist --sizing gmcell`` writes cells/gmcell.spice. Its circuit, sizes and figures are given in the gm-cell datasheet. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd). The signal inverters and every bias copy of the reference are made of one unit finger a device type, so that each copy is scaled by its finger count alone. The fault patch of the gain row halves the finger width of the signal inverters and leaves the unit, because halving both would leave the transconductance where the constant-gm reference puts it.
+
+The benches of the gm-cell (benches/gmcell_thd.sp, gmcell_settle.sp and gmcell_start.sp) are written by ``python -m samsha.benches`` from the templates in benches/gmcell/, with the phase sources of ``samsha.schedule``, and ``make`` writes them again. Each has a post script of the same name that reads the record the deck wrote and prints its figures. The constants that a deck and its post script share (start length, tone, record and read instant) are kept in ``samsha.benchplan``. The noise bench (benches/gmcell_noise.py) is a command bench. It reads the quiescent gate voltages from a run of the cell and then runs .noise and .ac on the continuous parts alone, with each switched MIM taken as a resistor 1/(C fs).
+
+Every bench raises start at time zero and starts from the operating point that ngspice finds, never from .ic. Each tone is started at the phase at which the coupling network's steady-state response crosses zero as start falls (``benches.tone_phase_deg``), so the coupling capacitors hold no decaying term. The real-load bench reads CH1 0.1 ns before ph1 falls, when every part of Cs is joined to it, and reads each output current as its charge over each clock period. ``measure.fit_tone`` fits an offset, a straight drift and the harmonics of the tone together over one whole tone period, so a slow settling is printed as the drift and does not spread into the harmonics.
+
 Views
 -----
 

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LOAD_SIGNALS = ("ph1", "ph5", "pih1", "pih2", "pih3", "pis1", "pis2", "pis3")
 CELL_SIGNALS = ("ph2", "ph4")
 
+# bias lines and gates that the start bench compares between the ramped cell and the steady one
+START_NODES = ("vbp", "vbn", "vgr", "gnp", "gpp", "gnn", "gpn")
+
 # signal inverters whose drain-source saturation voltage the thd bench records
 SATURATION = ("xmnp", "xmpp", "xmnn", "xmpn")
 
@@ -50,6 +53,7 @@ def values(params, fs_hz=FS_HZ):
         "settle_stop_us": f"{START_US + SETTLE_WINDOWS * SETTLE_WINDOW_US:g}",
         "ramp_us": f"{RAMP_US:g}",
         "start_stop_us": f"{START_US + START_RECORD_US:g}",
+        "start_nodes": [f"v({cell}.{node})" for cell in ("xramp", "xsteady") for node in START_NODES],
         "start_us": START_US,
         "step_ns": STEP_NS,
         "tone_hz": f"{TONE_HZ:g}",

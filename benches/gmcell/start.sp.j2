@@ -24,11 +24,11 @@ vheldp heldp 0 {vdd/2}
 vheldn heldn 0 {vdd/2}
 
 .control
-save v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr)
+save v(outp) v(outn) v(vdd_ramp) {{ start_nodes | join(" ") }}
 tran 0.1n {{ start_stop_us }}u 0 {{ step_ns }}n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr)
+wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) {{ start_nodes | join(" ") }}
 .endc
 
 .end

@@ -1,0 +1,176 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from samsha import measure
+from samsha.benchplan import (PERIOD_NS, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_WINDOW_US, SETTLE_WINDOWS,
+                              START_RECORD_US, START_US, TONE_HZ)
+
+ROOT = Path(__file__).resolve().parents[1]
+STEP = 2.5e-9
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+THD = script("gmcell_thd")
+SETTLE = script("gmcell_settle")
+START = script("gmcell_start")
+
+
+def write(path, columns):
+    names = list(columns)
+    table = numpy.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def thd_record(stop_us=RECORD_START_US + RECORD_US, swing=0.3, held_hd3=1e-3, conductance_hd3=0.0, margins=(0.1, 0.1)):
+    time = numpy.arange(0, stop_us * 1e-6 + STEP / 2, STEP)
+    phase = 2 * math.pi * TONE_HZ * time
+    signal = numpy.sin(phase)
+    held = 5e-6 * (signal + held_hd3 * numpy.sin(3 * phase))
+    loaded = held + 5e-6 * conductance_hd3 * numpy.sin(3 * phase)
+    columns = {
+        "time": time,
+        "v(hp)": 0.6 + swing * signal,
+        "v(hn)": 0.6 - swing * signal,
+        "v(vdd_dut)": numpy.full(time.size, 1.2),
+        "i(vsensep)": loaded / 2,
+        "i(vsensen)": -loaded / 2,
+        "i(vheldp)": held / 2,
+        "i(vheldn)": -held / 2,
+        "i(vdut)": numpy.full(time.size, -50e-6),
+    }
+    # saturation voltages put each device margins[0] or margins[1] under its drain-source voltage at the peak
+    for device, side in (("xmnp", "hp"), ("xmnn", "hn")):
+        columns[f"@n.xdut.{device}.nsg13_lv_nmos[vdss]"] = numpy.full(time.size, 0.3 - margins[0])
+    for device in ("xmpp", "xmpn"):
+        columns[f"@n.xdut.{device}.nsg13_lv_pmos[vdss]"] = numpy.full(time.size, 0.3 - margins[1])
+    return columns
+
+
+def test_thd_figures_of_a_known_record():
+    values = THD.figures(thd_record(held_hd3=1e-3, conductance_hd3=-5e-4))
+    assert values["gain_db"] == pytest.approx(20 * math.log10(0.6 / 0.1), abs=0.01)
+    assert values["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert values["gds_dbc"] == pytest.approx(20 * math.log10(5e-4), abs=0.05)
+    assert values["thd_dbc"] == pytest.approx(20 * math.log10(5e-4), abs=0.05)
+    assert values["ch1_thd_dbc"] < -80
+    assert values["idd_ua"] == pytest.approx(50.0)
+    assert values["ch1_max_v"] == pytest.approx(0.9, abs=1e-3)
+    assert values["ch1_min_v"] == pytest.approx(0.3, abs=1e-3)
+    assert abs(values["drift_mv"]) < 1e-3
+
+
+def test_gm_is_the_held_current_over_the_differential_input():
+    # 5 uA of differential current for 0.1 V of differential input
+    assert THD.figures(thd_record())["gm_us"] == pytest.approx(50.0, rel=0.01)
+
+
+@pytest.mark.parametrize("margins, least", [((0.05, 0.08), 50.0), ((0.08, 0.05), 50.0), ((-0.01, 0.2), -10.0)])
+def test_headroom_is_the_least_margin_of_either_device(margins, least):
+    assert THD.figures(thd_record(margins=margins))["sat_margin_mv"] == pytest.approx(least, abs=0.5)
+
+
+def test_thd_record_that_ends_early_fails():
+    with pytest.raises(measure.MeasureError):
+        THD.figures(thd_record(stop_us=RECORD_START_US + RECORD_US - 0.5))
+
+
+def test_thd_record_without_a_column_fails(tmp_path):
+    record = thd_record()
+    del record["i(vheldn)"]
+    write(tmp_path / "gmcell_thd.txt", record)
+    assert THD.main([str(tmp_path)]) == 1
+
+
+def test_thd_script_prints_every_figure(tmp_path, capsys):
+    write(tmp_path / "gmcell_thd.txt", thd_record())
+    assert THD.main([str(tmp_path)]) == 0
+    printed = measure.figures(capsys.readouterr().out, ["gain_db", "hd3_dbc", "gds_dbc", "sat_margin_mv"])
+    assert printed["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_missing_record_fails(tmp_path):
+    assert THD.main([str(tmp_path)]) == 1
+    assert SETTLE.main([str(tmp_path)]) == 1
+    assert START.main([str(tmp_path)]) == 1
+
+
+# settle bench
+
+def settle_record(first_step_db=0.0, windows=SETTLE_WINDOWS, drift_db=0.0):
+    stop = START_US + windows * SETTLE_WINDOW_US
+    time = numpy.arange(0, stop * 1e-6 + STEP / 2, STEP)
+    window = numpy.clip(numpy.floor((time * 1e6 - START_US) / SETTLE_WINDOW_US), 0, None)
+    decibels = numpy.where(window < 1, first_step_db, 0.0) + drift_db * window / max(windows - 1, 1)
+    current = 5e-7 * 10 ** (decibels / 20) * numpy.sin(2 * math.pi * SETTLE_TONE_HZ * time)
+    return {"time": time, "i(vheldp)": current / 2, "i(vheldn)": -current / 2}
+
+
+@pytest.mark.parametrize("step_db, settled_us", [(0.049, 0.0), (0.051, 1.0), (-0.051, 1.0)])
+def test_settling_either_side_of_the_band(step_db, settled_us):
+    assert SETTLE.figures(settle_record(first_step_db=step_db))["settle_us"] == settled_us
+
+
+def test_gain_drift_is_read_over_four_windows():
+    values = SETTLE.figures(settle_record(drift_db=0.07))
+    assert values["gain_drift_db"] == pytest.approx(0.03, abs=2e-3)
+    assert values["gm_us"] == pytest.approx(50.0, rel=0.02)
+
+
+def test_settling_too_late_to_read_the_drift_fails():
+    with pytest.raises(measure.MeasureError):
+        SETTLE.figures(settle_record(first_step_db=0.2, windows=4))
+
+
+# start bench
+
+def start_record(gate_error=0.0, line_error=0.0, common=0.6):
+    stop = START_US + START_RECORD_US
+    time = numpy.linspace(0, stop * 1e-6, 2001)
+    columns = {"time": time, "v(outp)": numpy.full(time.size, common), "v(outn)": numpy.full(time.size, common),
+               "v(vdd_ramp)": numpy.full(time.size, 1.2)}
+    for node, value, error in (("vbp", 0.75, line_error), ("vbn", 0.3, -line_error), ("vgr", 0.33, 0.0),
+                               ("gnp", 0.3, gate_error), ("gpp", 0.75, 0.0), ("gnn", 0.3, 0.0),
+                               ("gpn", 0.75, -2 * gate_error)):
+        columns[f"v(xramp.{node})"] = numpy.full(time.size, value + error)
+        columns[f"v(xsteady.{node})"] = numpy.full(time.size, value)
+    return columns
+
+
+def test_start_figures_take_the_largest_difference():
+    values = START.figures(start_record(gate_error=0.4e-3, line_error=0.3e-3, common=0.61))
+    assert values["start_gate_mv"] == pytest.approx(0.8)
+    assert values["start_bias_mv"] == pytest.approx(0.3)
+    assert values["start_cm_mv"] == pytest.approx(10.0)
+
+
+def test_start_record_without_a_gate_fails():
+    record = start_record()
+    del record["v(xsteady.gpn)"]
+    with pytest.raises(measure.MeasureError):
+        START.figures(record)
+
+
+def test_charge_per_period_of_a_constant_current():
+    time = numpy.arange(0, 1e-6, STEP)
+    starts = numpy.arange(5) * PERIOD_NS * 1e-9
+    charges = THD.charge_per_period(time, numpy.full(time.size, 2e-6), starts)
+    assert charges == pytest.approx(numpy.full(5, 2e-6 * PERIOD_NS * 1e-9))
+
+
+def test_silent_held_current_fails():
+    record = thd_record()
+    record["i(vheldp)"] = numpy.zeros(record["time"].size)
+    record["i(vheldn)"] = numpy.zeros(record["time"].size)
+    with pytest.raises(measure.MeasureError):
+        THD.figures(record)

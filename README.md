@@ -9,7 +9,7 @@ make
 make check
 ```
 
-`make` builds every layout, netlist and view from source for the default profile (profiles/shaper.toml). `make check` installs what the tests need into .venv, builds, runs pytest, and runs both sign-off configurations (signoff/primitives.toml and signoff/shaper.toml) whole on what was just built. After the primitives sign-off, `make pexcheck` compares the project's own extraction of every cell with the sign-off extraction, pair of nets by pair of nets. `make proof` runs the proof study, in which ideal-switch testbenches are held against the reference paper's equations and the exact charge model. It rewrites the tables and plots in doc/proof and the capacitor ratios in sizing/shaper.toml, in about 3.5 minutes on one core, and pytest runs a short form of it. `make check` prints signoff/pending, the list of what is not met or not built yet, and fails when either sign-off run or the extraction comparison fails. pytest lists each known miss (a strict xfail) with its reason in the same output. Every ngspice run of the package and its tests fails on an error, on a convergence aid such as gmin stepping, and on any warning that is not on the short list of harmless ones in samsha.sim. CI runs .ci/run, which calls `make check`.
+`make` builds every layout, netlist and view from source for the default profile (profiles/shaper.toml). `make check` installs what the tests need into .venv, builds, runs pytest, and runs the three sign-off configurations (signoff/primitives.toml, signoff/gmcell.toml and signoff/shaper.toml) whole on what was just built. After the primitives sign-off, `make pexcheck` compares the project's own extraction of every cell with the sign-off extraction, pair of nets by pair of nets. `make proof` runs the proof study, in which ideal-switch testbenches are held against the reference paper's equations and the exact charge model. It rewrites the tables and plots in doc/proof and the capacitor ratios in sizing/shaper.toml, in about 3.5 minutes on one core, and pytest runs a short form of it. `make gmid` rewrites the gm/Id table of the gm-cell's unit devices (doc/datasheets/gmid.csv) from the kit's models at the three corners. `make check` prints signoff/pending, the list of what is not met or not built yet, and fails when any sign-off run or the extraction comparison fails. pytest lists each known miss (a strict xfail) with its reason in the same output. Every ngspice run of the package and its tests fails on an error, on a convergence aid such as gmin stepping, and on any warning that is not on the short list of harmless ones in samsha.sim. CI runs .ci/run, which calls `make check`.
 
 Sign-off is the command `signoff`, which the project needs installed on the machine. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at every corner of the specification and holds each figure against its limit. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -40,8 +40,9 @@ Every Python package that the project names is served by PyPI, so none is replac
 | mirror_p1x4 | pMOS current mirror 1:4 | iin iout s b | 4 um and 16 um, L 1 um, 2 and 8 fingers, a dummy finger at each end |
 | rppd_20k | rppd bias resistor | p n b | 4 straight segments of 0.5 um by 9.5 um in series |
 | rppd_200k | rppd bias resistor | p n b | 20 straight segments of 0.5 um by 19.5 um in series |
+| gmcell | pseudo-differential inverter gm-cell with its constant-gm reference and common-mode feedback | inp inn outp outn vcm start ph2 ph2b ph4 ph4b vdd vss | schematic only; per half an inverter of 3 nMOS fingers of 2 um / 4 um and 3 pMOS fingers of 8 um / 4 um |
 
-The sizes are set in sizing/primitives.toml. The schematics in cells/ are written from them by `python -m samsha.netlist`, never from the layout. The LEF views in lef/ and the xschem symbols in xschem/ are generated, committed, and compared with a fresh build at every sign-off. After a change to a cell, `make update-views` copies the fresh views over the committed ones.
+The sizes are set in sizing/primitives.toml and sizing/gmcell.toml. The schematics in cells/ are written from them by `python -m samsha.netlist`, never from the layout. The gm-cell's benches in benches/ are written by `python -m samsha.benches` from the templates in benches/gmcell/ and the phase table of samsha.schedule. The LEF views in lef/ and the xschem symbols in xschem/ are generated, committed, and compared with a fresh build at every sign-off. After a change to a cell, `make update-views` copies the fresh views over the committed ones.
 
 | folder | contents |
 |---|---|
