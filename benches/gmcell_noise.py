@@ -162,8 +162,8 @@ def static_hd3_db(sweep, current, amplitude):
         raise BenchError(f"a gate amplitude of {amplitude * 1e3:.3g} mV does not fit the sweep")
     angles = 2 * math.pi * numpy.arange(256) / 256
     samples = numpy.interp(amplitude * numpy.sin(angles), sweep, current)
-    amplitudes = measure.harmonics(samples, 1, 3)
-    return 20 * math.log10(amplitudes[2] / amplitudes[0])
+    _, _, amplitudes = measure.fit_tone(samples, 1, 3)
+    return 20 * math.log10(abs(amplitudes[2]) / abs(amplitudes[0]))
 
 
 def figures(folder, header, netlist, corner, vdd, params):

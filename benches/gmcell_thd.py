@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from samsha import measure  # noqa: E402
 from samsha.benchplan import PERIOD_NS, RECORD_START_US, RECORD_US, SAMPLE_NS, TONE_HZ, TONE_MVPP  # noqa: E402
 
-COLUMNS = ("v(hp)", "v(hn)", "v(vdd_dut)", "i(vsensep)", "i(vsensen)", "i(vheldp)", "i(vheldn)", "i(vdut)")
+# THD sums harmonics 2 to 5
+THD_HARMONICS = 5
+FITTED_HARMONICS = 20
 
 
 def column(data, name):
@@ -54,14 +56,16 @@ def figures(data):
     high = numpy.interp(instants, time, column(data, "v(hp)"))
     low = numpy.interp(instants, time, column(data, "v(hn)"))
     differential = high - low
-    offset, drift, amplitudes = measure.fit_tone(differential, cycles, 5)
-    _, common_drift, _ = measure.fit_tone((high + low) / 2, cycles, 1)
+    # harmonics up to the 20th are fitted, because at ss CH1 carries enough of them above the 5th to pull the
+    # drift term of a shorter fit by several mV
+    offset, drift, amplitudes = measure.fit_tone(differential, cycles, FITTED_HARMONICS)
+    _, common_drift, _ = measure.fit_tone((high + low) / 2, cycles, FITTED_HARMONICS)
     input_amplitude = TONE_MVPP / 2000
 
     # charge into the load, and into the held outputs, over each clock period
     loaded = charge_per_period(time, column(data, "i(vsensep)") - column(data, "i(vsensen)"), starts)
     held = charge_per_period(time, column(data, "i(vheldp)") - column(data, "i(vheldn)"), starts)
-    _, _, loaded_tones = measure.fit_tone(loaded, cycles, 5)
+    _, _, loaded_tones = measure.fit_tone(loaded, cycles, FITTED_HARMONICS)
     _, _, held_tones = measure.fit_tone(held, cycles, 3)
     _, _, conductance_tones = measure.fit_tone(loaded - held, cycles, 3)
 
@@ -78,8 +82,8 @@ def figures(data):
 
     return {
         "gain_db": ratio_db(amplitudes[0], input_amplitude),
-        "thd_dbc": power_ratio_db(loaded_tones),
-        "ch1_thd_dbc": power_ratio_db(amplitudes),
+        "thd_dbc": power_ratio_db(loaded_tones[:THD_HARMONICS]),
+        "ch1_thd_dbc": power_ratio_db(amplitudes[:THD_HARMONICS]),
         "ch1_hd3_dbc": ratio_db(amplitudes[2], amplitudes[0]),
         "hd3_dbc": ratio_db(held_tones[2], held_tones[0]),
         "gds_dbc": ratio_db(conductance_tones[2], held_tones[0]),

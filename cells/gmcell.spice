@@ -96,8 +96,8 @@ XMCMFB vcmfb cd vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
 XCCMFB vcmfb vss cap_cmim w=36u l=36u m=1
 XSCSN vcmfb start vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XSCSP vcmfb startb vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMNCP outp vcmfb vss vss sg13_lv_nmos w=1u l=6u ng=1 m=1
-XMNCN outn vcmfb vss vss sg13_lv_nmos w=1u l=6u ng=1 m=1
+XMNCP outp vcmfb vss vss sg13_lv_nmos w=1.5u l=6u ng=1 m=1
+XMNCN outn vcmfb vss vss sg13_lv_nmos w=1.5u l=6u ng=1 m=1
 XRVCMR0 vdd vcmr1 vss rppd w=0.5u l=19.5u b=0 m=1
 XRVCMR1 vcmr1 vcmr2 vss rppd w=0.5u l=19.5u b=0 m=1
 XRVCMR2 vcmr2 vcmr3 vss rppd w=0.5u l=19.5u b=0 m=1

@@ -83,10 +83,13 @@ Findings of the review
        Cs fs over the corners. The Cs-node parasitics are counted in Cs. The
        ss gain is budgeted from a corner run of the gm-cell bench with at
        least 1 dB of margin after extraction.
-     - Not built yet. The gm-cell part will carry its own bench and a
-       power-up bench at three corners, and the shaper sign-off will carry
-       tf gain at ss after extraction and the gm-halved fault, which must
-       fail the gain row. The row is listed in signoff/pending.
+     - In part, on the gm-cell's schematic. Its real-load bench (gmcell_thd)
+       reads the gain at three corners and its start-up bench (gmcell_start)
+       ramps the supply at three corners, both in signoff/gmcell.toml, and
+       the gm_halved fault fails the gain_low row there. The gain still
+       moves with the corner (the gm-cell datasheet gives the figures), and
+       tf gain at ss after extraction waits for the shaper. The row is
+       listed in signoff/pending.
    * - R4
      - A 10/20 um TG is 1.41 to 1.47 kOhm at mid-rail at ss and moves from
        0.30 to 1.41 kOhm over the signal swing. With the first sizing the
@@ -128,8 +131,11 @@ Findings of the review
      - The allocations become -60 dBc (gm-cell), -62 dBc (output resistance)
        and -64 dBc (switches), with a linear sum of -52.3 dBc. S2 shows that
        the output-resistance share is exceeded for the plan as written.
-     - Not built yet. The gm-cell THD bench and thd at three corners in the
-       shaper sign-off will carry it. The row is listed in signoff/pending.
+     - In part. The gm-cell's real-load bench measures its third harmonic
+       with the outputs held (hd3) and the output-conductance term on the
+       real CH1 load (gds) at three corners. Both miss their allocations,
+       while their phasor sum (the thd row) holds. thd of the shaper waits
+       for the block. The row is listed in signoff/pending.
    * - R7
      - The own layout rule grouped capacitor units by top-plate net. Bits
        are switched at the bottom plate, so every active unit shares one top
@@ -181,8 +187,11 @@ Findings of the review
      - Noise enters the budget, and Cs and gm are chosen on the NSGA-II front
        with the other rows. The channel noise alone needs 55 uS or more a
        half.
-     - Not built yet. The noise bench at three corners in the shaper
-       sign-off will carry it. The row is listed in signoff/pending.
+     - In part. The gm-cell's noise bench runs .noise of its continuous
+       parts at three corners and prints the input-referred noise and gm a
+       half, which stays under the 55 uS. The kT/C deck and the NSGA-II
+       front wait for the shaper and the sizing flow. The row is listed in
+       signoff/pending.
    * - R11
      - Wider switches and the 50 MHz pih rate raise the driver current from
        119 uA at ff for the first sizing to 178 to 476 uA at 7 time
@@ -200,9 +209,12 @@ Findings of the review
      - The patch deletes the output device of the CMFB amplifier and keeps a
        DC path on the nMOS gate bias, so the run completes and THD is
        measured.
-     - Not built yet. The CMFB fault entry of the shaper sign-off and its
-       patch in tests/faults will carry it. The row is listed in
-       signoff/pending.
+     - The cmfb_deleted fault of signoff/gmcell.toml deletes the amplifier's
+       output device (XMCMFB), and vcmfb keeps a DC path through the pair,
+       so the run completes. The fault is not caught, because the thd row
+       already misses at ss and because the common-mode feedback of the
+       built cell trims only a quarter of the nMOS current (G2 below). The
+       row is listed in signoff/pending.
    * - R13
      - An exact charge model of the corrected schedule (CH = 0.43 Cs,
        CIH = 0.2 Cs) gives 40.3 dB of rejection at fs + 100 kHz with the
@@ -286,9 +298,12 @@ page of the reference manual.
      - The gm-cell must be sized with the real CH1, CIH and switched Cs as
        its load. Headroom and THD are budgeted for the peak CH1 voltage, and
        the 13 dB gain target is lowered or CH1 is enlarged to suit.
-     - Not built yet. The gm-cell bench with the switched load and thd at
-       three corners in the shaper sign-off will carry it. The case is
-       listed in signoff/pending.
+     - In part. The gm-cell's real-load bench drives the real CH1 (CH of 5
+       units, three CIH of 3 units, Cs of 12 units on tg_n4p8 switches) at
+       three corners and prints the CH1 peaks and the least saturation
+       margin of the inverter devices, which holds. The distortion terms
+       miss their allocations (R6), and thd of the shaper waits for the
+       block. The case is listed in signoff/pending.
    * - S3
      - The simulation budget of the plan counts 49 tf runs of 5 us, 6 thd and
        3 alias runs of 12 us and 6 codes runs of 5 us, at 16.3 s per
@@ -309,3 +324,170 @@ page of the reference manual.
      - Not built yet. The timing of the first shaper bench on the whole
        block and the CI time of each landing will carry it. The case is
        listed in signoff/pending.
+
+Third review of the plan
+------------------------
+
+Before the shaper is built at transistor level, the benches, the bias start and the budget were reviewed again at their limits, mode changes and faults, with the exact charge model and short ngspice runs on the kit's models. The plan was changed for each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The planned runs add to 419 us of transient, 114 core-minutes at the
+       schematic's 16.3 s per simulated us, and the sign-off extraction
+       writes every finger as its own device, so an extracted switch costs
+       about three times its schematic (9.4 against 3.0 s/us on an
+       18-switch probe). A trnoise density at 200 kHz with a 1 sigma spread
+       under 1 dB needs about 250 us a corner.
+     - high
+     - tf records of 2.5 to 4 us from a settled start, switches of few
+       fingers, and noise from .noise of the continuous parts plus a kT/C
+       deck run as a command bench. The timing table is written again with
+       measured seconds before layout, and no sample, corner or row is
+       dropped.
+     - In part. The gm-cell's benches are timed in the gm-cell datasheet,
+       and its noise comes from .noise of its continuous parts in a command
+       bench. The shaper's timing table waits for the shaper's benches. The
+       case is listed in signoff/pending.
+   * - T2
+     - At code 5 bits 1 and 3 of every CH are open, and each open bottom
+       plate floats on an nMOS to vss. The plate follows its top plate below
+       vss when CH1 swings low, and the off switch conducts in reverse. One
+       800 fF bit on a 2 um nMOS passed 103 fC in the first 100 kHz cycle,
+       and the harmonics read -39.7 dBc.
+     - high
+     - No open plate floats: a second switch joins an open bit's bottom
+       plate to its top plate, or the bits are switched at the top plate. tf
+       and thd run at a code with open bits.
+     - Not built yet. The gm-cell's load has CH1 as a fixed 5-unit
+       capacitor, so it does not bear on this case. The one-bit bench and tf
+       and thd at the nominal code come with the shaper. The case is listed
+       in signoff/pending.
+   * - T3
+     - The input coupling's tail over a short record corrupts a pulse
+       reading: at a 5 kHz corner a 40-period record reads 0.7 dB low at
+       50 kHz and 40.8 dB for 37.5 dB at 3 MHz, and a sine started at zero
+       leaves a decaying term that alone reads -50.5 dBc over 10 us. A
+       reference run removes only additive offsets.
+     - high
+     - The tf post script removes the tail before reading any bin, and
+       records of 40 and 80 periods must agree at the largest corner
+       allowed. The thd tone starts at the coupling network's steady-state
+       phase, or the corner is held at 2 kHz or lower, and the bench prints
+       the residual.
+     - In part. The gm-cell's corner is 1.5 kHz at every corner (noise
+       bench, .ac of the continuous parts), and its thd and settle benches
+       start each tone at the phase at which the coupling network's steady
+       state crosses zero as start falls. The fit of each record carries an
+       offset and a drift, and the thd bench prints the drift. The tf
+       record-length test and the long multi-tone run wait for the shaper.
+       The case is listed in signoff/pending.
+   * - T4
+     - At the operating point a switched MIM conducts nothing, so the
+       constant-gm reference has no resistor and the switched-capacitor CMFB
+       senses nothing, and both reach the gates through the bias resistance
+       with a time constant of 32 us or more. A start error keeps 85 % of
+       its size over a 5 us run, as an error in gm that no reference run
+       removes, and .ic cannot reach it under a layout fault.
+     - high
+     - A start input bypasses each gate-bias resistance while the reference
+       and the CMFB storage charge. Every bench prints its quiescent drift
+       and fails above a stated bound.
+     - In part. The gm-cell has the start input, and every gm-cell bench
+       raises it for the first 4 us and prints its drift against a bound.
+       From the operating point the gates settle within the first 1 us
+       window after start falls at every corner. From a supply ramp the
+       reference settles slowly, and the gates hold what the lines had when
+       start fell (G4 below). The case is listed in signoff/pending.
+   * - T5
+     - With a constant-gm reference, halving every width of the gm-cell
+       group doubles the current and leaves gm where it was, so the gain row
+       holds. Cs is held twice (the unit count in sizing/shaper.toml and the
+       drawn parts of caparray_cs), so a patch of the first draws nothing.
+     - medium
+     - The gm patch halves the signal inverters only. Cs has one sizing
+       source, from which the drawn parts follow, and its patch doubles the
+       drawn parts. The manual gives each fault's expected figure.
+     - In part. The gm_halved fault of signoff/gmcell.toml halves the finger
+       width of the signal inverters and leaves the unit finger of the
+       reference and the bias lines, and it fails the gain_low row (its
+       expected and measured figures are in the gm-cell datasheet). The
+       cs_doubled fault waits for the shaper's tf bench. The case is listed
+       in signoff/pending.
+
+Review of the gm-cell as built
+------------------------------
+
+The gm-cell departs from the plan in its common-mode feedback, which drives a small sink on each output and leaves the nMOS gates on a replica line at 3/4 of the pMOS current, and in a start length of 4 us. The changes were reviewed against the requirements and the plan alone. The cell was rebuilt from the text of the changes and run in ngspice at the three corners, and the findings are below. None is fixed in the cell yet, and each is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The inverter runs in weak to moderate inversion (about 0.6 uA a
+       finger). Its own third harmonic with the output held is -48 dBc (tt),
+       -52 dBc (ss) and -43 dBc (ff) in a static sweep, against -60 dBc, and
+       the good figure on the real load at tt comes from the CH1 swing
+       cancelling that term. The cancellation does not hold over the
+       corners, so the cell with its CH1 load reads -49.9 dBc at ss.
+     - high
+     - Bias the inverter in strong inversion (a static sweep gives
+       -75 dBc at every corner for nMOS W 1 L 2 and pMOS W 2 L 1 at 8 uA),
+       check the CH1 headroom against a saturation voltage near 0.2 V, and
+       budget the third harmonic with the output held.
+     - The hd3 and gds rows of the gm-cell's real-load bench. Open.
+   * - G2
+     - With XMCMFB deleted the output common mode moves only 64 to 76 mV,
+       because the reset of Cs to vcm in every period is an 83 kohm path
+       and the sink carries under 1 uA, so THD moves by at most a few dB and
+       the fault is not caught at any corner.
+     - high
+     - Give the common-mode feedback the whole nMOS current, as the plan
+       had it, or list the fault as a miss. The design is not weakened to
+       catch it.
+     - The cmfb_deleted fault of signoff/gmcell.toml. Open, listed as a
+       miss.
+   * - G3
+     - The sink's balance gate voltage (0.24 to 0.33 V over the corners)
+       lies at the bottom of the amplifier's output range. At ff the
+       amplifier cannot reach it and the common mode settles 53 mV under
+       vcmr, and at ss the tail has 78 mV across it.
+     - medium
+     - Size the sink so that its balance lies near the amplifier's balanced
+       output, widen the pair or move it into weak inversion for tail
+       headroom, and hold the replica diodes at the signal devices' drain
+       voltage.
+     - The start_cm row of the start-up bench. In part: the sink was
+       narrowed from 1 um to 0.3 um, which raises its balance gate voltage.
+   * - G4
+     - From a supply ramp at ss the start-up stops injecting when the
+       reference is still 169 mV low on vgr, and the reference then climbs
+       slowly. At the fall of a 2 us start vbn is 78 mV low and vbp 53 mV
+       high, the gates hold that for about 100 us, and gm is 6 dB low.
+     - high
+     - Hand over from the start-up near the final current, or set the start
+       length from ramp runs at ss (about 4 us), or add a settle detector.
+     - The start_gate row of the start-up bench. In part: start is 4 us
+       long, which leaves about 3 mV on the gates at ss.
+   * - G5
+     - While start is high vcmfb is tied to vbn, but the sink's balance lies
+       15 mV (tt), 46 mV (ss) and -14 mV (ff) away, so the common mode
+       moves by 21 to 40 mV after start falls, and the thd benches read
+       12 to 22 mV of drift.
+     - medium
+     - Release the tie earlier, or precharge vcmfb to a replica of its
+       balance, and give the drift a bound that is checked at ss.
+     - The cm_drift row of the real-load bench. Open.

@@ -1,7 +1,7 @@
 Shaper
 ======
 
-The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its capacitor ratios are fixed, and its schematic, layout and benches are not built yet, so every row of the specification stands in signoff/pending. This page holds the ratios and the rules that the design must follow once it is built, from the cases S1 to S3 of the design review.
+The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its capacitor ratios are fixed and its gm-cell is built at schematic level, but the block's schematic, layout and benches are not built yet, so every row of the specification stands in signoff/pending. This page holds the ratios and the rules that the design must follow once it is built, from the cases S1 to S3 of the design review.
 
 Capacitor ratios
 ----------------
@@ -34,7 +34,7 @@ outp and outn are the bare top plates of CH4. A next stage that samples an outpu
 gm-cell load
 ------------
 
-The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings about 1.8 times the output before phase 1. The gm-cell must be sized with the real CH1, incremental capacitors and switched Cs as its load, not with the resistor 1/(Cs fs), and its headroom and THD are budgeted for the peak CH1 voltage at the ss supply of 1.08 V.
+The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings about 1.7 times the output before phase 1. The gm-cell is therefore sized and measured on the real CH1 of one half (CH of code 5, three CIH of 3 units and Cs of 12 units on tg_n4p8 switches), and its headroom and distortion are read at the peak CH1 voltage. The gm-cell datasheet gives its figures. Read at the end of ph1 through the tg_n4p8 switches, CH1 holds its harmonics near -55 dBc at tt and ff but reaches about -31 dBc at ss, while the gm-cell's own output charge stays under -55 dBc there. The switches of the first sizing do not settle in the staircase sub-phases at ss (R4 of the design review), and the switch sizing of the shaper must remove this before thd can be met.
 
 Simulation budget
 -----------------

@@ -7,7 +7,7 @@ PERIOD_NS = 1e9 / FS_HZ
 # from 16 ns on, so CH1 is read 0.1 ns before ph1 falls
 SAMPLE_NS = 19.4
 
-START_US = 2.0
+START_US = 4.0
 STEP_NS = 1.0
 
 TONE_HZ = 100e3

@@ -126,14 +126,14 @@ def subcircuit(name, params):
     lines.append(_cap("XCBP", "vdd", "vbp", unit, reference["decouple_units"]))
 
     # vdd/2 dividers: one for the amplifier alone, and a stiffer one for the reset of the load
-    for name in ("vcmr", "vcm"):
-        divider = params["divider"][name]
+    for middle in ("vcmr", "vcm"):
+        divider = params["divider"][middle]
         count = divider["segments"]
-        nodes = ["vdd"] + [f"{name}{index}" for index in range(1, 2 * count)] + ["vss"]
-        nodes[count] = name
+        nodes = ["vdd"] + [f"{middle}{index}" for index in range(1, 2 * count)] + ["vss"]
+        nodes[count] = middle
         for index in range(2 * count):
-            lines.append(f"XR{name.upper()}{index} {nodes[index]} {nodes[index + 1]} vss rppd "
+            lines.append(f"XR{middle.upper()}{index} {nodes[index]} {nodes[index + 1]} vss rppd "
                          f"w={_um(divider['width'])} l={_um(divider['length'])} b=0 m=1")
-        lines.append(_cap(f"XC{name.upper()}", name, "vss", unit, divider["decouple_units"]))
+        lines.append(_cap(f"XC{middle.upper()}", middle, "vss", unit, divider["decouple_units"]))
     lines.append(".ends")
     return "\n".join(line for line in lines if line) + "\n"
