@@ -425,7 +425,7 @@ Before the shaper is built at transistor level, the benches, the bias start and 
 Review of the gm-cell as built
 ------------------------------
 
-The gm-cell departs from the plan in its common-mode feedback, which drives a small sink on each output and leaves the nMOS gates on a replica line at 3/4 of the pMOS current, and in a start length of 4 us. The changes were reviewed against the requirements and the plan alone. The cell was rebuilt from the text of the changes and run in ngspice at the three corners, and the findings are below. None is fixed in the cell yet, and each is listed in signoff/pending.
+The gm-cell departs from the plan in its common-mode feedback, which drives a sink on each output and leaves the nMOS gates on a replica line at 3/4 of the pMOS current, and in a start length of 4 us. In the first schematic runs the plan's feedback through the gate-bias resistances went on moving the nMOS gates for their 100 us time constant after start fell (by up to 70 mV), so the feedback was moved to DC-coupled sinks. The changes were reviewed against the requirements and the plan alone. The cell was rebuilt from the text of the changes and run in ngspice at the three corners, and the findings are below. The covering rows and their figures on the cell itself are given in the gm-cell datasheet, and every finding that is not closed is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,8 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a sm
        -75 dBc at every corner for nMOS W 1 L 2 and pMOS W 2 L 1 at 8 uA),
        check the CH1 headroom against a saturation voltage near 0.2 V, and
        budget the third harmonic with the output held.
-     - The hd3 and gds rows of the gm-cell's real-load bench. Open.
+     - The hd3 and gds rows of the gm-cell's real-load bench. Open: the cell
+       reads -59.1, -65.0 and -53.1 dBc with its outputs held.
    * - G2
      - With XMCMFB deleted the output common mode moves only 64 to 76 mV,
        because the reset of Cs to vcm in every period is an 83 kohm path
@@ -458,8 +459,10 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a sm
      - Give the common-mode feedback the whole nMOS current, as the plan
        had it, or list the fault as a miss. The design is not weakened to
        catch it.
-     - The cmfb_deleted fault of signoff/gmcell.toml. Open, listed as a
-       miss.
+     - The cmfb_deleted fault of signoff/gmcell.toml. In part: in the cell
+       as built the fault moves the output common mode enough to fail the
+       thd row at ss (-38.5 dBc against -54.9 dBc), and only there. At tt
+       and ff THD worsens and stays within the row.
    * - G3
      - The sink's balance gate voltage (0.24 to 0.33 V over the corners)
        lies at the bottom of the amplifier's output range. At ff the
@@ -470,8 +473,9 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a sm
        output, widen the pair or move it into weak inversion for tail
        headroom, and hold the replica diodes at the signal devices' drain
        voltage.
-     - The start_cm row of the start-up bench. In part: the sink was
-       narrowed from 1 um to 0.3 um, which raises its balance gate voltage.
+     - The start_cm row of the start-up bench. In part: the sink was made
+       1.5 um / 6 um, so that at vbn it carries its quarter of the current.
+       The common mode at ff still settles 45 mV under vdd/2.
    * - G4
      - From a supply ramp at ss the start-up stops injecting when the
        reference is still 169 mV low on vgr, and the reference then climbs
@@ -481,7 +485,8 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a sm
      - Hand over from the start-up near the final current, or set the start
        length from ramp runs at ss (about 4 us), or add a settle detector.
      - The start_gate row of the start-up bench. In part: start is 4 us
-       long, which leaves about 3 mV on the gates at ss.
+       long, which leaves 2.0, 4.1 and 2.2 mV on the gates at tt, ss and
+       ff against a 1 mV row.
    * - G5
      - While start is high vcmfb is tied to vbn, but the sink's balance lies
        15 mV (tt), 46 mV (ss) and -14 mV (ff) away, so the common mode
@@ -490,4 +495,6 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a sm
      - medium
      - Release the tie earlier, or precharge vcmfb to a replica of its
        balance, and give the drift a bound that is checked at ss.
-     - The cm_drift row of the real-load bench. Open.
+     - The cm_drift row of the real-load bench. In part: with the sink at
+       its quarter at vbn the common mode drifts 1.3, 6.9 and 0.3 mV over
+       the record, and ss misses the 5 mV row.

@@ -174,3 +174,46 @@ def test_silent_held_current_fails():
     record["i(vheldn)"] = numpy.zeros(record["time"].size)
     with pytest.raises(measure.MeasureError):
         THD.figures(record)
+
+
+# noise bench helpers
+
+NOISE = script("gmcell_noise")
+
+
+def test_high_pass_corner_of_a_first_order_response():
+    frequency = numpy.logspace(2, 7, 201)
+    magnitude = 50 * frequency / numpy.hypot(frequency, 1.5e3)
+    assert NOISE.high_pass_corner(frequency, magnitude, numpy.interp(1e5, frequency, magnitude)) == \
+        pytest.approx(1.5e3, rel=0.01)
+
+
+def test_static_third_harmonic_of_a_cubic():
+    sweep = numpy.linspace(-0.1, 0.1, 201)
+    cubic = 1e-3
+    current = sweep + cubic / 0.05 ** 2 * sweep ** 3
+    # a v^3 with a = cubic / A^2 gives a third harmonic of (a A^2 / 4) / (1 + 3 a A^2 / 4) at amplitude A
+    expected = 20 * math.log10((cubic / 4) / (1 + 3 * cubic / 4))
+    assert NOISE.static_hd3_db(sweep, current, 0.05) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 0.1, 0.2])
+def test_static_amplitude_outside_the_sweep_fails(amplitude):
+    sweep = numpy.linspace(-0.1, 0.1, 201)
+    with pytest.raises(NOISE.BenchError):
+        NOISE.static_hd3_db(sweep, sweep, amplitude)
+
+
+def test_corner_capacitance_follows_the_limits_file():
+    assert NOISE.corner_cap("tt") == "typ"
+    assert NOISE.corner_cap("ss") == "wcs"
+    assert NOISE.corner_cap("ff") == "bcs"
+    with pytest.raises(NOISE.BenchError):
+        NOISE.corner_cap("slow_hot")
+
+
+def test_noise_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert NOISE.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
