@@ -3,8 +3,8 @@
 FS_HZ = 10e6
 PERIOD_NS = 1e9 / FS_HZ
 
-# the first sub-phase of ph1 ends 0.5 ns before the period's 20 ns, and every part of Cs is joined to CH1
-# from 16 ns on, so CH1 is read 0.1 ns before ph1 falls
+# ph1 falls at 19.5 ns and every part of Cs is joined to CH1 from 16 ns on, so CH1 is read 0.1 ns before
+# ph1 falls
 SAMPLE_NS = 19.4
 
 START_US = 4.0

@@ -226,7 +226,6 @@ def largest_difference_db(first, second):
     return float(differences[index]), index
 
 
-
 def fit_tone(record, cycles, highest):
     """Least-squares fit of an offset, a straight drift and harmonics 1 to highest of a tone that completes
     exactly `cycles` periods in the record.
@@ -249,19 +248,3 @@ def fit_tone(record, cycles, highest):
     solution, *_ = numpy.linalg.lstsq(numpy.column_stack(columns), record, rcond=None)
     amplitudes = solution[2::2] - 1j * solution[3::2]
     return float(solution[0]), float(solution[1]), amplitudes
-
-
-def distortion_db(record, cycles, order):
-    """Harmonic `order` against the fundamental, in dB, from fit_tone."""
-    _, _, amplitudes = fit_tone(record, cycles, order)
-    if abs(amplitudes[0]) <= 0:
-        raise MeasureError("the record holds no fundamental")
-    return 20 * math.log10(max(abs(amplitudes[-1]), 1e-300) / abs(amplitudes[0]))
-
-
-def thd_db(record, cycles, highest=5):
-    """Harmonics 2 to highest, summed as power, against the fundamental, in dB, from fit_tone."""
-    _, _, amplitudes = fit_tone(record, cycles, highest)
-    if abs(amplitudes[0]) <= 0:
-        raise MeasureError("the record holds no fundamental")
-    return 10 * math.log10(max(numpy.sum(numpy.abs(amplitudes[1:]) ** 2), 1e-300) / abs(amplitudes[0]) ** 2)

@@ -105,7 +105,7 @@ def test_coupling_corner_is_the_capacitor_ratio():
     assert benches.coupling_corner_hz(values, 5e6) == pytest.approx(benches.coupling_corner_hz(values, 10e6) / 2)
 
 
-# fit_tone, distortion_db and thd_db
+# fit_tone
 
 def tone(size=100, cycles=1, amplitude=0.3, harmonics=(), offset=0.0, drift=0.0, phase=0.4):
     steps = numpy.arange(size)
@@ -113,6 +113,11 @@ def tone(size=100, cycles=1, amplitude=0.3, harmonics=(), offset=0.0, drift=0.0,
     for order, level in harmonics:
         record = record + level * numpy.cos(2 * numpy.pi * order * cycles * steps / size)
     return record + offset + drift * (steps / (size - 1) - 0.5)
+
+
+def third_db(record, highest=3):
+    _, _, amplitudes = measure.fit_tone(record, 1, highest)
+    return 20 * math.log10(max(abs(amplitudes[2]), 1e-300) / abs(amplitudes[0]))
 
 
 def test_fit_reads_offset_drift_and_harmonics():
@@ -126,18 +131,19 @@ def test_fit_reads_offset_drift_and_harmonics():
 
 def test_drift_stays_out_of_the_harmonics():
     # a plain DFT of this record reads the ramp as a third harmonic near -70 dBc
-    record = tone(drift=0.01)
-    assert measure.distortion_db(record, 1, 3) < -200
+    assert third_db(tone(drift=0.01)) < -200
+
+
+def test_unfitted_harmonics_pull_the_drift():
+    # a strong fifth harmonic leaks into the drift of a fit that stops at the third, and not into one that covers it
+    record = tone(harmonics=[(5, 0.01)])
+    assert abs(measure.fit_tone(record, 1, 3)[1]) > 1e-3
+    assert abs(measure.fit_tone(record, 1, 20)[1]) < 1e-12
 
 
 @pytest.mark.parametrize("level, expected", [(3e-4, -60.0), (3.1e-4, -59.715)])
-def test_distortion_just_either_side_of_minus_60_dbc(level, expected):
-    assert measure.distortion_db(tone(harmonics=[(3, level)]), 1, 3) == pytest.approx(expected, abs=1e-3)
-
-
-def test_thd_sums_harmonics_as_power():
-    record = tone(amplitude=1.0, harmonics=[(2, 1e-3), (3, 1e-3)])
-    assert measure.thd_db(record, 1, 5) == pytest.approx(10 * math.log10(2e-6))
+def test_third_harmonic_just_either_side_of_minus_60_dbc(level, expected):
+    assert third_db(tone(harmonics=[(3, level)])) == pytest.approx(expected, abs=1e-3)
 
 
 @pytest.mark.parametrize("record, cycles, highest", [
@@ -151,8 +157,3 @@ def test_thd_sums_harmonics_as_power():
 def test_fit_refuses_a_garbled_request(record, cycles, highest):
     with pytest.raises(measure.MeasureError):
         measure.fit_tone(record, cycles, highest)
-
-
-def test_distortion_of_a_silent_record_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.distortion_db(numpy.zeros(100), 1, 3)

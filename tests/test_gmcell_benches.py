@@ -217,3 +217,7 @@ def test_noise_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert NOISE.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_harmonics_are_summed_as_power():
+    assert THD.power_ratio_db(numpy.array([1.0, 1e-3, 1e-3j])) == pytest.approx(10 * math.log10(2e-6))

@@ -45,7 +45,7 @@ The sizes are set in sizing/gmcell.toml, and the schematic cells/gmcell.spice is
 Sizing
 ------
 
-The sizes were chosen by calculation from the gm/Id curves of the unit fingers (doc/datasheets/gmid.csv, written by ``make gmid``) and by short sweeps on the benches below, at the three corners. The gain needs gm = 3.8 Cs fs, about 45 uS a half with Cs of 12 units. The CH1 swing of about +-0.32 V at ss leaves the inverter devices about 0.22 V of drain-source voltage at the CH1 peak, so their saturation voltage must stay near 0.1 V, which puts the fingers in moderate inversion (gm/Id near 12 at tt). The sweeps compared unit fingers of 1 um / 4 um with 2 um / 4 um (weaker inversion) and 0.5 um / 4 um (stronger), and lengths of 4 um and 6 um. The wider fingers gave more gain at the same reference ratio and less distortion at tt, but their own third harmonic was 5 to 8 dB worse and the thd row missed at ss. The narrower fingers lost gain and distortion at every corner. The 4 um length was kept, because 6 um cost 0.9 dB of gain in the coupling divider. The reference ratio sets the gain, and 16 was chosen so that ss holds 11 dB with some margin.
+The sizes were chosen by calculation from the gm/Id curves of the unit fingers (doc/datasheets/gmid.csv, written by ``make gmid``) and by short sweeps of the real-load circuit at the three corners, run while sizing and not kept. The gain needs gm = 3.8 Cs fs, about 45 uS a half with Cs of 12 units. The CH1 swing of about +-0.3 V at ss leaves the inverter devices about 0.25 V of drain-source voltage at the CH1 peak, so their saturation voltage must stay well under that, which puts the fingers in moderate inversion (gm/Id near 12 at tt). The sweeps compared unit fingers of 1 um / 4 um with 2 um / 4 um (weaker inversion) and 0.5 um / 4 um (stronger, tt and ss only), and lengths of 4 um and 6 um. The wider fingers gave more gain at the same reference ratio and less distortion on the real load at tt, but their own third harmonic with the outputs held was 9 to 11 dB worse, and the THD of their output charge missed its budget at ss. The narrower fingers lost 1.1 dB of gain and distorted more at both corners that were run. A length of 6 um cost 0.9 dB of gain at the same reference ratio, so 4 um was kept. The reference ratio sets the gain, and 16 was chosen so that ss holds 11 dB with some margin.
 
 Benches
 -------
