@@ -158,7 +158,7 @@ The gm-cell has a schematic only. ``samsha.gmcell`` writes it from sizing/gmcell
 
 The benches of the gm-cell (benches/gmcell_thd.sp, gmcell_settle.sp and gmcell_start.sp) are written by ``python -m samsha.benches`` from the templates in benches/gmcell/, with the phase sources of ``samsha.schedule``, and ``make`` writes them again. Each has a post script of the same name that reads the record the deck wrote and prints its figures. The constants that a deck and its post script share (start length, tone, record and read instant) are kept in ``samsha.benchplan``. The noise bench (benches/gmcell_noise.py) is a command bench. It reads the quiescent gate voltages from a run of the cell and then runs .noise and .ac on the continuous parts alone, with each switched MIM taken as a resistor 1/(C fs).
 
-Every bench raises start at time zero and starts from the operating point that ngspice finds, never from .ic. Each tone is started at the phase at which the coupling network's steady-state response crosses zero as start falls (``benches.tone_phase_deg``), so the coupling capacitors hold no decaying term. The real-load bench reads CH1 0.1 ns before ph1 falls, when every part of Cs is joined to it, and reads each output current as its charge over each clock period. ``measure.fit_tone`` fits an offset, a straight drift and the harmonics of the tone together over one whole tone period, so a slow settling is printed as the drift and does not spread into the harmonics.
+Every bench raises start at time zero for 4 us and starts from the operating point that ngspice finds, never from .ic. That operating point converges only through ngspice's transient fallback, because the nodes of the switched MIMs float at DC, and the sign-off run notes it. Each tone is started at the phase at which the coupling network's steady-state response crosses zero as start falls (``benches.tone_phase_deg``), so the coupling capacitors hold no decaying term. The real-load bench reads CH1 0.1 ns before ph1 falls, when every part of Cs is joined to it, and reads each output current as its charge over each clock period. ``measure.fit_tone`` fits an offset, a straight drift and the harmonics of the tone together over one whole tone period, so a slow settling is printed as the drift and does not spread into the harmonics.
 
 Views
 -----

@@ -34,7 +34,7 @@ outp and outn are the bare top plates of CH4. A next stage that samples an outpu
 gm-cell load
 ------------
 
-The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings about 1.7 times the output before phase 1. The gm-cell is therefore sized and measured on the real CH1 of one half (CH of code 5, three CIH of 3 units and Cs of 12 units on tg_n4p8 switches), and its headroom and distortion are read at the peak CH1 voltage. The gm-cell datasheet gives its figures. Read at the end of ph1 through the tg_n4p8 switches, CH1 holds its harmonics near -55 dBc at tt and ff but reaches about -31 dBc at ss, while the gm-cell's own output charge stays under -55 dBc there. The switches of the first sizing do not settle in the staircase sub-phases at ss (R4 of the design review), and the switch sizing of the shaper must remove this before thd can be met.
+The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings about 1.7 times the output before phase 1. The gm-cell is therefore sized and measured on the real CH1 of one half (CH of code 5, three CIH of 3 units and Cs of 12 units on tg_n4p8 switches), and its headroom and distortion are read at the peak CH1 voltage. The gm-cell datasheet gives its figures. Read at the end of ph1 through the tg_n4p8 switches, CH1 holds its harmonics at -55 dBc at tt and -69 dBc at ff but reaches -31 dBc at ss, while the gm-cell's own output charge stays under -55 dBc there. The switches of the first sizing do not settle in the staircase sub-phases at ss (R4 of the design review), and the switch sizing of the shaper must remove this before thd can be met.
 
 Simulation budget
 -----------------

@@ -40,7 +40,7 @@ Every Python package that the project names is served by PyPI, so none is replac
 | mirror_p1x4 | pMOS current mirror 1:4 | iin iout s b | 4 um and 16 um, L 1 um, 2 and 8 fingers, a dummy finger at each end |
 | rppd_20k | rppd bias resistor | p n b | 4 straight segments of 0.5 um by 9.5 um in series |
 | rppd_200k | rppd bias resistor | p n b | 20 straight segments of 0.5 um by 19.5 um in series |
-| gmcell | pseudo-differential inverter gm-cell with its constant-gm reference and common-mode feedback | inp inn outp outn vcm start ph2 ph2b ph4 ph4b vdd vss | schematic only; per half an inverter of 3 nMOS fingers of 2 um / 4 um and 3 pMOS fingers of 8 um / 4 um |
+| gmcell | pseudo-differential inverter gm-cell with its constant-gm reference and common-mode feedback | inp inn outp outn vcm start ph2 ph2b ph4 ph4b vdd vss | schematic only; per half an inverter of 3 nMOS fingers of 1 um / 4 um and 3 pMOS fingers of 4 um / 4 um |
 
 The sizes are set in sizing/primitives.toml and sizing/gmcell.toml. The schematics in cells/ are written from them by `python -m samsha.netlist`, never from the layout. The gm-cell's benches in benches/ are written by `python -m samsha.benches` from the templates in benches/gmcell/ and the phase table of samsha.schedule. The LEF views in lef/ and the xschem symbols in xschem/ are generated, committed, and compared with a fresh build at every sign-off. After a change to a cell, `make update-views` copies the fresh views over the committed ones.
 
