@@ -1,7 +1,9 @@
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from functools import cache
 from pathlib import Path
 
@@ -111,7 +113,18 @@ def pcell_library():
         if str(path) not in sys.path:
             sys.path.append(str(path))
     import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the library writes a preprocessed module under a fixed name in the temporary folder and removes it
+    # while it loads, so two processes that load it at once can remove each other's file; each process
+    # loads it from a temporary folder of its own
+    private = tempfile.mkdtemp(prefix="samsha-pycell-")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = pya.Library.library_by_name("SG13_dev")
     if library is None:

@@ -1,6 +1,12 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from samsha import kit
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_layers_come_from_the_kit_table():
@@ -37,3 +43,13 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         kit.pdk_root()
+
+
+def test_library_loads_in_processes_that_start_together(tmp_path):
+    # the kit's library writes and removes a fixed-name file in the temporary folder while it loads
+    script = ("import tempfile; from samsha import kit; before = tempfile.gettempdir(); kit.pcell_library(); "
+              "assert tempfile.gettempdir() == before, tempfile.gettempdir()")
+    processes = [subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, stderr=subprocess.PIPE, text=True)
+                 for _ in range(4)]
+    errors = [process.communicate(timeout=120)[1] for process in processes]
+    assert [process.returncode for process in processes] == [0, 0, 0, 0], errors
