@@ -10,7 +10,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from samsha import capacitance, measure, schedule  # noqa: E402
+from samsha import capacitance, measure, post, schedule  # noqa: E402
 from samsha.benchplan import FS_HZ, START_US, TONE_MVPP  # noqa: E402
 
 NOISE_HZ = 200e3
@@ -221,12 +221,7 @@ def main():
     except (BenchError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"gmcell_noise: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"gmcell_noise: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures("gmcell_noise", values)
 
 
 if __name__ == "__main__":

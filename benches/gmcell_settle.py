@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,21 +5,11 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from samsha import measure  # noqa: E402
+from samsha import measure, post  # noqa: E402
 from samsha.benchplan import (PERIOD_NS, SETTLE_BAND_DB, SETTLE_TONE_HZ, SETTLE_TONE_MVPP,  # noqa: E402
                               SETTLE_WINDOW_US, SETTLE_WINDOWS, START_US)
 
 DRIFT_WINDOWS = 4
-
-
-def charge_per_period(time, current, starts):
-    charges = []
-    for start in starts:
-        end = start + PERIOD_NS * 1e-9
-        inside = (time > start) & (time < end)
-        grid = numpy.concatenate(([start], time[inside], [end]))
-        charges.append(numpy.trapezoid(numpy.interp(grid, time, current), grid))
-    return numpy.array(charges)
 
 
 def figures(data):
@@ -37,7 +26,8 @@ def figures(data):
     for window in range(SETTLE_WINDOWS):
         first = (START_US + window * SETTLE_WINDOW_US) * 1e-6
         starts = first + numpy.arange(periods) * PERIOD_NS * 1e-9
-        offset, _, tones = measure.fit_tone(charge_per_period(time, positive - negative, starts), cycles, 1)
+        charges = measure.charge_per_period(time, positive - negative, starts, PERIOD_NS * 1e-9)
+        offset, _, tones = measure.fit_tone(charges, cycles, 1)
         gains.append(20 * numpy.log10(abs(tones[0])))
         offsets.append(offset / (PERIOD_NS * 1e-9))
     gains = numpy.array(gains)
@@ -60,16 +50,7 @@ def figures(data):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(measure.waveform(folder / "gmcell_settle.txt"))
-    except (measure.MeasureError, OSError) as error:
-        print(f"gmcell_settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("gmcell_settle", "gmcell_settle.txt", figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from samsha import measure  # noqa: E402
+from samsha import measure, post  # noqa: E402
 from samsha.benchplan import START_RECORD_US, START_US  # noqa: E402
 
 # the operating point is read as the mean over the last microsecond
@@ -37,16 +36,7 @@ def figures(data):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(measure.waveform(folder / "gmcell_start.txt"))
-    except (measure.MeasureError, OSError) as error:
-        print(f"gmcell_start: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("gmcell_start", "gmcell_start.txt", figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

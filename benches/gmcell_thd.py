@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from samsha import measure  # noqa: E402
+from samsha import measure, post  # noqa: E402
 from samsha.benchplan import PERIOD_NS, RECORD_START_US, RECORD_US, SAMPLE_NS, TONE_HZ, TONE_MVPP  # noqa: E402
 
 # THD sums harmonics 2 to 5
@@ -19,17 +18,6 @@ def column(data, name):
         return data[name]
     except KeyError:
         raise measure.MeasureError(f"the record has no column {name}") from None
-
-
-def charge_per_period(time, current, starts):
-    """Charge of a current over each clock period that begins at one of starts."""
-    ends = starts + PERIOD_NS * 1e-9
-    charges = []
-    for start, end in zip(starts, ends):
-        inside = (time > start) & (time < end)
-        grid = numpy.concatenate(([start], time[inside], [end]))
-        charges.append(numpy.trapezoid(numpy.interp(grid, time, current), grid))
-    return numpy.array(charges)
 
 
 def ratio_db(part, whole):
@@ -50,7 +38,8 @@ def figures(data):
     periods = int(round(RECORD_US * 1e3 / PERIOD_NS))
     cycles = int(round(RECORD_US * 1e-6 * TONE_HZ))
     first = RECORD_START_US * 1e-6
-    starts = first + numpy.arange(periods) * PERIOD_NS * 1e-9
+    period = PERIOD_NS * 1e-9
+    starts = first + numpy.arange(periods) * period
     instants = starts + SAMPLE_NS * 1e-9
 
     high = numpy.interp(instants, time, column(data, "v(hp)"))
@@ -63,8 +52,8 @@ def figures(data):
     input_amplitude = TONE_MVPP / 2000
 
     # charge into the load, and into the held outputs, over each clock period
-    loaded = charge_per_period(time, column(data, "i(vsensep)") - column(data, "i(vsensen)"), starts)
-    held = charge_per_period(time, column(data, "i(vheldp)") - column(data, "i(vheldn)"), starts)
+    loaded = measure.charge_per_period(time, column(data, "i(vsensep)") - column(data, "i(vsensen)"), starts, period)
+    held = measure.charge_per_period(time, column(data, "i(vheldp)") - column(data, "i(vheldn)"), starts, period)
     _, _, loaded_tones = measure.fit_tone(loaded, cycles, FITTED_HARMONICS)
     _, _, held_tones = measure.fit_tone(held, cycles, 3)
     _, _, conductance_tones = measure.fit_tone(loaded - held, cycles, 3)
@@ -99,20 +88,7 @@ def figures(data):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        data = measure.waveform(folder / "gmcell_thd.txt")
-        values = figures(data)
-    except (measure.MeasureError, OSError) as error:
-        print(f"gmcell_thd: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        if not numpy.isfinite(value):
-            print(f"gmcell_thd: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("gmcell_thd", "gmcell_thd.txt", figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -248,3 +248,14 @@ def fit_tone(record, cycles, highest):
     solution, *_ = numpy.linalg.lstsq(numpy.column_stack(columns), record, rcond=None)
     amplitudes = solution[2::2] - 1j * solution[3::2]
     return float(solution[0]), float(solution[1]), amplitudes
+
+
+def charge_per_period(time, current, starts, period_s):
+    """Charge of a current over each period of period_s that begins at one of starts, by the trapezoid rule."""
+    charges = []
+    for start in starts:
+        end = start + period_s
+        inside = (time > start) & (time < end)
+        grid = numpy.concatenate(([start], time[inside], [end]))
+        charges.append(numpy.trapezoid(numpy.interp(grid, time, current), grid))
+    return numpy.array(charges)

@@ -164,7 +164,7 @@ def test_start_record_without_a_gate_fails():
 def test_charge_per_period_of_a_constant_current():
     time = numpy.arange(0, 1e-6, STEP)
     starts = numpy.arange(5) * PERIOD_NS * 1e-9
-    charges = THD.charge_per_period(time, numpy.full(time.size, 2e-6), starts)
+    charges = measure.charge_per_period(time, numpy.full(time.size, 2e-6), starts, PERIOD_NS * 1e-9)
     assert charges == pytest.approx(numpy.full(5, 2e-6 * PERIOD_NS * 1e-9))
 
 
