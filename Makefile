@@ -3,7 +3,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlists views lef xschem extract pexcheck proof gmid update-views rules test check clean
+.PHONY: all gds netlists views lef xschem extract pexcheck proof gmid gmcell-char update-views rules test check clean
 
 all: gds netlists views extract
 
@@ -59,6 +59,11 @@ proof: .venv/installed
 # gm/Id of the gm-cell's unit fingers at the sign-off corners, for its hand sizing
 gmid: .venv/installed
 	$(PYTHON) -m samsha.gmid --build build/gmid --out doc/datasheets/gmid.csv
+
+# the gm-cell's characterisation that CI leaves out: long real-load record, settling, supply-ramp start,
+# noise and the two-start comparison
+gmcell-char: netlists
+	$(SIGNOFF) run signoff/gmcell_char.toml
 
 update-views: views
 	cp build/lef/*.lef lef/

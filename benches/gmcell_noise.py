@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from samsha import capacitance, measure, post, schedule  # noqa: E402
-from samsha.benchplan import FS_HZ, START_US, TONE_MVPP  # noqa: E402
+from samsha.benchplan import FS_HZ, PERIOD_NS, START_US, TONE_MVPP  # noqa: E402
 
 NOISE_HZ = 200e3
 STATIC_SPAN_V = 0.1
@@ -20,6 +20,7 @@ STATIC_STEP_V = 0.001
 TONE_AMPLITUDE_V = TONE_MVPP / 4000
 GAIN_HZ = 100e3
 HANG_GUARD_S = 600
+LINES = ("vbn", "vbp")
 
 BIAS_DECK = """gm-cell quiescent gate bias, outputs held at vdd/2
 .include {header}
@@ -36,6 +37,10 @@ set num_threads=1
 tran 0.1n {stop}u 0 1n
 meas tran gate_n avg v(xdut.gnp) from={start_end}u to={stop}u
 meas tran gate_p avg v(xdut.gpp) from={start_end}u to={stop}u
+meas tran vbn_first avg v(xdut.vbn) from={first_start}u to={start}u
+meas tran vbn_last avg v(xdut.vbn) from={last_start}u to={stop}u
+meas tran vbp_first avg v(xdut.vbp) from={first_start}u to={start}u
+meas tran vbp_last avg v(xdut.vbp) from={last_start}u to={stop}u
 .endc
 .end
 """
@@ -87,8 +92,8 @@ wrdata static.txt i(voutp) i(voutn)
 .end
 """
 
-DEVICES = """xmn{half} out{half} gn{half} 0 0 sg13_lv_nmos w={width_n}u l={length_n}u ng={fingers_n} m=1
-xmp{half} out{half} gp{half} vdd vdd sg13_lv_pmos w={width_p}u l={length_p}u ng={fingers_p} m=1
+DEVICES = """xmn{half} out{half} gn{half} 0 0 sg13_lv_nmos w={width_n}u l={length_n}u ng=1 m=1
+xmp{half} out{half} gp{half} vdd vdd sg13_lv_pmos w={width_p}u l={length_p}u ng=1 m=1
 vout{half} out{half} cm 0
 """
 
@@ -96,8 +101,8 @@ HALF = """xcn{half} in{half} gn{half} cap_cmim w={coupling}u l={coupling}u m=1
 xcp{half} in{half} gp{half} cap_cmim w={coupling}u l={coupling}u m=1
 rn{half} bn gn{half} {resistance}
 rp{half} bp gp{half} {resistance}
-xmn{half} out{half} gn{half} 0 0 sg13_lv_nmos w={width_n}u l={length_n}u ng={fingers_n} m=1
-xmp{half} out{half} gp{half} vdd vdd sg13_lv_pmos w={width_p}u l={length_p}u ng={fingers_p} m=1
+xmn{half} out{half} gn{half} 0 0 sg13_lv_nmos w={width_n}u l={length_n}u ng=1 m=1
+xmp{half} out{half} gp{half} vdd vdd sg13_lv_pmos w={width_p}u l={length_p}u ng=1 m=1
 vout{half} out{half} cm 0
 """
 
@@ -150,6 +155,16 @@ def phase_sources(vdd):
     return "\n".join(lines)
 
 
+def line_move_mv(log):
+    """The larger move of vbn and vbp in the bias run, from the period before start falls to its last period.
+
+    The outputs are held there, so the common-mode loop is open and vcmfb is left out.
+    """
+    names = [f"{line}_{end}" for line in LINES for end in ("first", "last")]
+    values = measure.figures(log, names)
+    return 1e3 * max(abs(values[f"{line}_last"] - values[f"{line}_first"]) for line in LINES)
+
+
 def high_pass_corner(frequency, magnitude, reference):
     """The -3 dB frequency under the reference's, read downwards from GAIN_HZ."""
     below = frequency <= GAIN_HZ
@@ -168,18 +183,21 @@ def static_hd3_db(sweep, current, amplitude):
 
 def figures(folder, header, netlist, corner, vdd, params):
     half = vdd / 2
+    period_us = PERIOD_NS * 1e-3
+    stop = START_US + 1
     log = ngspice(BIAS_DECK.format(header=header, netlist=netlist, vdd=vdd, half=half, phases=phase_sources(vdd),
-                                   start=START_US, start_end=START_US + 0.001, stop=START_US + 1),
+                                   start=START_US, start_end=START_US + 0.001, stop=stop,
+                                   first_start=START_US - period_us, last_start=stop - period_us),
                   folder, "bias")
     gate_n, gate_p = measured(log, "gate_n"), measured(log, "gate_p")
+    moved = line_move_mv(log)
 
     inverter = params["inverter"]
     switched = capacitance.capacitance(params["gate_bias"]["side"] * 1e-6, params["gate_bias"]["side"] * 1e-6,
                                        corner_cap(corner))
-    sizes = {"width_n": inverter["nmos"]["finger_width"] * inverter["nmos"]["fingers"],
-             "length_n": inverter["nmos"]["length"], "fingers_n": inverter["nmos"]["fingers"],
-             "width_p": inverter["pmos"]["finger_width"] * inverter["pmos"]["fingers"],
-             "length_p": inverter["pmos"]["length"], "fingers_p": inverter["pmos"]["fingers"]}
+    unit = params["unit"]
+    sizes = {"width_n": unit["nmos"]["width"] * inverter["nmos_units"], "length_n": unit["nmos"]["length"],
+             "width_p": unit["pmos"]["width"] * inverter["pmos_units"], "length_p": unit["pmos"]["length"]}
     halves = "".join(HALF.format(half=side, coupling=params["coupling"]["side"],
                                  resistance=f"{1 / (switched * FS_HZ):.6g}", **sizes) for side in ("p", "n"))
     ngspice(NOISE_DECK.format(header=header, vdd=vdd, half=half, gate_n=gate_n, gate_p=gate_p, halves=halves),
@@ -207,6 +225,7 @@ def figures(folder, header, netlist, corner, vdd, params):
         "hd3_static_dbc": static_hd3_db(sweep, differential, gate),
         "gate_n_v": gate_n,
         "gate_p_v": gate_p,
+        "line_move_mv": moved,
     }
 
 

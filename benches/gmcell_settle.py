@@ -39,13 +39,16 @@ def figures(data):
         raise measure.MeasureError(f"the gain settles in window {settled}, too late to read its drift over "
                                    f"{DRIFT_WINDOWS} windows")
     span = slice(settled, settled + DRIFT_WINDOWS)
-    gm = 10 ** (gains[-1] / 20) / (PERIOD_NS * 1e-9) / (SETTLE_TONE_MVPP / 2000)
+    gm = measure.current_amplitude(10 ** (gains[-1] / 20), SETTLE_TONE_HZ, PERIOD_NS * 1e-9) / (SETTLE_TONE_MVPP / 2000)
     return {
         "settle_us": settled * SETTLE_WINDOW_US,
         "gain_drift_db": float(numpy.ptp(gains[span])),
         "offset_drift_na": 1e9 * float(numpy.ptp(numpy.array(offsets)[span])),
         "first_window_db": float(gains[0] - gains[-1]),
         "gm_us": 1e6 * gm,
+        # the common-mode loop is open while the outputs are held, so vcmfb drifts and is printed apart
+        "line_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vbn", "vbp")),
+        "vcmfb_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vcmfb",)),
     }
 
 

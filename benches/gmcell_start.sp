@@ -29,8 +29,8 @@ vph2b ph2b 0 pulse({vdd} 0 20.475n 0.05n 0.05n 18.95n 100n)
 vph4 ph4 0 pulse(0 {vdd} 60.475n 0.05n 0.05n 18.95n 100n)
 vph4b ph4b 0 pulse({vdd} 0 60.475n 0.05n 0.05n 18.95n 100n)
 
-vstart start 0 pwl(0 0 0.2u {vdd} 4.0u {vdd} 4.001u 0)
-vstartsteady start_steady 0 pwl(0 {vdd} 4.0u {vdd} 4.001u 0)
+vstart start 0 pwl(0 0 0.2u {vdd} 1.5u {vdd} 1.501u 0)
+vstartsteady start_steady 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 
 vin in 0 {vdd/2}
 
@@ -70,11 +70,11 @@ vheldp heldp 0 {vdd/2}
 vheldn heldn 0 {vdd/2}
 
 .control
-save v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
-tran 0.1n 10u 0 1.0n
+save v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vcmfb) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vcmfb) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
+tran 0.1n 7.5u 0 1.0n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
+wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vcmfb) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vcmfb) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
 .endc
 
 .end

@@ -84,6 +84,8 @@ def figures(data):
         "offset_mv": 1e3 * offset,
         "drift_mv": 1e3 * abs(drift),
         "cm_drift_mv": 1e3 * abs(common_drift),
+        "line_move_mv": post.line_move_mv(data, "xdut", RECORD_START_US + RECORD_US, lines=("vbn", "vbp")),
+        "vcmfb_move_mv": post.line_move_mv(data, "xdut", RECORD_START_US + RECORD_US, lines=("vcmfb",)),
     }
 
 

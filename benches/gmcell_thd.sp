@@ -29,13 +29,13 @@ vph2b ph2b 0 pulse({vdd} 0 20.475n 0.05n 0.05n 18.95n 100n)
 vph4 ph4 0 pulse(0 {vdd} 60.475n 0.05n 0.05n 18.95n 100n)
 vph4b ph4b 0 pulse({vdd} 0 60.475n 0.05n 0.05n 18.95n 100n)
 
-* start is high for the first 4.0 us, as in every bench of the cell
-vstart start 0 pwl(0 {vdd} 4.0u {vdd} 4.001u 0)
+* start is high for the first 1.5 us, as in every bench of the cell
+vstart start 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 
 * the tone's phase puts the coupling network's steady-state response at a zero crossing as start falls,
 * so no decaying term is left on the coupling capacitors
-vinp inp 0 dc {vdd/2} sin({vdd/2} 0.05 100000 0 0 -144.9969)
-vinn inn 0 dc {vdd/2} sin({vdd/2} -0.05 100000 0 0 -144.9969)
+vinp inp 0 dc {vdd/2} sin({vdd/2} 0.05 100000 0 0 -54.9969)
+vinn inn 0 dc {vdd/2} sin({vdd/2} -0.05 100000 0 0 -54.9969)
 
 * the real CH1 load of one half: CH of code 5, three CIH of 3 units on pih1 to pih3, and Cs of 12 units
 * in parts of 4, 2, 2 and 4 on pis1 to pis3, joined to CH1 in ph1 and reset to vcm in ph5; every switch
@@ -76,12 +76,12 @@ vheldp heldp 0 {vdd/2}
 vheldn heldn 0 {vdd/2}
 
 .control
-save v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) @n.xdut.xmnp.nsg13_lv_nmos[vdss] @n.xdut.xmpp.nsg13_lv_pmos[vdss] @n.xdut.xmnn.nsg13_lv_nmos[vdss] @n.xdut.xmpn.nsg13_lv_pmos[vdss]
+save v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) v(xdut.vbn) v(xdut.vbp) v(xdut.vcmfb) @n.xdut.xmnp.nsg13_lv_nmos[vdss] @n.xdut.xmpp.nsg13_lv_pmos[vdss] @n.xdut.xmnn.nsg13_lv_nmos[vdss] @n.xdut.xmpn.nsg13_lv_pmos[vdss]
 * the largest step comes from the convergence run of the datasheet
-tran 0.1n 15u 0 1.0n
+tran 0.1n 12.5u 0 1.0n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_thd.txt v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) @n.xdut.xmnp.nsg13_lv_nmos[vdss] @n.xdut.xmpp.nsg13_lv_pmos[vdss] @n.xdut.xmnn.nsg13_lv_nmos[vdss] @n.xdut.xmpn.nsg13_lv_pmos[vdss]
+wrdata gmcell_thd.txt v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) v(xdut.vbn) v(xdut.vbp) v(xdut.vcmfb) @n.xdut.xmnp.nsg13_lv_nmos[vdss] @n.xdut.xmpp.nsg13_lv_pmos[vdss] @n.xdut.xmnn.nsg13_lv_nmos[vdss] @n.xdut.xmpn.nsg13_lv_pmos[vdss]
 .endc
 
 .end

@@ -4,9 +4,10 @@ import sys
 from pathlib import Path
 
 from samsha import capacitance, schedule, sim, sizing
-from samsha.benchplan import (FS_HZ, RAMP_US, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_TONE_MVPP,
+from samsha.benchplan import (FS_HZ, GM_RECORD_US, LOAD_RECORD_START_US, LOAD_RECORD_US, LOAD_TONE_HZ,
+                              LONG_START_US, RAMP_US, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_TONE_MVPP,
                               SETTLE_WINDOW_US, SETTLE_WINDOWS, START_RECORD_US, START_US, STEP_NS, TONE_HZ,
-                              TONE_MVPP)
+                              TONE_MVPP, TWOSTART_WINDOW_US)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,7 +15,10 @@ LOAD_SIGNALS = ("ph1", "ph5", "pih1", "pih2", "pih3", "pis1", "pis2", "pis3")
 CELL_SIGNALS = ("ph2", "ph4")
 
 # bias lines and gates that the start bench compares between the ramped cell and the steady one
-START_NODES = ("vbp", "vbn", "vgr", "gnp", "gpp", "gnn", "gpn")
+START_NODES = ("vbp", "vbn", "vcmfb", "vgr", "gnp", "gpp", "gnn", "gpn")
+
+# signal gates that the two-start bench compares between its two cells
+GATES = ("gnp", "gpp", "gnn", "gpn")
 
 # signal inverters whose drain-source saturation voltage the thd bench records
 SATURATION = ("xmnp", "xmpp", "xmnn", "xmpn")
@@ -62,6 +66,15 @@ def values(params, fs_hz=FS_HZ):
         "tone_amplitude": f"{TONE_MVPP / 4000:g}",
         "tone_phase": f"{tone_phase_deg(TONE_HZ, START_US, corner_hz):.4f}",
         "settle_hz": f"{SETTLE_TONE_HZ:g}",
+        "settle_mvpp": f"{SETTLE_TONE_MVPP:g}",
+        "load_hz": f"{LOAD_TONE_HZ:g}",
+        "load_khz": f"{LOAD_TONE_HZ / 1e3:g}",
+        "load_phase": f"{tone_phase_deg(LOAD_TONE_HZ, START_US, corner_hz):.4f}",
+        "load_stop_us": f"{LOAD_RECORD_START_US + LOAD_RECORD_US:g}",
+        "gm_stop_us": f"{START_US + GM_RECORD_US:g}",
+        "long_start_us": LONG_START_US,
+        "twostart_stop_us": f"{LONG_START_US + TWOSTART_WINDOW_US:g}",
+        "twostart_gates": [f"v({cell}.{node})" for cell in ("xdut", "xlong") for node in GATES],
         "settle_amplitude": f"{SETTLE_TONE_MVPP / 4000:g}",
         "settle_phase": f"{tone_phase_deg(SETTLE_TONE_HZ, START_US, corner_hz):.4f}",
         "stop_us": f"{RECORD_START_US + RECORD_US:g}",
@@ -74,6 +87,9 @@ DECKS = {
     "gmcell_thd.sp": "gmcell/thd.sp.j2",
     "gmcell_settle.sp": "gmcell/settle.sp.j2",
     "gmcell_start.sp": "gmcell/start.sp.j2",
+    "gmcell_load.sp": "gmcell/load.sp.j2",
+    "gmcell_gm.sp": "gmcell/gm.sp.j2",
+    "gmcell_twostart.sp": "gmcell/twostart.sp.j2",
 }
 
 

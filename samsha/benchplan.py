@@ -7,8 +7,12 @@ PERIOD_NS = 1e9 / FS_HZ
 # ph1 falls
 SAMPLE_NS = 19.4
 
-START_US = 4.0
+START_US = 1.5
 STEP_NS = 1.0
+
+# the start that the two-start bench compares with falls 19 periods of the settle tone after the short one,
+# so that both fall at the same phase of the tone
+LONG_START_US = START_US + 19.0
 
 TONE_HZ = 100e3
 TONE_MVPP = 200.0
@@ -26,3 +30,14 @@ SETTLE_BAND_DB = 0.05
 
 RAMP_US = 0.2
 START_RECORD_US = 6.0
+
+# the short real-load bench reads one period of its tone, after CH1 has followed the tone for LOAD_LEAD_US
+LOAD_TONE_HZ = 200e3
+LOAD_LEAD_US = 1.0
+LOAD_RECORD_START_US = START_US + LOAD_LEAD_US
+LOAD_RECORD_US = 1e6 / LOAD_TONE_HZ
+
+# the held transconductance is read over GM_RECORD_US of the settle tone from the fall of start, and the two
+# starts are compared over TWOSTART_WINDOW_US from the fall of each
+GM_RECORD_US = 2.0
+TWOSTART_WINDOW_US = 2.0

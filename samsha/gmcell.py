@@ -11,11 +11,15 @@ def _mos(name, drain, gate, source, bulk, model, width, length, fingers=1):
     return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{model} w={_um(width)} l={_um(length)} ng={fingers} m=1"
 
 
-def _unit(name, drain, gate, source, kind, params, fingers):
-    """fingers of the unit device, of which the signal inverters and every bias copy are made."""
+def _unit(name, drain, gate, source, kind, params, units, fingers=None):
+    """A copy of `units` unit devices, one unit a finger unless fingers is given."""
     device = params["unit"][kind]
     bulk = "vss" if kind == "nmos" else "vdd"
-    return _mos(name, drain, gate, source, bulk, kind, device["width"] * fingers, device["length"], fingers)
+    return _mos(name, drain, gate, source, bulk, kind, device["width"] * units, device["length"], fingers or units)
+
+
+def _rppd(name, p, n, resistor):
+    return f"{name} {p} {n} vss rppd w={_um(resistor['width'])} l={_um(resistor['length'])} b=0 m=1"
 
 
 def _cap(name, top, bottom, side, count=1):
@@ -40,7 +44,14 @@ def _gate_bias(prefix, gate, bias, params):
     lines = [_cap(f"XC{prefix}S", f"{prefix.lower()}s", "vss", side)]
     lines += _switch(f"XS{prefix}A", bias, f"{prefix.lower()}s", "ph2", "ph2b", params)
     lines += _switch(f"XS{prefix}B", f"{prefix.lower()}s", gate, "ph4", "ph4b", params)
-    lines += _switch(f"XS{prefix}S", bias, gate, "start", "startb", params, params["switch"]["start"])
+
+    # vbn stays between 0.30 V and 0.38 V at every corner, where an nMOS alone conducts well, while vbp
+    # moves from 0.55 V at ss to 0.89 V at ff and needs both devices
+    bypass = params["switch"]["start"]
+    if prefix.startswith("N"):
+        lines.append(_mos(f"XS{prefix}S", bias, "start", gate, "vss", "nmos", bypass["nmos"], SWITCH_LENGTH))
+    else:
+        lines += _switch(f"XS{prefix}S", bias, gate, "start", "startb", params, bypass)
     return lines
 
 
@@ -59,18 +70,18 @@ def subcircuit(name, params):
         out = f"out{half.lower()}"
         gate_n, gate_p = f"gn{half.lower()}", f"gp{half.lower()}"
         for kind, gate, rail in (("nmos", gate_n, "vss"), ("pmos", gate_p, "vdd")):
-            device = inverter[kind]
-            lines.append(_mos(f"XM{kind[0].upper()}{half}", out, gate, rail, rail, kind,
-                              device["finger_width"] * device["fingers"], device["length"], device["fingers"]))
+            lines.append(_unit(f"XM{kind[0].upper()}{half}", out, gate, rail, kind, params, inverter[f"{kind}_units"]))
         lines.append(_cap(f"XCCN{half}", source, gate_n, coupling))
         lines.append(_cap(f"XCCP{half}", source, gate_p, coupling))
         lines += _gate_bias(f"N{half}", gate_n, "vbn", params)
         lines += _gate_bias(f"P{half}", gate_p, "vbp", params)
 
-    # constant-gm reference of single fingers
-    width = reference["fingers"]
+    # constant-gm reference
+    width = reference["width_units"]
     lines.append(_unit("XMR1", "vgr", "vgr", "vss", "nmos", params, width))
-    lines.append(_unit("XMR2", "vbr", "vgr", "rs", "nmos", params, width * reference["k"]))
+    # the degenerated side sets the current only through the log of its width ratio, so it may be drawn with
+    # fewer, wider fingers than the unit
+    lines.append(_unit("XMR2", "vbr", "vgr", "rs", "nmos", params, width * reference["k"], reference["k_fingers"]))
     lines.append(_unit("XMR3", "vbr", "vbr", "vdd", "pmos", params, width))
     lines.append(_unit("XMR4", "vgr", "vbr", "vdd", "pmos", params, width))
     lines.append(_cap("XCRH", "rs", "vss", unit, reference["hold_units"]))
@@ -83,22 +94,17 @@ def subcircuit(name, params):
     # start-up: injects into the reference while the reference is off; a weak, always-on pull-down holds su low
     # until the reference's own mirror lifts it, so the falling start edge leaves the reference undisturbed
     startup = reference["startup"]
-    lines.append(_mos("XMSU1", "vgr", "su", "vdd", "vdd", "pmos", 0.15, startup["inject_length"]))
+    lines.append(_mos("XMSU1", "vgr", "su", "vdd", "vdd", "pmos", startup["inject_width"], startup["inject_length"]))
     lines.append(_mos("XMSU2", "su", "vbr", "vdd", "vdd", "pmos", startup["sense_width"], startup["sense_length"]))
     lines.append(_mos("XMSU3", "su", "vdd", "vss", "vss", "nmos", 0.15, startup["pull_length"]))
 
-    # the switched resistor leaves a ripple at fs on vgr, which an rppd and MIM low-pass keeps off the bias lines
-    ripple = reference["filter"]
-    nodes = ["vgr"] + [f"vgf{index}" for index in range(1, ripple["segments"])] + ["vgrf"]
-    for index in range(ripple["segments"]):
-        lines.append(f"XRF{index} {nodes[index]} {nodes[index + 1]} vss rppd w={_um(ripple['width'])} l={_um(ripple['length'])} b=0 m=1")
-    lines.append(_cap("XCRF", "vgrf", "vss", unit, ripple["units"]))
-
-    # bias lines, scaled copies of the reference branch so that they charge the gates quickly
-    lines.append(_unit("XMBPN", "vbp", "vgrf", "vss", "nmos", params, bias["sink_fingers"]))
-    lines.append(_unit("XMBPP", "vbp", "vbp", "vdd", "pmos", params, bias["diode_fingers"]))
-    lines.append(_unit("XMBNP", "vbn", "vbp", "vdd", "pmos", params, bias["share_fingers"]))
-    lines.append(_unit("XMBNN", "vbn", "vbn", "vss", "nmos", params, bias["diode_fingers"]))
+    # bias lines, scaled copies of the reference branch so that they charge the gates quickly; the ripple
+    # that the switched resistor leaves on vgr reaches them unfiltered, because a filter slows the start
+    # more than its ripple moves gm (0.7 %)
+    lines.append(_unit("XMBPN", "vbp", "vgr", "vss", "nmos", params, bias["sink_units"]))
+    lines.append(_unit("XMBPP", "vbp", "vbp", "vdd", "pmos", params, bias["diode_units"]))
+    lines.append(_unit("XMBNP", "vbn", "vbp", "vdd", "pmos", params, bias["share_units"]))
+    lines.append(_unit("XMBNN", "vbn", "vbn", "vss", "nmos", params, bias["diode_units"]))
 
     # common-mode sense: each output on a small MIM in ph4, both shared onto cms in ph2
     sense = cmfb["sense_side"]
@@ -110,17 +116,22 @@ def subcircuit(name, params):
     lines.append(_cap("XCMH", "cms", "vss", sense))
 
     # common-mode amplifier and the sinks that it drives on each output
-    lines.append(_unit("XMCT", "ct", "vgrf", "vss", "nmos", params, cmfb["tail_fingers"]))
+    lines.append(_unit("XMCT", "ct", "vgr", "vss", "nmos", params, cmfb["tail_units"]))
     lines.append(_mos("XMC1", "cd", "cms", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
-    lines.append(_mos("XMC2", "vcmfb", "vcmr", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
+    lines.append(_mos("XMC2", "va", "vcmr", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
     lines.append(_mos("XMC3", "cd", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
 
     # cmfb output device
-    lines.append(_mos("XMCMFB", "vcmfb", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
+    lines.append(_mos("XMCMFB", "va", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
+
+    # the amplifier's output joins vcmfb only once start has fallen, because while vcmfb is preset from vbn
+    # its current would pull the nMOS line and leave that error on the nMOS gates
+    lines.append(_mos("XSCO", "va", "startb", "vcmfb", "vss", "nmos", params["switch"]["start"]["nmos"], SWITCH_LENGTH))
 
     lines.append(_cap("XCCMFB", "vcmfb", "vss", cmfb["compensation_side"]))
-    # the sinks start from the replica bias, so that the amplifier only trims
-    lines += _switch("XSCS", "vcmfb", "vbn", "start", "startb", params, params["switch"]["start"])
+
+    # the sinks start from the nMOS line, so that the amplifier only trims
+    lines.append(_mos("XSCS", "vcmfb", "start", "vbn", "vss", "nmos", params["switch"]["start"]["nmos"], SWITCH_LENGTH))
     for half in ("P", "N"):
         lines.append(_mos(f"XMNC{half}", f"out{half.lower()}", "vcmfb", "vss", "vss", "nmos", cmfb["sink_width"], cmfb["sink_length"]))
     lines.append(_cap("XCBP", "vdd", "vbp", unit, reference["decouple_units"]))
@@ -128,12 +139,8 @@ def subcircuit(name, params):
     # vdd/2 dividers: one for the amplifier alone, and a stiffer one for the reset of the load
     for middle in ("vcmr", "vcm"):
         divider = params["divider"][middle]
-        count = divider["segments"]
-        nodes = ["vdd"] + [f"{middle}{index}" for index in range(1, 2 * count)] + ["vss"]
-        nodes[count] = middle
-        for index in range(2 * count):
-            lines.append(f"XR{middle.upper()}{index} {nodes[index]} {nodes[index + 1]} vss rppd "
-                         f"w={_um(divider['width'])} l={_um(divider['length'])} b=0 m=1")
+        lines.append(_rppd(f"XR{middle.upper()}H", "vdd", middle, divider))
+        lines.append(_rppd(f"XR{middle.upper()}L", middle, "vss", divider))
         lines.append(_cap(f"XC{middle.upper()}", middle, "vss", unit, divider["decouple_units"]))
     lines.append(".ends")
     return "\n".join(line for line in lines if line) + "\n"

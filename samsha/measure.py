@@ -250,6 +250,16 @@ def fit_tone(record, cycles, highest):
     return float(solution[0]), float(solution[1]), amplitudes
 
 
+def current_amplitude(charge_amplitude, tone_hz, period_s):
+    """The amplitude of a tone current from that of its charge over each period.
+
+    A current A cos(2 pi f t) carries A T sinc(f T) over a period T, so a tone near fs reads low without this.
+    """
+    if not (math.isfinite(tone_hz) and math.isfinite(period_s)) or tone_hz <= 0 or period_s <= 0 or tone_hz * period_s >= 1:
+        raise MeasureError(f"a {tone_hz:g} Hz tone has no charge amplitude over {period_s:g} s")
+    return abs(charge_amplitude) / (period_s * numpy.sinc(tone_hz * period_s))
+
+
 def charge_per_period(time, current, starts, period_s):
     """Charge of a current over each period of period_s that begins at one of starts, by the trapezoid rule."""
     charges = []
@@ -259,3 +269,28 @@ def charge_per_period(time, current, starts, period_s):
         grid = numpy.concatenate(([start], time[inside], [end]))
         charges.append(numpy.trapezoid(numpy.interp(grid, time, current), grid))
     return numpy.array(charges)
+
+
+def line_movement(time, lines, released_s, end_s, period_s):
+    """The largest move of any bias line from the clock period that ends at released_s to the one that ends at end_s.
+
+    lines maps each name to its samples. Each end is the line's mean over one whole clock period, so the
+    ripple of the switched MIMs does not count as a move. The first period ends as start falls, so it holds
+    what the gates take with them, and the charge that the falling start injects does not count either.
+    """
+    time = _finite_record(time, "time")
+    if not lines:
+        raise MeasureError("no bias line was given")
+    if not (math.isfinite(period_s) and period_s > 0) or not released_s < end_s - period_s:
+        raise MeasureError(f"no whole period of {period_s:g} s lies between {released_s:g} s and {end_s:g} s")
+    if time[0] > released_s - period_s or time[-1] < end_s * (1 - 1e-9):
+        raise MeasureError(f"the record does not cover {released_s - period_s:g} s to {end_s:g} s")
+    moves = []
+    for name, values in lines.items():
+        values = _finite_record(values, f"line {name}")
+        if values.size != time.size:
+            raise MeasureError(f"line {name} has {values.size} samples for {time.size} instants")
+        first, last = (charge_per_period(time, values, [start], period_s)[0] / period_s
+                       for start in (released_s - period_s, end_s - period_s))
+        moves.append(abs(last - first))
+    return max(moves)

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from samsha import measure
+from samsha.benchplan import PERIOD_NS, START_US
 
 
 def print_figures(name, values):
@@ -26,3 +27,17 @@ def main(name, record, figures, argv):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     return print_figures(name, values)
+
+
+def column(data, name):
+    try:
+        return data[name]
+    except KeyError:
+        raise measure.MeasureError(f"the record has no column {name}") from None
+
+
+def line_move_mv(data, cell, end_us, lines=("vbn", "vbp", "vcmfb")):
+    """How far the bias lines of cell move from the fall of start to end_us, in mV."""
+    columns = {line: column(data, f"v({cell}.{line})") for line in lines}
+    return 1e3 * measure.line_movement(column(data, "time"), columns, START_US * 1e-6, end_us * 1e-6,
+                                       PERIOD_NS * 1e-9)

@@ -54,18 +54,35 @@ def test_ports_follow_the_port_list():
     assert header == gmcell.PORTS == netlist.ports("gmcell", params())
 
 
-def test_signal_inverters_and_bias_copies_share_one_finger():
+def test_signal_inverters_and_bias_copies_are_made_of_the_unit_finger():
     values = params()
-    for kind in ("nmos", "pmos"):
-        assert values["inverter"][kind]["finger_width"] == values["unit"][kind]["width"]
-        assert values["inverter"][kind]["length"] == values["unit"][kind]["length"]
     for words in instances(gmcell.subcircuit("gmcell", values)):
-        if words[0].startswith(("XMR", "XMB", "XMN", "XMP")) and not words[0].startswith(("XMNC", "XMRS", "XMRD")):
+        if words[0].startswith(("XMR", "XMB", "XMN", "XMP", "XMCT")) and not words[0].startswith(("XMNC", "XMRS", "XMRD")):
             kind = "nmos" if words[5] == "sg13_lv_nmos" else "pmos"
             size = dict(word.split("=") for word in words[6:])
-            finger = float(size["w"].rstrip("u")) / int(size["ng"])
-            assert math.isclose(finger, values["unit"][kind]["width"]), words[0]
             assert size["l"] == f"{values['unit'][kind]['length']:g}u", words[0]
+            finger = float(size["w"].rstrip("u")) / int(size["ng"])
+            if words[0] == "XMR2":
+                # the degenerated side of the reference is drawn with fewer, wider fingers
+                assert int(size["ng"]) == values["reference"]["k_fingers"]
+                assert float(size["w"].rstrip("u")) == values["reference"]["k"] * values["unit"][kind]["width"]
+            else:
+                assert math.isclose(finger, values["unit"][kind]["width"]), words[0]
+
+
+def test_transistor_and_resistor_counts():
+    words = instances(gmcell.subcircuit("gmcell", params()))
+    transistors = [line for line in words if line[5:6] and line[5].startswith("sg13_lv_")]
+    fingers = sum(int(dict(word.split("=") for word in line[6:])["ng"]) for line in transistors)
+    resistors = [line for line in words if "rppd" in line]
+    assert (len(transistors), fingers, len(resistors)) == (60, 97, 4)
+
+
+def test_n_gates_bypass_through_one_nmos_and_p_gates_through_a_transmission_gate():
+    names = {line[0]: line for line in instances(gmcell.subcircuit("gmcell", params()))}
+    for half in ("P", "N"):
+        assert names[f"XSN{half}S"][5] == "sg13_lv_nmos" and names[f"XSN{half}S"][2] == "start"
+        assert {names[f"XSP{half}SN"][2], names[f"XSP{half}SP"][2]} == {"start", "startb"}
 
 
 def test_zero_count_capacitor_is_left_out():

@@ -32,6 +32,12 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def flat_lines(columns, cell):
+    for line, level in (("vbn", 0.39), ("vbp", 0.6), ("vcmfb", 0.39)):
+        columns[f"v({cell}.{line})"] = numpy.full(columns["time"].size, level)
+    return columns
+
+
 def thd_record(stop_us=RECORD_START_US + RECORD_US, swing=0.3, held_hd3=1e-3, conductance_hd3=0.0, margins=(0.1, 0.1)):
     time = numpy.arange(0, stop_us * 1e-6 + STEP / 2, STEP)
     phase = 2 * math.pi * TONE_HZ * time
@@ -54,7 +60,7 @@ def thd_record(stop_us=RECORD_START_US + RECORD_US, swing=0.3, held_hd3=1e-3, co
         columns[f"@n.xdut.{device}.nsg13_lv_nmos[vdss]"] = numpy.full(time.size, 0.3 - margins[0])
     for device in ("xmpp", "xmpn"):
         columns[f"@n.xdut.{device}.nsg13_lv_pmos[vdss]"] = numpy.full(time.size, 0.3 - margins[1])
-    return columns
+    return flat_lines(columns, "xdut")
 
 
 def test_thd_figures_of_a_known_record():
@@ -113,7 +119,7 @@ def settle_record(first_step_db=0.0, windows=SETTLE_WINDOWS, drift_db=0.0):
     window = numpy.clip(numpy.floor((time * 1e6 - START_US) / SETTLE_WINDOW_US), 0, None)
     decibels = numpy.where(window < 1, first_step_db, 0.0) + drift_db * window / max(windows - 1, 1)
     current = 5e-7 * 10 ** (decibels / 20) * numpy.sin(2 * math.pi * SETTLE_TONE_HZ * time)
-    return {"time": time, "i(vheldp)": current / 2, "i(vheldn)": -current / 2}
+    return flat_lines({"time": time, "i(vheldp)": current / 2, "i(vheldn)": -current / 2}, "xdut")
 
 
 @pytest.mark.parametrize("step_db, settled_us", [(0.049, 0.0), (0.051, 1.0), (-0.051, 1.0)])
@@ -139,7 +145,7 @@ def start_record(gate_error=0.0, line_error=0.0, common=0.6):
     time = numpy.linspace(0, stop * 1e-6, 2001)
     columns = {"time": time, "v(outp)": numpy.full(time.size, common), "v(outn)": numpy.full(time.size, common),
                "v(vdd_ramp)": numpy.full(time.size, 1.2)}
-    for node, value, error in (("vbp", 0.75, line_error), ("vbn", 0.3, -line_error), ("vgr", 0.33, 0.0),
+    for node, value, error in (("vbp", 0.75, line_error), ("vbn", 0.3, -line_error), ("vcmfb", 0.3, 0.0), ("vgr", 0.33, 0.0),
                                ("gnp", 0.3, gate_error), ("gpp", 0.75, 0.0), ("gnn", 0.3, 0.0),
                                ("gpn", 0.75, -2 * gate_error)):
         columns[f"v(xramp.{node})"] = numpy.full(time.size, value + error)

@@ -28,3 +28,7 @@ xsph5 bus vcm ph5 ph5b vdd vss ch1_switch
 {% macro load_pins() -%}
 ph1 ph1b ph5 ph5b pih1 pih1b pih2 pih2b pih3 pih3b pis1 pis1b pis2 pis2b pis3 pis3b
 {%- endmacro %}
+
+{% macro lines(cell) -%}
+v({{ cell }}.vbn) v({{ cell }}.vbp) v({{ cell }}.vcmfb)
+{%- endmacro %}

@@ -16,11 +16,11 @@ vheldp heldp 0 {vdd/2}
 vheldn heldn 0 {vdd/2}
 
 .control
-save i(vheldp) i(vheldn)
+save i(vheldp) i(vheldn) {{ common.lines("xdut") }}
 tran 0.1n {{ settle_stop_us }}u 0 {{ step_ns }}n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_settle.txt i(vheldp) i(vheldn)
+wrdata gmcell_settle.txt i(vheldp) i(vheldn) {{ common.lines("xdut") }}
 .endc
 
 .end

@@ -30,12 +30,12 @@ vheldp heldp 0 {vdd/2}
 vheldn heldn 0 {vdd/2}
 
 .control
-save v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) {{ saturation | join(" ") }}
+save v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) {{ common.lines("xdut") }} {{ saturation | join(" ") }}
 * the largest step comes from the convergence run of the datasheet
 tran 0.1n {{ stop_us }}u 0 {{ step_ns }}n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_thd.txt v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) {{ saturation | join(" ") }}
+wrdata gmcell_thd.txt v(hp) v(hn) v(vdd_dut) i(vsensep) i(vsensen) i(vheldp) i(vheldn) i(vdut) {{ common.lines("xdut") }} {{ saturation | join(" ") }}
 .endc
 
 .end
