@@ -401,11 +401,12 @@ Before the shaper is built at transistor level, the benches, the bias start and 
        and the CMFB storage charge. Every bench prints its quiescent drift
        and fails above a stated bound.
      - In part. The gm-cell has the start input, and every gm-cell bench
-       raises it for the first 4 us and prints its drift against a bound.
-       From the operating point the gates settle within the first 1 us
-       window after start falls at every corner. From a supply ramp the
-       reference settles slowly, and the gates hold what the lines had when
-       start fell (G4 below). The case is listed in signoff/pending.
+       raises it for the first 1.5 us and prints its drift and the movement
+       of its bias lines against a bound. From a supply ramp the gates now
+       lie within 0.11 mV of a cell on a steady supply (G4 below), but the
+       common-mode loop still settles after start falls (G5 below), and
+       the shaper's benches are not built yet. The case is listed in
+       signoff/pending.
    * - T5
      - With a constant-gm reference, halving every width of the gm-cell
        group doubles the current and leaves gm where it was, so the gain row
@@ -415,10 +416,11 @@ Before the shaper is built at transistor level, the benches, the bias start and 
      - The gm patch halves the signal inverters only. Cs has one sizing
        source, from which the drawn parts follow, and its patch doubles the
        drawn parts. The manual gives each fault's expected figure.
-     - In part. The gm_halved fault of signoff/gmcell.toml halves the finger
-       width of the signal inverters and leaves the unit finger of the
-       reference and the bias lines, and it fails the gain_low row (its
-       expected and measured figures are in the gm-cell datasheet). The
+     - In part. The gm_halved fault of signoff/gmcell.toml halves the width
+       of the signal inverters and leaves the unit finger of the reference
+       and the bias lines, and it fails the gm row, read with the outputs
+       held (its expected and measured figures are in the gm-cell
+       datasheet). The
        cs_doubled fault waits for the shaper's tf bench. The case is listed
        in signoff/pending.
 
@@ -459,10 +461,11 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a si
      - Give the common-mode feedback the whole nMOS current, as the plan
        had it, or list the fault as a miss. The design is not weakened to
        catch it.
-     - The cmfb_deleted fault of signoff/gmcell.toml. In part: in the cell
-       as built the fault moves the output common mode enough to fail the
-       thd row at ss (-38.5 dBc against -54.9 dBc), and only there. At tt
-       and ff THD worsens and stays within the row.
+     - The cmfb_deleted fault of signoff/gmcell.toml, on the CH1
+       common-mode row of the short real-load bench. In part: the fault
+       moves the common mode 64, 86 and 25 mV (tt, ss, ff) against the
+       20 mV row, but the clean cell misses that row at ff (G3), so the
+       fault cannot be judged and stays listed.
    * - G3
      - The sink's balance gate voltage (0.24 to 0.33 V over the corners)
        lies at the bottom of the amplifier's output range. At ff the
@@ -473,9 +476,11 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a si
        output, widen the pair or move it into weak inversion for tail
        headroom, and hold the replica diodes at the signal devices' drain
        voltage.
-     - The start_cm row of the start-up bench. In part: the sink was made
-       1.5 um / 6 um, so that at vbn it carries its quarter of the current.
-       The common mode at ff still settles 45 mV under vdd/2.
+     - The start_cm row of the start-up bench and the cm row of the short
+       real-load bench. In part: the sink is 1 um / 6 um, which lifts its
+       balance by 12 to 25 mV, and the amplifier's output now joins vcmfb
+       only after start. The common mode at ff still settles 30 to 31 mV under
+       vdd/2.
    * - G4
      - From a supply ramp at ss the start-up stops injecting when the
        reference is still 169 mV low on vgr, and the reference then climbs
@@ -484,9 +489,10 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a si
      - high
      - Hand over from the start-up near the final current, or set the start
        length from ramp runs at ss (about 4 us), or add a settle detector.
-     - The start_gate row of the start-up bench. In part: start is 4 us
-       long, which leaves 2.0, 4.1 and 2.2 mV on the gates at tt, ss and
-       ff against a 1 mV row.
+     - The start_gate row of the start-up bench. Closed: with the faster
+       reference and start-up of the fourth review (U1) a 1.5 us start
+       leaves 0.10, 0.08 and 0.02 mV on the gates at tt, ss and ff against
+       the 1 mV row.
    * - G5
      - While start is high vcmfb is tied to vbn, but the sink's balance lies
        15 mV (tt), 46 mV (ss) and -14 mV (ff) away, so the common mode
@@ -495,6 +501,89 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a si
      - medium
      - Release the tie earlier, or precharge vcmfb to a replica of its
        balance, and give the drift a bound that is checked at ss.
-     - The cm_drift row of the real-load bench. In part: with the sink at
-       its quarter at vbn the common mode drifts 1.3, 6.9 and 0.3 mV over
-       the record, and ss misses the 5 mV row.
+     - The cm_drift rows and the vcmfb_move rows of the real-load benches.
+       In part: the common mode drifts 4.9, 4.9 and 0.4 mV over the 5 us
+       record of the short bench, and 5.1, 5.8 and 0.7 mV over the 10 us
+       record of the long one, where tt and ss miss the 5 mV row. vcmfb
+       moves 1 to 18 mV after start falls at every corner against the
+       0.5 mV of the line rows.
+
+Fourth review of the plan
+-------------------------
+
+The gm-cell's sign-off took 53 minutes of a 2-core CI run, so the plan was changed to treat simulation cost as a design figure, traded like current or area. The changed plan was reviewed against the requirements at its limits and mode changes, and the plan was changed for each case. U1, U4 and U5 bear on the gm-cell and are covered by its benches as rebuilt for a short start (the gm-cell datasheet, section Start). U2 and U3 bear on the shaper's benches and its cost, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The switched-MIM reference settled with a time constant of about
+       0.6 us. After a 2 us start the gates were 57 mV off at tt and
+       158 mV at ss. A preset of the tt value of 1/(C fs) is 22 % off at ss
+       (about 1.7 dB of gain), and if it ends together with the gate bypass
+       the error stays on the gates for the 100 us of the gate bias.
+       Closing every switch during start also closes ph2 and ph4 together
+       and shorts the reference's resistor.
+     - high
+     - The start S is a budget figure traded against the cost per simulated
+       microsecond. The clocks run through start. The bias is preset first
+       and the gates are released only once the lines have settled.
+     - The twostart rows of signoff/gmcell_char.toml (gain within 0.05 dB
+       and gates within 1 mV of a 20.5 us start at tt, ss and ff) and the
+       line movement rows of every bench. The cell keeps ph2 and ph4
+       running, its start-up branch stops injecting on its own once the
+       reference conducts, and the gates follow their lines until start
+       falls at 1.5 us. The preset of Cs and the history capacitors waits
+       for the shaper.
+   * - U2
+     - The filter starts from rest at S while the tone runs, so the first
+       100 samples of a zero-phase start read -23.1 dBc in a charge model of
+       the chosen ratios, and the alias tone at fs + 100 kHz falls in the
+       bin of its 100 kHz reference.
+     - high
+     - The thd record discards its first 2 us, with a test that 2 us and
+       4 us give the same THD, and the alias bench takes two records.
+     - Open. The shaper's thd and alias benches are not built yet.
+   * - U3
+     - The limit of 35 s per simulated microsecond lay below the sum of the
+       plan's own parts, and every transistor costs 0.17 to 0.2 s per
+       simulated microsecond whether it switches or not.
+     - high
+     - The budget bounds (61 S + 284.5 us) times the cost per simulated
+       microsecond at 12,000 core-seconds, and transistors are counted.
+     - In part. The gm-cell's transistor, finger and rppd counts and its
+       cost per simulated microsecond are in the gm-cell datasheet. The
+       shaper's table waits for its schematic.
+   * - U4
+     - The gm-cell's two faults were read only by its 15 us real-load
+       bench, which cost 9 runs of that bench, and the plan's CI ran no
+       gm-cell configuration.
+     - high
+     - gm_halved moves to a transconductance row with the outputs held and
+       cmfb_deleted to a CH1 common-mode row of a short real-load run, in
+       signoff/gmcell.toml, which CI runs.
+     - gm_halved is caught on the gm row at every corner. cmfb_deleted
+       moves the common mode 64, 86 and 25 mV (tt, ss, ff) against the
+       20 mV row, but the clean cell misses that row at ff (31 mV, G3),
+       so the fault cannot be judged and is listed in signoff/pending.
+       The gm-cell's share of CI is in the gm-cell datasheet.
+   * - U5
+     - A gate error left at the fall of start relaxes with the 100 us
+       time constant of the gate bias, so a 30 mV error (about 1.5 dB of
+       gm) drifts 0.044 dB over a 3 us record and passes a 0.05 dB drift
+       bound.
+     - medium
+     - Every bench prints how far vbn, vbp and vcmfb move between the fall
+       of start and the end of its record and fails above 0.5 mV.
+     - In part. The line_move rows of every bench of the gm-cell hold vbn
+       and vbp within 0.5 mV at every corner but one, the quiescent run of
+       the noise bench at ss (0.51 mV). vcmfb is judged apart, and its rows
+       miss at every corner because the common-mode loop is still settling
+       after start falls (G5). The held benches leave vcmfb out, because
+       their common-mode loop is open.
