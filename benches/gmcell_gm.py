@@ -24,8 +24,7 @@ def figures(data):
     return {
         "gm_us": 1e6 * measure.current_amplitude(tones[0], SETTLE_TONE_HZ, period) / (SETTLE_TONE_MVPP / 2000),
         "offset_na": 1e9 * offset / period,
-        "line_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vbn", "vbp")),
-        "vcmfb_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vcmfb",)),
+        **post.line_figures(data, "xdut", end * 1e6),
     }
 
 

@@ -32,25 +32,16 @@ def figures(data):
     if numpy.count_nonzero(inside) < 2:
         raise measure.MeasureError("the record holds no time point")
     supply = column(data, "v(vdd_dut)")[inside]
-    margins = []
-    for side, nmos, pmos in SATURATION:
-        swing = column(data, f"v({side})")[inside]
-        saturation_n = numpy.abs(column(data, f"@n.xdut.{nmos}.nsg13_lv_nmos[vdss]")[inside])
-        saturation_p = numpy.abs(column(data, f"@n.xdut.{pmos}.nsg13_lv_pmos[vdss]")[inside])
-        margins.append(numpy.min(swing - saturation_n))
-        margins.append(numpy.min(supply - swing - saturation_p))
-    current = -numpy.trapezoid(column(data, "i(vdut)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
     return {
         "gain_db": 20 * numpy.log10(abs(amplitudes[0]) / (TONE_MVPP / 2000)),
         "cm_mv": 1e3 * abs(common - float(numpy.mean(supply)) / 2),
-        "sat_margin_mv": 1e3 * min(margins),
-        "idd_ua": 1e6 * current,
+        "sat_margin_mv": post.saturation_margin_mv(data, inside, SATURATION),
+        "idd_ua": post.supply_current_ua(data, inside),
         "offset_mv": 1e3 * offset,
         "drift_mv": 1e3 * abs(drift),
         "cm_drift_mv": 1e3 * abs(common_drift),
-        "line_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vbn", "vbp")),
-        "vcmfb_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vcmfb",)),
+        **post.line_figures(data, "xdut", end * 1e6),
     }
 
 

@@ -47,8 +47,7 @@ def figures(data):
         "first_window_db": float(gains[0] - gains[-1]),
         "gm_us": 1e6 * gm,
         # the common-mode loop is open while the outputs are held, so vcmfb drifts and is printed apart
-        "line_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vbn", "vbp")),
-        "vcmfb_move_mv": post.line_move_mv(data, "xdut", end * 1e6, lines=("vcmfb",)),
+        **post.line_figures(data, "xdut", end * 1e6),
     }
 
 

@@ -32,8 +32,7 @@ def figures(data):
         "start_bias_mv": 1e3 * max(abs(float(numpy.mean(ramp[tail] - steady[tail]))) for ramp, steady in lines),
         # the gates hold what they had when start fell, so an unsettled bias stays on them for about 100 us
         "start_gate_mv": 1e3 * max(abs(float(numpy.mean(ramp[tail] - steady[tail]))) for ramp, steady in gates),
-        "line_move_mv": post.line_move_mv(data, "xramp", START_US + START_RECORD_US, lines=("vbn", "vbp")),
-        "vcmfb_move_mv": post.line_move_mv(data, "xramp", START_US + START_RECORD_US, lines=("vcmfb",)),
+        **post.line_figures(data, "xramp", START_US + START_RECORD_US),
     }
 
 

@@ -13,13 +13,6 @@ THD_HARMONICS = 5
 FITTED_HARMONICS = 20
 
 
-def column(data, name):
-    try:
-        return data[name]
-    except KeyError:
-        raise measure.MeasureError(f"the record has no column {name}") from None
-
-
 def ratio_db(part, whole):
     if not abs(whole) > 0:
         raise measure.MeasureError("a record holds no fundamental")
@@ -32,6 +25,7 @@ def power_ratio_db(amplitudes):
 
 
 def figures(data):
+    column = post.column
     time = column(data, "time")
     if time.size < 2 or time[-1] < (RECORD_START_US + RECORD_US) * 1e-6 * (1 - 1e-9):
         raise measure.MeasureError("the run ends before the record does")
@@ -59,15 +53,7 @@ def figures(data):
     _, _, conductance_tones = measure.fit_tone(loaded - held, cycles, 3)
 
     inside = (time >= first) & (time <= first + RECORD_US * 1e-6)
-    supply = column(data, "v(vdd_dut)")[inside]
     swing = {side: column(data, f"v({side})")[inside] for side in ("hp", "hn")}
-    margins = []
-    for side, nmos, pmos in (("hp", "xmnp", "xmpp"), ("hn", "xmnn", "xmpn")):
-        saturation_n = numpy.abs(column(data, f"@n.xdut.{nmos}.nsg13_lv_nmos[vdss]")[inside])
-        saturation_p = numpy.abs(column(data, f"@n.xdut.{pmos}.nsg13_lv_pmos[vdss]")[inside])
-        margins.append(numpy.min(swing[side] - saturation_n))
-        margins.append(numpy.min(supply - swing[side] - saturation_p))
-    current = -numpy.trapezoid(column(data, "i(vdut)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
     return {
         "gain_db": ratio_db(amplitudes[0], input_amplitude),
@@ -79,13 +65,12 @@ def figures(data):
         "gm_us": abs(held_tones[0]) / (PERIOD_NS * 1e-9) / input_amplitude * 1e6,
         "ch1_max_v": max(numpy.max(values) for values in swing.values()),
         "ch1_min_v": min(numpy.min(values) for values in swing.values()),
-        "sat_margin_mv": 1e3 * min(margins),
-        "idd_ua": 1e6 * current,
+        "sat_margin_mv": post.saturation_margin_mv(data, inside, (("hp", "xmnp", "xmpp"), ("hn", "xmnn", "xmpn"))),
+        "idd_ua": post.supply_current_ua(data, inside),
         "offset_mv": 1e3 * offset,
         "drift_mv": 1e3 * abs(drift),
         "cm_drift_mv": 1e3 * abs(common_drift),
-        "line_move_mv": post.line_move_mv(data, "xdut", RECORD_START_US + RECORD_US, lines=("vbn", "vbp")),
-        "vcmfb_move_mv": post.line_move_mv(data, "xdut", RECORD_START_US + RECORD_US, lines=("vcmfb",)),
+        **post.line_figures(data, "xdut", RECORD_START_US + RECORD_US),
     }
 
 

@@ -47,8 +47,7 @@ def figures(data):
         "gate_diff_mv": 1e3 * float(numpy.max(numpy.abs(gates))),
         "offset_diff_mv": 1e3 * abs(short_offset - long_offset),
         "cm_diff_mv": 1e3 * abs(short_common - long_common),
-        "line_move_mv": post.line_move_mv(data, "xdut", end, lines=("vbn", "vbp")),
-        "vcmfb_move_mv": post.line_move_mv(data, "xdut", end, lines=("vcmfb",)),
+        **post.line_figures(data, "xdut", end),
     }
 
 

@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from samsha import measure
 from samsha.benchplan import PERIOD_NS, START_US
 
@@ -41,3 +43,31 @@ def line_move_mv(data, cell, end_us, lines=("vbn", "vbp", "vcmfb")):
     columns = {line: column(data, f"v({cell}.{line})") for line in lines}
     return 1e3 * measure.line_movement(column(data, "time"), columns, START_US * 1e-6, end_us * 1e-6,
                                        PERIOD_NS * 1e-9)
+
+
+def line_figures(data, cell, end_us):
+    """The movement of vbn and vbp together, and of vcmfb apart, from the fall of start to end_us, in mV."""
+    return {"line_move_mv": line_move_mv(data, cell, end_us, lines=("vbn", "vbp")),
+            "vcmfb_move_mv": line_move_mv(data, cell, end_us, lines=("vcmfb",))}
+
+
+def saturation_margin_mv(data, inside, sides):
+    """The least margin of the signal inverters' drain-source voltage over its saturation voltage, in mV.
+
+    sides holds (output node, nMOS, pMOS) for each half, and inside picks the samples of the record.
+    """
+    supply = column(data, "v(vdd_dut)")[inside]
+    margins = []
+    for node, nmos, pmos in sides:
+        swing = column(data, f"v({node})")[inside]
+        saturation_n = numpy.abs(column(data, f"@n.xdut.{nmos}.nsg13_lv_nmos[vdss]")[inside])
+        saturation_p = numpy.abs(column(data, f"@n.xdut.{pmos}.nsg13_lv_pmos[vdss]")[inside])
+        margins.append(numpy.min(swing - saturation_n))
+        margins.append(numpy.min(supply - swing - saturation_p))
+    return 1e3 * min(margins)
+
+
+def supply_current_ua(data, inside):
+    """The mean current that the cell draws from vdut over the samples that inside picks, in uA."""
+    time = column(data, "time")[inside]
+    return -1e6 * numpy.trapezoid(column(data, "i(vdut)")[inside], time) / (time[-1] - time[0])

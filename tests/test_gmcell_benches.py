@@ -1,10 +1,10 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy
 import pytest
 
+from bench_records import script, write
 from samsha import measure
 from samsha.benchplan import (PERIOD_NS, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_WINDOW_US, SETTLE_WINDOWS,
                               START_RECORD_US, START_US, TONE_HZ)
@@ -13,23 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP = 2.5e-9
 
 
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 THD = script("gmcell_thd")
 SETTLE = script("gmcell_settle")
 START = script("gmcell_start")
-
-
-def write(path, columns):
-    names = list(columns)
-    table = numpy.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def flat_lines(columns, cell):

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import shutil
 import subprocess
@@ -8,19 +7,13 @@ from pathlib import Path
 import numpy
 import pytest
 
+from bench_records import script, write
 from samsha import measure, post
 from samsha.benchplan import (GM_RECORD_US, LOAD_RECORD_START_US, LOAD_RECORD_US, LOAD_TONE_HZ, LONG_START_US,
                               PERIOD_NS, SETTLE_TONE_HZ, START_US, TWOSTART_WINDOW_US)
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 2.5e-9
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 LOAD = script("gmcell_load")
@@ -32,13 +25,6 @@ def row_limit(config, row):
     with (ROOT / "signoff" / config).open("rb") as handle:
         rows = {entry["name"]: entry for entry in tomllib.load(handle)["spec"]}
     return rows[row]
-
-
-def write(path, columns):
-    names = list(columns)
-    table = numpy.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def ramp(time, move, released=START_US * 1e-6):
