@@ -3,7 +3,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlists views lef xschem extract pexcheck proof gmid gmcell-char update-views rules test check clean
+.PHONY: all gds netlists views lef xschem extract pexcheck ratios proof gmid gmcell-char update-views rules test check clean
 
 all: gds netlists views extract
 
@@ -52,7 +52,12 @@ pexcheck:
 	$(SIGNOFF) extract signoff/primitives.toml
 	$(PYTHON) -m samsha.pexcheck signoff/primitives.toml
 
-# ideal-switch benches against the paper's equations and the exact charge model; writes doc/proof and the ratios
+# exact charge model over the capacitor ratios and the bandwidth code; writes sizing/shaper.toml, doc/ratios
+# and the proof page's comparison of the conventional filter
+ratios: .venv/installed
+	$(PYTHON) -m samsha.ratios --out build/ratios --doc doc/ratios --proof-doc doc/proof --sizing sizing/shaper.toml
+
+# ideal-switch benches against the paper's equations and the exact charge model at the ratios; writes doc/proof
 proof: .venv/installed
 	$(PYTHON) -m samsha.proof --out build/proof --doc doc/proof --sizing sizing/shaper.toml
 

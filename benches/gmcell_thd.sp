@@ -37,7 +37,7 @@ vstart start 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 vinp inp 0 dc {vdd/2} sin({vdd/2} 0.05 100000 0 0 -54.9969)
 vinn inn 0 dc {vdd/2} sin({vdd/2} -0.05 100000 0 0 -54.9969)
 
-* the real CH1 load of one half: CH of code 5, three CIH of 3 units on pih1 to pih3, and Cs of 12 units
+* the CH1 load of one half at the former ratios: CH of 5 units, three CIH of 3 units on pih1 to pih3, and Cs of 12 units
 * in parts of 4, 2, 2 and 4 on pis1 to pis3, joined to CH1 in ph1 and reset to vcm in ph5; every switch
 * is a tg_n4p8 of kit devices
 .subckt ch1_switch a b en enb vdd vss

@@ -290,7 +290,7 @@ The table below is the per-pair comparison of the three cells before and after t
 Phase schedule and charge model
 -------------------------------
 
-``samsha.schedule`` holds the phase schedule of the shaper as one table of high intervals per signal, renders it as ngspice PULSE or PWL sources and checks the 0.5 ns gaps between signals that must not overlap. ``samsha.model`` holds the reference paper's z-domain transfer functions and ``ChargeModel``, an exact charge-conservation model of any capacitor and switch network under a schedule. The shaper's capacitor ratios come from that model. Both are compared with ideal-switch testbenches on the Proof study page.
+``samsha.schedule`` holds the phase schedule of the shaper as one table of high intervals per signal, renders it as ngspice PULSE or PWL sources and checks the 0.5 ns gaps between signals that must not overlap. ``samsha.model`` holds the reference paper's z-domain transfer functions and ``ChargeModel``, an exact charge-conservation model of any capacitor and switch network under a schedule. Both are compared with ideal-switch testbenches on the Proof study page. ``samsha.ratios`` runs that model over the shaper's capacitor ratios with the capacitance that the switches add to every node, and chooses the ratios and the bandwidth code (Ratio study page).
 
 Sign-off
 --------

@@ -3,7 +3,7 @@ Proof study
 
 Every capacitor ratio of the shaper comes from ``samsha.model.ChargeModel``, an exact charge-conservation model of the phase schedule with ideal switches. This page compares that model, and the z-domain equations (3), (7), (10) and (11) of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection (section II-C and II-D), with ideal-switch ngspice testbenches at fs = 10 MHz, alpha = 0.9 and alpha_o = 0.5. The bound is 0.5 dB up to 1 MHz. It also recomputes the first-order estimate, fixes the shaper's ratios and reports the staircase of the sampling capacitor.
 
-Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 2fa3acd, in 2 min 32 s on one core. The tables are the CSV files in doc/proof/, and the same run wrote sizing/shaper.toml.
+Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit @PROOFCOMMIT@, in @PROOFTIME@ on one core, except the comparison of the conventional filter, which ``make ratios`` writes. The tables are the CSV files in doc/proof/.
 
 Phase schedule
 --------------
@@ -64,7 +64,7 @@ The testbenches are Jinja2 templates in benches/proof/, rendered by ``samsha.sim
      - one 1 pC packet into CH at 2.5 ns
      - CH at 75 ns
    * - shaper.sp.j2
-     - one half of the N = 5 shaper: Cs in parts of 4, 2, 2 and 4 units on a bus, CH1 to CH4 each with three incremental capacitors, at the chosen ratios and at alpha = 0.9 and alpha_o = 0.5 (Cs 1 pF, CH 9 pF, CIH 10 pF)
+     - one half of the N = 5 shaper: Cs in parts of 4, 2, 2 and 4 units on a bus, CH1 to CH4 each with three incremental capacitors, at the ratios of sizing/shaper.toml with the switch capacitance of every node, and at alpha = 0.9 and alpha_o = 0.5 (Cs 1 pF, CH 9 pF, CIH 10 pF)
      - 1 uA DC plus 1 uA tones into CH1
      - CH4 at 99.75 ns, the end of phase 5
 
@@ -124,26 +124,33 @@ The estimate fc = Cs fs / (2 pi CH) is the small-Cs limit of the first-order fil
 
 At alpha = 0.9 the estimate is 176.8 kHz and the testbench gives 167.8 kHz, 5.4 % lower, as the exact filter does. The estimate reads high by 1 % at Cs/CH = 0.02 and by 9.4 % at Cs/CH = 0.2. Above about Cs/CH = 0.2 (alpha under 0.83, an fc near 300 kHz at 10 MHz) its error passes 10 %, and it is not used there.
 
-Ratios of the shaper
---------------------
+The shaper at its ratios
+------------------------
 
-Cs is 12 units, so that its parts Cs/3, Cs/6, Cs/6 and Cs/3 are 4, 2, 2 and 4 units. The incremental capacitors and CH are whole units too. The table gives the exact model over the 4-bit CH code with CIH of 2 and of 3 units. Gain is the 50 kHz gain over gm/(Cs fs).
-
-.. csv-table::
-   :file: proof/codes.csv
-   :header-rows: 1
-
-The bandwidth is read against the DC gain, and also against the gain at 50 kHz, where the transistor-level tf bench will read it because the ac-coupled input has no gain at DC.
-
-CIH = 3 units (0.25 Cs) and CH code 5 (0.42 Cs) were chosen. This puts the nominal at 455.7 kHz against DC (458.9 kHz against 50 kHz) with 37.5 dB at 3 MHz. A transistor-level model in the kit notes read about 13 % more bandwidth and 2.7 dB less attenuation than the exact model of the same ratios, so the nominal sits below 500 kHz to keep margin on both rows. With CIH = 2 units the code that gives the same bandwidth leaves less attenuation, and the codes near 500 kHz leave 31.5 to 33.4 dB. One code step moves the bandwidth by 6.6 % up and 5.8 % down. The CH code alone spans 286 to 652 kHz, so the bandwidth codes of 200 kHz to 1 MHz need more than the CH code.
+The ratios come from the Ratio study page and are read from sizing/shaper.toml: Cs of 12 units in parts of 4, 2, 2 and 4, CH1 and CH4 of 3 units, no drawn CH2 and CH3, and three CIH of 5 units on every history capacitor. The shaper testbench and the model carry the capacitance that the reference switch adds to every node (18.8 fF a side) as ideal capacitors, without the bandwidth code's switches. The unit is 100 fF, which only the noise depends on.
 
 .. csv-table::
    :file: proof/shaper_checks.csv
    :header-rows: 1
 
-The testbench holds the DC gain to gm/(Cs fs) within 0.0001 dB with the corrected schedule. Doubling Cs to 24 units moves the bandwidth to 745 kHz, out of the 400 kHz to 600 kHz window. The testbench bandwidths are read between tones 50 kHz apart, in dB, and agree with the model within 0.1 kHz. Equation (10) gives 890 kHz for the chosen ratios, and 492 kHz for the plan's first sizing (CH 0.9 Cs, CIH 1.9 Cs), where the exact model gives 104 kHz.
+The switch capacitance on the bus and on the parts is emptied by the reset with Cs, so the sampled capacitance is 14.07 units. The testbench holds the DC gain to gm/(C fs) of that capacitance within 0.0001 dB, which is 1.379 dB under gm/(Cs fs). Doubling Cs to 24 units moves the bandwidth from 451.8 kHz to 695 kHz, out of the 400 kHz to 600 kHz window. The testbench bandwidths are read between tones 50 kHz apart, in dB, and agree with the model within 0.1 kHz. These bandwidths are read against DC, and the Ratio study reads them against the gain at 50 kHz.
 
-The design review read its bandwidths against the gain at 50 kHz. Read that way, the exact model gives 117.8 kHz for the plan's first sizing and 458.9 kHz at the chosen ratios, where the review gives 117.6 kHz and 458.1 kHz on a 1 kHz grid. Read against DC, the review's model gives 104.25 kHz and 454.8 kHz, against 104.4 kHz and 455.7 kHz here. The difference between the review and this study is therefore the reference of the -3 dB point.
+Equation (10) gives 890 kHz for the former ratios (CH of 5 units and CIH of 3 units on every history capacitor, where the exact model gives 455.7 kHz), and 492 kHz for the plan's first sizing (CH 0.9 Cs, CIH 1.9 Cs), where the exact model gives 104 kHz.
+
+The design review read its bandwidths against the gain at 50 kHz. Read that way, the exact model gives 117.8 kHz for the plan's first sizing and 458.9 kHz at the former ratios, where the review gives 117.6 kHz and 458.1 kHz on a 1 kHz grid. Read against DC, the review's model gives 104.25 kHz and 454.8 kHz, against 104.4 kHz and 455.7 kHz here. The difference between the review and this study is therefore the reference of the -3 dB point.
+
+Conventional and proposed filters at equal bandwidth
+----------------------------------------------------
+
+Section IV of the reference paper compares its filter with the conventional fourth-order filter of Fig. 4(a) at equal bandwidth (Fig. 18, with the history capacitors of the conventional mode made larger), and reports more than 20 dB of out-of-band improvement. The same comparison was run in the exact model at this specification's bandwidth over fs (0.046, 460 kHz at 10 MHz), with ideal switches and every stage alike. The conventional filter has a constant Cs and history capacitors only. The proposed filter has the staircase and puts a share of the history capacitance into the three incremental capacitors. For each share the history capacitance was solved for 460 kHz against the gain at 50 kHz. ``make ratios`` wrote the table and the plot.
+
+.. csv-table::
+   :file: proof/conventional.csv
+   :header-rows: 1
+
+.. image:: proof/conventional.png
+
+At this bandwidth over fs the gain in stopband rejection grows slowly up to a share of 0.6 (1.9 dB at 3 MHz) and steeply beyond it, to 10.3 dB at 3 MHz and 18.8 dB at 4.9 MHz at a share of 0.95. It stays under the paper's 20 dB at 3 MHz at every share that was run. The rejection at fs + 100 kHz stays within 0.4 dB of the conventional filter's 40.1 dB at every share, because the staircase as connected does not shape the window (next section), so the alias rejection row gets nothing from either technique here. The chosen ratios hold 95 % of each history capacitance in its incremental capacitors at CH2 and CH3 (counting their switch capacitance), and 80 % at CH1 and CH4.
 
 Staircase of the sampling capacitor
 -----------------------------------
@@ -156,7 +163,7 @@ The staircase steps the engaged sampling capacitance Cs, Cs/2, Cs/3, Cs/2, Cs ov
 
 .. image:: proof/staircase.png
 
-As drawn, the staircase changes the rejection at fs + 100 kHz by 0.05 dB in the model and 0.04 dB on the testbench. CH1 integrates the gm current for the whole period and every part rejoins it with its charge, so the charge that leaves CH1 does not depend on when in phase 1 it arrived, and the window stays a rectangle one period long. Resetting the open parts throws away the charge that they hold when they open, which costs 3.5 dB of gain and raises the kT/C density from 15.3 to 22.8 nV/rtHz. The rejection at fs + 100 kHz falls to 30.5 dB instead of rising. Neither connection reaches the 60 dB alias rejection row, so that row rests on other means and stays listed.
+As drawn, the staircase changes the rejection at fs + 100 kHz by -0.14 dB in the model and on the testbench. CH1 integrates the gm current for the whole period and every part rejoins it with its charge, so the charge that leaves CH1 does not depend on when in phase 1 it arrived, and the window stays a rectangle one period long. Resetting the open parts throws away the charge that they hold when they open, which costs 2.5 dB of gain and raises the kT/C density from 19.1 to 25.2 nV/rtHz. The rejection at fs + 100 kHz falls to 33.3 dB instead of rising. Neither connection reaches the 60 dB alias rejection row, so that row rests on other means and stays listed.
 
 Misses
 ------

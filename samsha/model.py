@@ -270,6 +270,34 @@ class ChargeModel:
             results.append(read_vector @ state)
         return numpy.array(results)
 
+    def waveform(self, frequency_hz, source, node):
+        """Complex amplitude on node for a current e^(j w t) into source, at the start and end of every stretch.
+
+        Each stretch starts once its switches have shared charge and ends after its input.
+        Returns the instants in ns from the read instant's period start and the voltages.
+        """
+        transition, after = self._propagation
+        omega = 2 * math.pi * frequency_hz
+        starts = numpy.array([start for start, _, _ in self.stretches]) * 1e-9
+        ends = numpy.array([end for _, end, _ in self.stretches]) * 1e-9
+        if omega == 0:
+            charges = ends - starts
+        else:
+            charges = (numpy.exp(1j * omega * ends) - numpy.exp(1j * omega * starts)) / (1j * omega)
+        spreads = [self.spread(high, source) for _, _, high in self.stretches]
+        drive = sum(after[index] @ spreads[index] * charges[index] for index in range(len(self.stretches)))
+        state = linalg.solve(numpy.exp(1j * omega * self.period_s) * numpy.eye(len(self.names)) - transition, drive)
+        read_vector = self._read_vector(node)
+        instants, voltages = [], []
+        for index, (start, end, high) in enumerate(self.stretches):
+            state = self.sharing(high) @ state
+            instants.append(start)
+            voltages.append(read_vector @ state)
+            state = state + spreads[index] * charges[index]
+            instants.append(end)
+            voltages.append(read_vector @ state)
+        return numpy.array(instants), numpy.array(voltages)
+
     def _stretch_of(self, instant):
         for index, (start, end, _) in enumerate(self.stretches):
             # edges are rounded to 1e-9 ns, so a packet that close to one is on it
@@ -316,19 +344,34 @@ def history(prefix, node, ch, cih, signals=("pih1", "pih2", "pih3")):
     return capacitors, switches
 
 
-def shaper_network(cs, ch, cih, phases=5, parts=(1 / 3, 1 / 6, 1 / 6, 1 / 3), reset_parts=False):
-    """One half of the N-phase shaper: Cs in parts on a bus, history capacitors h1 to h(N-1)."""
+def shaper_network(cs, ch, cih, phases=5, parts=(1 / 3, 1 / 6, 1 / 6, 1 / 3), reset_parts=False, parasitic=None):
+    """One half of the N-phase shaper: Cs in parts on a bus, history capacitors h1 to h(N-1).
+
+    ch is one value for every history capacitor or one value a stage. A history capacitor
+    of zero is left out, so its node must hold parasitic capacitance. parasitic maps a node
+    to the capacitance that its switches and wiring add.
+    """
+    stages = phases - 1
+    history_values = list(ch) if numpy.ndim(ch) else [ch] * stages
+    if len(history_values) != stages:
+        raise ModelError(f"{len(history_values)} history capacitors given for {stages} stages")
     capacitors, switches = {}, []
     signals = ("pis1", "pis2", "pis3", None)
     for index, (fraction, signal) in enumerate(zip(parts, signals), start=1):
-        capacitors[f"cs{index}"] = (f"s{index}", cs * fraction)
+        if fraction > 0:
+            capacitors[f"cs{index}"] = (f"s{index}", cs * fraction)
         switches.append((f"s{index}", "bus", signal))
         if reset_parts and signal is not None:
             switches.append((f"s{index}", "cm", signal.replace("pis", "pisr")))
-    for stage in range(1, phases):
-        own_capacitors, own_switches = history(f"h{stage}", f"h{stage}", ch, cih)
+    for stage, value in enumerate(history_values, start=1):
+        own_capacitors, own_switches = history(f"h{stage}", f"h{stage}", value, cih)
+        if value == 0:
+            del own_capacitors[f"ch{stage}"]
         capacitors.update(own_capacitors)
         switches += own_switches
         switches.append(("bus", f"h{stage}", f"ph{stage}"))
     switches.append(("bus", "cm", f"ph{phases}"))
+    for node, value in (parasitic or {}).items():
+        if value > 0:
+            capacitors[f"cp_{node}"] = (node, value)
     return Network(capacitors=capacitors, switches=tuple(switches))

@@ -278,15 +278,27 @@ def _bin(frequency_hz):
     return min(index, RECORD_PERIODS - index)
 
 
-def settling(cs, ch, cih, staircase=True, reset_parts=False):
+def settling(cs, ch, cih, staircase=True, reset_parts=False, parasitic=None):
     """Periods after which the slowest pole of the filter has fallen by 180 dB, and never fewer than SETTLE_PERIODS."""
-    radius = max(abs(numpy.linalg.eigvals(shaper_charge(cs, ch, cih, staircase, reset_parts).transition())))
+    charge = shaper_charge(cs, ch, cih, staircase, reset_parts, parasitic)
+    radius = max(abs(numpy.linalg.eigvals(charge.transition())))
     return max(SETTLE_PERIODS, int(math.ceil(math.log(1e-9) / math.log(radius))))
 
 
-def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
+def _history(ch, phases=5):
+    return list(ch) if numpy.ndim(ch) else [ch] * (phases - 1)
+
+
+def shaper_deck(plan, cs, ch, cih, current, stop, reset_parts=False, parasitic=None, step=STEP):
+    return sim.render("proof/shaper.sp.j2", phases=5, cs=cs, history=_history(ch), cih=cih, sources=_sources(plan),
+                      reset_parts=reset_parts, parasitic=sorted((parasitic or {}).items()), current=current,
+                      step=step, stop=stop, output="shaper.txt")
+
+
+def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP, parasitic=None):
     """Once-per-period response of CH4 to a sum of current tones into CH1, in V/A, with the DC response first.
 
+    ch is one value or one a stage, and parasitic maps a node to its added capacitance.
     The tones must land on distinct bins after sampling.
     """
     plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
@@ -294,11 +306,9 @@ def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=Fals
     if len(set(bins) | {0}) != len(bins) + 1:
         raise ValueError("two tones land on one bin")
     current = f"{TONE_A:g}" + "".join(f"+{TONE_A:g}*sin(2*pi*{frequency:.9g}*time)" for frequency in tones_hz)
-    settle = settling(cs, ch, cih, staircase, reset_parts)
+    settle = settling(cs, ch, cih, staircase, reset_parts, parasitic)
     periods = settle + RECORD_PERIODS
-    deck = sim.render("proof/shaper.sp.j2", phases=5, cs=cs, ch=ch, cih=cih, sources=_sources(plan),
-                      reset_parts=reset_parts, current=current, step=step,
-                      stop=_ns(periods * plan.period_ns), output="shaper.txt")
+    deck = shaper_deck(plan, cs, ch, cih, current, _ns(periods * plan.period_ns), reset_parts, parasitic, step)
     data = sim.run(deck, folder, "shaper.txt")
     reads = (numpy.arange(settle, periods) * plan.period_ns + SHAPER_READ_NS) * 1e-9
     record = sim.sample(data["time"], data["v(h4)"], reads)
@@ -306,54 +316,53 @@ def shaper_bench(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=Fals
     return amplitudes
 
 
-def shaper_charge(cs, ch, cih, staircase=True, reset_parts=False):
+def shaper_charge(cs, ch, cih, staircase=True, reset_parts=False, parasitic=None):
     """The exact model of one shaper half, read on CH4 at the end of phase 5."""
     plan = schedule.shaper(staircase=staircase, reset_parts=reset_parts)
-    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts)
+    network = model.shaper_network(cs, ch, [cih] * 3, reset_parts=reset_parts, parasitic=parasitic)
     return model.ChargeModel(network, plan, SHAPER_READ_NS)
 
 
-def shaper_model(tones_hz, cs, ch, cih, staircase=True, reset_parts=False):
-    return shaper_charge(cs, ch, cih, staircase, reset_parts).response(tones_hz, "h1", "h4")
+def shaper_model(tones_hz, cs, ch, cih, staircase=True, reset_parts=False, parasitic=None):
+    return shaper_charge(cs, ch, cih, staircase, reset_parts, parasitic).response(tones_hz, "h1", "h4")
 
 
-def shaper(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP, name="exact model, shaper bench"):
+def shaper(folder, tones_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP, name="exact model, shaper bench",
+           parasitic=None):
     """The exact model against the ideal shaper bench, with the DC gain over 1/(Cs fs)."""
-    bench = shaper_bench(folder, tones_hz, cs, ch, cih, staircase, reset_parts, step)
-    exact = shaper_model(numpy.concatenate([[0.0], tones_hz]), cs, ch, cih, staircase, reset_parts)
+    bench = shaper_bench(folder, tones_hz, cs, ch, cih, staircase, reset_parts, step, parasitic)
+    exact = shaper_model(numpy.concatenate([[0.0], tones_hz]), cs, ch, cih, staircase, reset_parts, parasitic)
     comparison = Comparison(name, numpy.asarray(tones_hz, dtype=float), bench[1:], exact[1:], "VCH4/Iin")
     return comparison, float(abs(bench[0].real) * cs * FS_HZ)
 
 
-def rejection(folder, aliases_hz, reference_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP):
+def rejection(folder, aliases_hz, reference_hz, cs, ch, cih, staircase=True, reset_parts=False, step=STEP,
+              parasitic=None):
     """Rejection of each alias tone against the reference tone, in dB, as (bench, exact model) pairs."""
     folder = Path(folder)
-    reference = abs(shaper_bench(folder / "reference", [reference_hz], cs, ch, cih, staircase, reset_parts, step)[1])
-    exact_reference = abs(shaper_model([reference_hz], cs, ch, cih, staircase, reset_parts)[0])
+    options = (staircase, reset_parts)
+    reference = abs(shaper_bench(folder / "reference", [reference_hz], cs, ch, cih, *options, step, parasitic)[1])
+    exact_reference = abs(shaper_model([reference_hz], cs, ch, cih, *options, parasitic)[0])
     results = {}
     for index, frequency in enumerate(aliases_hz):
-        tone = abs(shaper_bench(folder / f"alias{index}", [frequency], cs, ch, cih, staircase, reset_parts, step)[1])
-        exact = abs(shaper_model([frequency], cs, ch, cih, staircase, reset_parts)[0])
+        tone = abs(shaper_bench(folder / f"alias{index}", [frequency], cs, ch, cih, *options, step, parasitic)[1])
+        exact = abs(shaper_model([frequency], cs, ch, cih, *options, parasitic)[0])
         results[frequency] = (20 * math.log10(reference / tone), 20 * math.log10(exact_reference / exact))
     return results
 
 
-# ratios of the shaper in capacitor units
+# figures of the shaper
 
-UNITS_CS = 12
-UNITS_PARTS = (4, 2, 2, 4)
-UNITS_CIH = 3
-CH_CODE = 5
-CH_BITS = 4
 GAIN_HZ = 50e3
 ATTENUATION_HZ = 3e6
 
 
-def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False):
+def shaper_figures(cs, ch, cih, staircase=True, reset_parts=False, parasitic=None):
     """Gain at 50 kHz over gm/(Cs fs), -3 dB frequency against DC and against 50 kHz, and attenuation at 3 MHz."""
-    # a vanishing CH keeps code 0 inside the model, which needs every capacitor positive
-    ch = max(ch, 1e-6 * cs)
-    charge = shaper_charge(cs, ch, cih, staircase, reset_parts)
+    # a vanishing CH keeps the model's every capacitor positive
+    if not numpy.ndim(ch):
+        ch = max(ch, 1e-6 * cs)
+    charge = shaper_charge(cs, ch, cih, staircase, reset_parts, parasitic)
     response = lambda frequency: charge.response([frequency], "h1", "h4")[0]
     low, high = abs(response(GAIN_HZ)), abs(response(ATTENUATION_HZ))
     return {
@@ -371,42 +380,6 @@ def equation10_corner(cs, ch, cih):
     return measure.corner(response, 0.0, 1e3, FS_HZ / 2 - 1e3)
 
 
-def code_table(cih_units=(2, 3), codes=range(2**CH_BITS)):
-    rows = []
-    for cih in cih_units:
-        for code in codes:
-            figures = shaper_figures(float(UNITS_CS), float(code), float(cih))
-            rows.append({"cih_units": cih, "ch_code": code, **figures})
-    return rows
-
-
-def write_sizing(path, table):
-    chosen = {row["ch_code"]: row for row in table if row["cih_units"] == UNITS_CIH}
-    lines = [
-        "# Capacitor ratios of the shaper, in cap_cmim units. Written by python -m samsha.proof from",
-        "# the exact charge model with ideal switches at fs = 10 MHz. Figures are per half, with gain over gm/(Cs fs).",
-        "",
-        "[units]",
-        f"cs = {UNITS_CS}",
-        f"cs_parts = [{', '.join(str(part) for part in UNITS_PARTS)}]",
-        f"cih = {UNITS_CIH}",
-        f"ch_code = {CH_CODE}",
-        f"ch_bits = {CH_BITS}",
-    ]
-    for label, code in (("code_below", CH_CODE - 1), ("nominal", CH_CODE), ("code_above", CH_CODE + 1)):
-        row = chosen[code]
-        lines += [
-            "",
-            f"[model.{label}]",
-            f"ch = {code}",
-            f"gain_db = {row['gain_db']:.3f}",
-            f"bandwidth_khz = {row['bandwidth_hz'] / 1e3:.1f}",
-            f"bandwidth_50k_khz = {row['bandwidth_50k_hz'] / 1e3:.1f}",
-            f"attenuation_3mhz_db = {row['attenuation_db']:.2f}",
-        ]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 # noise of the staircase connections
 
 NOISE_HZ = 200e3
@@ -414,9 +387,10 @@ NOISE_GAIN_DB = 11.5
 KELVIN = 300.0
 
 
-def kt_c_noise(cs, ch, cih, staircase=True, reset_parts=False, gain_db=NOISE_GAIN_DB, frequency_hz=NOISE_HZ):
+def kt_c_noise(cs, ch, cih, staircase=True, reset_parts=False, gain_db=NOISE_GAIN_DB, frequency_hz=NOISE_HZ,
+               parasitic=None):
     """Input-referred kT/C density at one frequency in V/rtHz, for gm = 10^(gain_db/20) Cs fs."""
-    charge = shaper_charge(cs, ch, cih, staircase, reset_parts)
+    charge = shaper_charge(cs, ch, cih, staircase, reset_parts, parasitic)
     transconductance = 10 ** (gain_db / 20) * cs * FS_HZ
     density = charge.noise([frequency_hz], "h4", KELVIN)[0]
     gain = transconductance * abs(charge.response([frequency_hz], "h1", "h4")[0])
@@ -455,8 +429,11 @@ def study(out, doc, sizing):
     doc.mkdir(parents=True, exist_ok=True)
     frequencies = numpy.unique(numpy.concatenate([numpy.geomspace(10e3, 1e6, 41), [50e3, 100e3, 500e3]]))
     # a 100 fF unit puts Cs at 1.2 pF; only the noise depends on it
-    units = 1e-13
-    cs, ch, cih = UNITS_CS * units, CH_CODE * units, UNITS_CIH * units
+    from samsha import ratios
+
+    chosen, _ = ratios.load_sizing(sizing)
+    cs, ch, cih, added = ratios.bench_network(ratios.nominal_bench_ratios(chosen))
+    sampled = sampled_capacitance(cs, added)
     tones = [FS_HZ / RECORD_PERIODS * index for index in range(1, 21)] + [ATTENUATION_HZ]
     print(f"proof study at {_commit()}")
 
@@ -464,7 +441,7 @@ def study(out, doc, sizing):
     comparisons = list(equation3(out / "equation3", frequencies))
     comparisons += second_order(out / "equation7", frequencies, True)
     comparisons += second_order(out / "equation11", frequencies, False)
-    shaper_comparison, dc_gain = shaper(out / "shaper", tones, cs, ch, cih)
+    shaper_comparison, dc_gain = shaper(out / "shaper", tones, cs, ch, cih, parasitic=added)
     comparisons.append(shaper_comparison)
     alpha_ch, alpha_cih = _ratio_caps()
     comparisons.append(shaper(out / "shaper_alpha", tones[:-1], CS_F, alpha_ch, alpha_cih,
@@ -522,7 +499,7 @@ def study(out, doc, sizing):
         ("first-order bench", measure.dtft(first_record, frequencies, FS_HZ),
          lambda folder: measure.dtft(first_order(folder, 1 / 9, fine)["record"], frequencies, FS_HZ)),
         ("shaper bench", shaper_comparison.bench,
-         lambda folder: shaper_bench(folder, tones, cs, ch, cih, step=fine)[1:]),
+         lambda folder: shaper_bench(folder, tones, cs, ch, cih, step=fine, parasitic=added)[1:]),
     )
     convergence = []
     for label, coarse, rerun in reruns:
@@ -531,19 +508,14 @@ def study(out, doc, sizing):
         convergence.append((label, STEP, fine, f"{difference:.4f}"))
     _write_csv(doc / "convergence.csv", ["bench", "largest step", "check step", "largest difference (dB)"], convergence)
 
-    # ratios, and the Cs-doubled fault
-    table = code_table()
-    write_sizing(sizing, table)
-    _write_csv(doc / "codes.csv", ["CIH (units)", "CH code (units)", "gain at 50 kHz (dB)",
-                                   "bandwidth against DC (kHz)", "bandwidth against 50 kHz (kHz)",
-                                   "attenuation at 3 MHz (dB)"],
-               [(row["cih_units"], row["ch_code"], f"{row['gain_db']:.3f}", f"{row['bandwidth_hz'] / 1e3:.1f}",
-                 f"{row['bandwidth_50k_hz'] / 1e3:.1f}", f"{row['attenuation_db']:.2f}") for row in table])
-    doubled_bench = shaper_bench(out / "doubled", tones, 2 * cs, ch, cih)
-    doubled = shaper_figures(2 * cs, ch, cih)
-    nominal = shaper_figures(cs, ch, cih)
+    # the chosen ratios, and the Cs-doubled fault
+    doubled_bench = shaper_bench(out / "doubled", tones, 2 * cs, ch, cih, parasitic=added)
+    doubled = shaper_figures(2 * cs, ch, cih, parasitic=added)
+    nominal = shaper_figures(cs, ch, cih, parasitic=added)
     nominal_dc = dc_gain / (cs * FS_HZ)
     checks = [
+        ("DC gain over gm/(C fs), C the whole sampled capacitance, bench (dB)",
+         f"{20 * math.log10(dc_gain * sampled / cs):.4f}"),
         ("DC gain over gm/(Cs fs), bench (dB)", f"{20 * math.log10(dc_gain):.4f}"),
         ("bandwidth, nominal, exact model (kHz)", f"{nominal['bandwidth_hz'] / 1e3:.1f}"),
         ("bandwidth, nominal, bench tones (kHz)",
@@ -552,10 +524,11 @@ def study(out, doc, sizing):
         ("bandwidth, Cs doubled, bench tones (kHz)",
          f"{measure.corner_from_points(tones[:-1], doubled_bench[1:-1], abs(doubled_bench[0])) / 1e3:.1f}"),
     ]
-    for label, ratios in (("nominal ratios", (cs, ch, cih)), ("first sizing of the plan", (1.0, 0.9, 1.9)),
+    former = (12 * ratios.UNIT_F, 5 * ratios.UNIT_F, 3 * ratios.UNIT_F)
+    for label, values in (("former ratios", former), ("first sizing of the plan", (1.0, 0.9, 1.9)),
                           ("first sizing of the plan without CH", (1.0, 0.0, 1.9))):
-        checks.append((f"bandwidth, {label}, equation (10) (kHz)", f"{equation10_corner(*ratios) / 1e3:.1f}"))
-        figures = shaper_figures(*ratios)
+        checks.append((f"bandwidth, {label}, equation (10) (kHz)", f"{equation10_corner(*values) / 1e3:.1f}"))
+        figures = shaper_figures(*values)
         checks.append((f"bandwidth, {label}, exact model (kHz)", f"{figures['bandwidth_hz'] / 1e3:.1f}"))
         checks.append((f"bandwidth against 50 kHz, {label}, exact model (kHz)",
                        f"{figures['bandwidth_50k_hz'] / 1e3:.1f}"))
@@ -565,9 +538,10 @@ def study(out, doc, sizing):
     staircase_rows = []
     for label, stepped, reset in CONNECTIONS:
         folder = out / "staircase" / label.replace(" ", "_").replace(",", "")
-        rejections = rejection(folder, (FS_HZ + 100e3, FS_HZ - 100e3), 100e3, cs, ch, cih, stepped, reset)
-        figures = shaper_figures(cs, ch, cih, stepped, reset)
-        noise = kt_c_noise(cs, ch, cih, stepped, reset)
+        rejections = rejection(folder, (FS_HZ + 100e3, FS_HZ - 100e3), 100e3, cs, ch, cih, stepped, reset,
+                               parasitic=added)
+        figures = shaper_figures(cs, ch, cih, stepped, reset, parasitic=added)
+        noise = kt_c_noise(cs, ch, cih, stepped, reset, parasitic=added)
         upper, lower = rejections[FS_HZ + 100e3], rejections[FS_HZ - 100e3]
         staircase_rows.append((label, f"{upper[1]:.2f}", f"{upper[0]:.2f}", f"{lower[1]:.2f}", f"{lower[0]:.2f}",
                                f"{figures['gain_db']:.2f}", f"{figures['bandwidth_hz'] / 1e3:.1f}",
@@ -577,11 +551,16 @@ def study(out, doc, sizing):
                                        "gain at 50 kHz (dB)", "bandwidth (kHz)", "kT/C at 200 kHz (nV/rtHz)"],
                staircase_rows)
 
-    plots(doc, comparisons, cs, ch, cih)
-    print(f"wrote {doc} and {sizing}")
+    plots(doc, comparisons, cs, ch, cih, added)
+    print(f"wrote {doc}")
 
 
-def plots(doc, comparisons, cs, ch, cih):
+def sampled_capacitance(cs, parasitic):
+    """Cs with the capacitance added on the bus and on the parts, all of which the reset empties."""
+    return cs + sum(value for node, value in (parasitic or {}).items() if node == "bus" or node.startswith("s"))
+
+
+def plots(doc, comparisons, cs, ch, cih, parasitic=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -620,7 +599,7 @@ def plots(doc, comparisons, cs, ch, cih):
     frequency = numpy.geomspace(10e3, 25e6, 400)
     figure, axis = pyplot.subplots(figsize=(6, 3.4), constrained_layout=True)
     for label, stepped, reset in CONNECTIONS:
-        response = shaper_model(frequency, cs, ch, cih, stepped, reset)
+        response = shaper_model(frequency, cs, ch, cih, stepped, reset, parasitic)
         axis.semilogx(frequency / 1e3, 20 * numpy.log10(abs(response) * cs * FS_HZ), label=label)
     axis.set_xlabel("input frequency (kHz)")
     axis.set_ylabel("gain over gm/(Cs fs) (dB)")
@@ -635,7 +614,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m samsha.proof")
     parser.add_argument("--out", default="build/proof", help="run folders")
     parser.add_argument("--doc", default="doc/proof", help="tables and plots")
-    parser.add_argument("--sizing", default="sizing/shaper.toml")
+    parser.add_argument("--sizing", default="sizing/shaper.toml", help="the ratios, written by python -m samsha.ratios")
     arguments = parser.parse_args(argv)
     study(arguments.out, arguments.doc, arguments.sizing)
 

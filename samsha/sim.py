@@ -64,18 +64,20 @@ def check_log(log, folder):
             raise SimulationError(f'{folder}: ngspice printed "{line}"')
 
 
-def run(deck, folder, output, environment=None):
-    """Run one deck in batch ngspice in its own folder and read the wrdata file that it writes.
+def run_log(deck, folder, environment=None, output=None):
+    """Run one deck in batch ngspice in its own folder and return its checked log.
 
-    environment holds variables to set for ngspice on top of this process's own.
+    environment holds variables to set for ngspice on top of this process's own, and output
+    names a file that the run must write.
     """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    target = folder / output
-    target.unlink(missing_ok=True)
+    target = folder / output if output else None
+    if target:
+        target.unlink(missing_ok=True)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=os.environ | (environment or {}),
                                 capture_output=True, text=True, timeout=HANG_GUARD_S)
@@ -86,10 +88,16 @@ def run(deck, folder, output, environment=None):
     if result.returncode != 0:
         raise SimulationError(f"{folder}: ngspice ended with status {result.returncode}")
     check_log(log, folder)
-    if not target.exists():
+    if target and not target.exists():
         raise SimulationError(f"{folder}: ngspice wrote no {output}")
+    return log
+
+
+def run(deck, folder, output, environment=None):
+    """Run one deck in batch ngspice in its own folder and read the wrdata file that it writes."""
+    run_log(deck, folder, environment, output)
     try:
-        return waveform(target)
+        return waveform(Path(folder) / output)
     except MeasureError as error:
         raise SimulationError(str(error)) from None
 

@@ -1,11 +1,10 @@
 import math
-import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
 
-from samsha import measure, proof
+from samsha import measure, proof, ratios
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES = numpy.array([10e3, 50e3, 100e3, 200e3, 300e3, 500e3, 700e3, 1e6])
@@ -13,10 +12,9 @@ TONES = [proof.FS_HZ / proof.RECORD_PERIODS * index for index in (1, 2, 4, 6, 8,
 
 
 def sized():
-    with (ROOT / "sizing" / "shaper.toml").open("rb") as handle:
-        units = tomllib.load(handle)["units"]
-    unit = 1e-13
-    return units["cs"] * unit, units["ch_code"] * unit, units["cih"] * unit
+    """Cs, CH per stage, CIH and the added node capacitance of the sizing file, in farads."""
+    chosen, _ = ratios.load_sizing()
+    return ratios.bench_network(ratios.nominal_bench_ratios(chosen))
 
 
 @pytest.fixture(scope="module")
@@ -32,9 +30,9 @@ def benches(tmp_path_factory):
 @pytest.fixture(scope="module")
 def shaper_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("shaper")
-    cs, ch, cih = sized()
-    comparison, dc_gain = proof.shaper(folder / "nominal", TONES, cs, ch, cih)
-    doubled = proof.shaper_bench(folder / "doubled", TONES[:-1], 2 * cs, ch, cih)
+    cs, ch, cih, added = sized()
+    comparison, dc_gain = proof.shaper(folder / "nominal", TONES, cs, ch, cih, parasitic=added)
+    doubled = proof.shaper_bench(folder / "doubled", TONES[:-1], 2 * cs, ch, cih, parasitic=added)
     return {"nominal": comparison, "dc_gain": dc_gain, "doubled": doubled, "folder": folder}
 
 
@@ -168,8 +166,10 @@ def test_exact_model_matches_the_shaper_bench_to_3_mhz(shaper_runs):
     assert shaper_runs["nominal"].largest()[0] <= 0.1
 
 
-def test_dc_gain_is_gm_over_cs_fs(shaper_runs):
-    assert abs(20 * math.log10(shaper_runs["dc_gain"])) <= 0.1
+def test_dc_gain_is_gm_over_the_sampled_capacitance(shaper_runs):
+    cs, _, _, added = sized()
+    sampled = cs + added["bus"] + sum(added[f"s{index}"] for index in (1, 2, 3))
+    assert 20 * math.log10(shaper_runs["dc_gain"]) == pytest.approx(20 * math.log10(cs / sampled), abs=0.01)
 
 
 def test_doubled_cs_leaves_the_bandwidth_window(shaper_runs):
@@ -179,39 +179,23 @@ def test_doubled_cs_leaves_the_bandwidth_window(shaper_runs):
 
 
 def test_nominal_bandwidth_inside_the_window(shaper_runs):
-    cs, ch, cih = sized()
-    figures = proof.shaper_figures(cs, ch, cih)
+    cs, ch, cih, added = sized()
+    figures = proof.shaper_figures(cs, ch, cih, parasitic=added)
     assert 400e3 <= figures["bandwidth_hz"] <= 600e3
     assert figures["attenuation_db"] >= 30
 
 
 def test_staircase_as_drawn_gives_no_window(shaper_runs):
-    cs, ch, cih = sized()
+    cs, ch, cih, added = sized()
     folder = shaper_runs["folder"]
     reference = abs(shaper_runs["nominal"].bench[1])
-    alias = abs(proof.shaper_bench(folder / "alias", [proof.FS_HZ + 100e3], cs, ch, cih)[1])
+    alias = abs(proof.shaper_bench(folder / "alias", [proof.FS_HZ + 100e3], cs, ch, cih, parasitic=added)[1])
     stepped = 20 * math.log10(reference / alias)
-    constant = proof.rejection(folder / "constant", [proof.FS_HZ + 100e3], 100e3, cs, ch, cih, staircase=False)
+    constant = proof.rejection(folder / "constant", [proof.FS_HZ + 100e3], 100e3, cs, ch, cih, staircase=False,
+                               parasitic=added)
     bench, exact = constant[proof.FS_HZ + 100e3]
     assert bench == pytest.approx(exact, abs=proof.BOUND_DB)
     assert abs(stepped - bench) < 1.0
-
-
-# sizing file
-
-def test_sizing_holds_the_models_figures():
-    with (ROOT / "sizing" / "shaper.toml").open("rb") as handle:
-        sizing = tomllib.load(handle)
-    cs, _, cih = sized()
-    unit = cs / sizing["units"]["cs"]
-    for label in ("code_below", "nominal", "code_above"):
-        written = sizing["model"][label]
-        figures = proof.shaper_figures(cs, written["ch"] * unit, cih)
-        assert written["bandwidth_khz"] == pytest.approx(figures["bandwidth_hz"] / 1e3, abs=0.05)
-        assert written["bandwidth_50k_khz"] == pytest.approx(figures["bandwidth_50k_hz"] / 1e3, abs=0.05)
-        assert written["attenuation_3mhz_db"] == pytest.approx(figures["attenuation_db"], abs=0.005)
-        assert written["gain_db"] == pytest.approx(figures["gain_db"], abs=0.0005)
-    assert sum(sizing["units"]["cs_parts"]) == sizing["units"]["cs"]
 
 
 # noise
@@ -230,8 +214,8 @@ def test_kt_c_noise_of_one_reset_capacitor_is_flat(tmp_path):
 def test_kt_c_noise_density_integrates_to_the_variance():
     from samsha import model, schedule
 
-    cs, ch, cih = sized()
-    network = model.shaper_network(cs, ch, [cih] * 3)
+    cs, ch, cih, added = sized()
+    network = model.shaper_network(cs, ch, [cih] * 3, parasitic=added)
     charge = model.ChargeModel(network, schedule.shaper(), proof.SHAPER_READ_NS)
     frequencies = numpy.linspace(0, proof.FS_HZ / 2, 2001)
     density = charge.noise(frequencies, "h4")
@@ -246,8 +230,8 @@ def test_exact_model_matches_the_shaper_bench_at_alpha(tmp_path):
 
 
 def test_settling_outlasts_the_slowest_pole():
-    cs, ch, cih = sized()
-    assert proof.settling(cs, ch, cih) == proof.SETTLE_PERIODS
+    cs, ch, cih, added = sized()
+    assert proof.settling(cs, ch, cih, parasitic=added) == proof.SETTLE_PERIODS
     ch, cih = proof._ratio_caps()
     # the slowest pole at alpha = 0.9 is 0.9747 a period, which falls 180 dB in 809 periods
     assert 805 <= proof.settling(proof.CS_F, ch, cih) <= 815

@@ -5,7 +5,7 @@
 {%- endmacro %}
 
 {% macro load() -%}
-* the real CH1 load of one half: CH of code 5, three CIH of 3 units on pih1 to pih3, and Cs of 12 units
+* the CH1 load of one half at the former ratios: CH of 5 units, three CIH of 3 units on pih1 to pih3, and Cs of 12 units
 * in parts of 4, 2, 2 and 4 on pis1 to pis3, joined to CH1 in ph1 and reset to vcm in ph5; every switch
 * is a tg_n4p8 of kit devices
 .subckt ch1_switch a b en enb vdd vss

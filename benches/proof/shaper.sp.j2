@@ -2,7 +2,6 @@ Ideal-switch shaper, one half, {{ phases }} phases: charge-sharing chain against
 * ideal switches, ideal capacitors and an ideal current source; a study bench, never part of a signed-off block
 
 .param cs={{ cs }}
-.param ch={{ ch }}
 .param cih={{ cih }}
 
 .model ideal sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -25,12 +24,14 @@ sr2 s2 0 pisr2 0 ideal
 sr3 s3 0 pisr3 0 ideal
 {% endif %}
 * history capacitors with their incremental capacitors
-{% for stage in range(1, phases) %}ch{{ stage }} h{{ stage }} 0 {ch}
-sph{{ stage }} bus h{{ stage }} ph{{ stage }} 0 ideal
+{% for stage in range(1, phases) %}{% if history[stage - 1] > 0 %}ch{{ stage }} h{{ stage }} 0 {{ history[stage - 1] }}
+{% endif %}sph{{ stage }} bus h{{ stage }} ph{{ stage }} 0 ideal
 {% for index in range(1, 4) %}cih{{ stage }}{{ index }} h{{ stage }}i{{ index }} 0 {cih}
 sih{{ stage }}{{ index }} h{{ stage }} h{{ stage }}i{{ index }} pih{{ index }} 0 ideal
 {% endfor %}{% endfor %}
-* reset of the sampling capacitor
+{% if parasitic %}* switch and wiring capacitance of each node
+{% for node, value in parasitic %}cp_{{ node }} {{ node }} 0 {{ value }}
+{% endfor %}{% endif %}* reset of the sampling capacitor
 sreset bus 0 ph{{ phases }} 0 ideal
 
 * input current into the first history capacitor

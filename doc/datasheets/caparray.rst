@@ -25,7 +25,7 @@ Ports
 Sizes
 -----
 
-The unit is a square cap_cmim of 8.11 um, 99.96 fF at cap_typ and 27 C. Cs of 12 units is then 1.2 pF, at which the sampled kT/C density of the proof study (15.3 nV/rtHz at 200 kHz) and the 0.7 dB of gain that a 100 fF sampled load takes were worked out. A larger unit lowers the kT/C noise and the mismatch further but raises the gm, and with it the current, that 11 to 12 dB of gain needs (gm = gain x Cs x fs, about 45 uS a half at 1.2 pF). With the ratios of sizing/shaper.toml, Cs (12), each part of Cs (4 and 2), CIH (3) and the CH codes are whole unit counts for any unit size.
+The unit is a square cap_cmim of 8.11 um, 99.96 fF at cap_typ and 27 C. Cs of 12 units is then 1.2 pF, at which the sampled kT/C density of the ratio study (19.1 nV/rtHz at 200 kHz at the present ratios) and the 0.7 dB of gain that a 100 fF sampled load takes were worked out. A larger unit lowers the kT/C noise and the mismatch further but raises the gm, and with it the current, that 11 to 12 dB of gain needs (gm = gain x Cs x fs, about 45 uS a half at 1.2 pF). With the ratios of sizing/shaper.toml, Cs (12), each part of Cs (4 and 2), CIH (5), CH1 and CH4 (3) and the code's bits (1, 2 and 4) are whole unit counts for any unit size.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ The unit is a square cap_cmim of 8.11 um, 99.96 fF at cap_typ and 27 C. Cs of 12
      - 4.80 um
      - 5556 um2
 
-caparray_ch4 is the history capacitor CH with a 4-bit code, of which the ratios use code 5 (bits 0 and 2). caparray_cs is the sampling capacitor Cs, whose four parts are switched by pis1 to pis3 to draw the staircase. The area is the figure of the sign-off run below.
+caparray_ch4 is a history capacitor with a 4-bit code, the form of the former ratios (code 5, bits 0 and 2). The present ratios draw no code on the history capacitors and put the bandwidth code under the fourth part of Cs (Ratio study, section Bandwidth code). caparray_cs is the sampling capacitor Cs, whose four parts are switched by pis1 to pis3 to draw the staircase. The area is the figure of the sign-off run below.
 
 Characterisation
 ----------------
@@ -200,7 +200,7 @@ The bench holds every bottom plate at 0 V, so it does not read the bottom plates
      - 24.9 fF
      - 26.4 fF
 
-Most of it is the side coupling of neighbouring Metal2 tracks in the channels. A group whose code switch is open still loads top through this capacitance in series with its own. With bit 3 open and its plate floating, that is 800 fF in series with about 51 fF plus the switch's own capacitance, or about half a unit. The CH codes of the shaper must therefore be read on the extracted block and not counted in units.
+Most of it is the side coupling of neighbouring Metal2 tracks in the channels. A group whose code switch is open still loads top through this capacitance in series with its own. With bit 3 open and its plate floating, that is 800 fF in series with about 51 fF plus the switch's own capacitance, or about half a unit. The shaper's bandwidth code must therefore be read on the extracted block and not counted in units.
 
 Cross-check
 -----------

@@ -9,7 +9,7 @@ make
 make check
 ```
 
-`make` builds every layout, netlist and view from source for the default profile (profiles/shaper.toml). `make check` installs what the tests need into .venv, builds, runs pytest, and runs the three sign-off configurations (signoff/primitives.toml, signoff/gmcell.toml and signoff/shaper.toml) whole on what was just built. After the primitives sign-off, `make pexcheck` compares the project's own extraction of every cell with the sign-off extraction, pair of nets by pair of nets. `make proof` runs the proof study, in which ideal-switch testbenches are held against the reference paper's equations and the exact charge model. It rewrites the tables and plots in doc/proof and the capacitor ratios in sizing/shaper.toml, in about 3.5 minutes on one core, and pytest runs a short form of it. `make gmid` rewrites the gm/Id table of the gm-cell's unit devices (doc/datasheets/gmid.csv) from the kit's models at the three corners. signoff/gmcell.toml holds one short real-load run and one short held-output run of the gm-cell a corner, with its two faults, and `make check` runs it. The rest of the gm-cell's characterisation (the 10 us real-load record with its distortion terms, the settling, the supply-ramp start, the noise and the comparison of the 1.5 us start with a 20.5 us one) is in signoff/gmcell_char.toml, which `make gmcell-char` runs and CI does not. `make check` prints signoff/pending, the list of what is not met or not built yet, and fails when any sign-off run or the extraction comparison fails. pytest lists each known miss (a strict xfail) with its reason in the same output. Every ngspice run of the package and its tests fails on an error, on a convergence aid such as gmin stepping, and on any warning that is not on the short list of harmless ones in samsha.sim. CI runs .ci/run, which calls `make check`.
+`make` builds every layout, netlist and view from source for the default profile (profiles/shaper.toml). `make check` installs what the tests need into .venv, builds, runs pytest, and runs the three sign-off configurations (signoff/primitives.toml, signoff/gmcell.toml and signoff/shaper.toml) whole on what was just built. After the primitives sign-off, `make pexcheck` compares the project's own extraction of every cell with the sign-off extraction, pair of nets by pair of nets. `make ratios` runs the ratio study, the exact charge model over a grid of capacitor ratios with the switch capacitance of every node, and rewrites sizing/shaper.toml, doc/ratios and the comparison of the conventional filter in doc/proof, in about 8 minutes on seven cores. `make proof` runs the proof study, in which ideal-switch testbenches are held against the reference paper's equations and the exact charge model at those ratios. It rewrites the other tables and plots in doc/proof in about 2 minutes on one core. pytest runs a short form of both. `make gmid` rewrites the gm/Id table of the gm-cell's unit devices (doc/datasheets/gmid.csv) from the kit's models at the three corners. signoff/gmcell.toml holds one short real-load run and one short held-output run of the gm-cell a corner, with its two faults, and `make check` runs it. The rest of the gm-cell's characterisation (the 10 us real-load record with its distortion terms, the settling, the supply-ramp start, the noise and the comparison of the 1.5 us start with a 20.5 us one) is in signoff/gmcell_char.toml, which `make gmcell-char` runs and CI does not. `make check` prints signoff/pending, the list of what is not met or not built yet, and fails when any sign-off run or the extraction comparison fails. pytest lists each known miss (a strict xfail) with its reason in the same output. Every ngspice run of the package and its tests fails on an error, on a convergence aid such as gmin stepping, and on any warning that is not on the short list of harmless ones in samsha.sim. CI runs .ci/run, which calls `make check`.
 
 Sign-off is the command `signoff`, which the project needs installed on the machine. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at every corner of the specification and holds each figure against its limit. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -46,11 +46,11 @@ The sizes are set in sizing/primitives.toml and sizing/gmcell.toml. The schemati
 
 | folder | contents |
 |---|---|
-| samsha/ | the package: kit, profile, phase schedule, charge models, layout generators, netlists, views, bench runner and measures, own layout rules, proof study |
+| samsha/ | the package: kit, profile, phase schedule, charge models, layout generators, netlists, views, bench runner and measures, own layout rules, ratio and proof studies |
 | profiles/ | block profiles |
 | sizing/ | drawn sizes, the source of every layout and schematic, and the shaper's capacitor ratios |
 | cells/ | schematic subcircuits |
-| benches/ | ngspice decks, and the Jinja2 templates of the ideal-switch proof testbenches |
+| benches/ | ngspice decks, the Jinja2 templates of the ideal-switch proof testbenches and the switch-side bench of the ratio study |
 | scripts/ | Magic Tcl for LEF and extraction |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
 | lef/, xschem/ | committed views |
