@@ -235,3 +235,9 @@ def test_settling_outlasts_the_slowest_pole():
     ch, cih = proof._ratio_caps()
     # the slowest pole at alpha = 0.9 is 0.9747 a period, which falls 180 dB in 809 periods
     assert 805 <= proof.settling(proof.CS_F, ch, cih) <= 815
+
+
+def test_sampled_capacitance_counts_the_bus_and_the_parts_only():
+    added = {"bus": 1.0, "s1": 0.5, "s3": 0.25, "h1": 3.0, "h2i1": 2.0}
+    assert proof.sampled_capacitance(12.0, added) == pytest.approx(13.75)
+    assert proof.sampled_capacitance(12.0, None) == 12.0
