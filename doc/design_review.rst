@@ -587,3 +587,98 @@ The gm-cell's sign-off took 53 minutes of a 2-core CI run, so the plan was chang
        miss at every corner because the common-mode loop is still settling
        after start falls (G5). The held benches leave vcmfb out, because
        their common-mode loop is open.
+
+Review of the ratios
+--------------------
+
+The ratio study changed the plan's ratios and its bandwidth code (Ratio study page). The change was reviewed against the requirements and the plan alone. The review ran its own exact charge model, which reproduced the study's bandwidths within 0.5 kHz, a model with the switches' on resistance, and transient decks of one half with 20 kit transmission gates, ideal capacitors and an ideal gm. Those runs are not kept in the project, and the figures below are theirs. The locked ss corner is 1.08 V at 85 C, so the cases that the review also ran at ss and 27 C do not apply to any row, and only the 85 C figures are given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - With the 8 um / 16 um gates at ss (1.46 kOhm at vdd/2, 85 C), the
+       last pis sub-phase of phase 1 returns parts 1 and 3 through three
+       gates in series into CIH3 of CH1. It settles for 2.7 time
+       constants against the plan's 7, where the former ratios gave 3.2,
+       so the larger CIH makes this window 19 % slower. The review's
+       model with on resistance moved the nominal from 456.2 kHz at tt
+       to 444.4 kHz at ss.
+     - medium
+     - The switch is sized for the 7 time constants of R4 in this window
+       at ss with the present ratios, and the ratio study is run again
+       with the side capacitance of the chosen switch (SWITCHES and
+       REFERENCE_SWITCH in samsha.ratios).
+     - Open. The switch sizing of the shaper schematic is not done.
+   * - V2
+     - In the review's transient deck of one half (100 kHz at 50 mV
+       peak a side, ideal gm), the odd harmonics of the switches alone
+       read -61.5 dBc at tt and -53.2 dBc at ss, against the switches'
+       share of -64 dBc. Summed with the -60 and -62 dBc terms of the
+       gm-cell this gives -48.0 dBc at ss, over the -50 dBc row. Wider
+       gates did not help in the review's runs at ss.
+     - high
+     - None within the ratios. The switch of the signal path is chosen
+       in the shaper schematic, with the switch term of the thd budget
+       measured at ss on these ratios, against the same term at the
+       former ratios. A switch that holds its gate drive (a bootstrapped
+       nMOS, counted in the transistor budget) is the first candidate.
+     - Open. Listed with R4 and R6 in signoff/pending.
+   * - V3
+     - The study's gain of 1.45 dB under gm/(Cs fs) leaves out the
+       sampled output load of the shaper page (about 0.7 dB for 100 fF),
+       so the plan's gm of 45 uS a half gives 9.3 dB, and 8.7 dB with
+       20 fF of wiring on every node. 11 dB needs 54.7 uS with the
+       reference switch and 62.2 uS with 16 um / 32 um gates.
+     - medium
+     - The gm is taken from the gain with the switch capacitance and the
+       stated output load. The gm-cell as built reads 53 to 55 uS a half
+       (gm-cell datasheet), so its gain margin at ss is checked on the
+       shaper schematic with its real switches and load.
+     - Open. The output load is not stated yet (brief:case:output_load).
+   * - V4
+     - The Cs parts and the incremental capacitors are switched at their
+       top plates and share one bottom-plate net, while the own layout
+       rule tells the groups of an array apart by their bottom-plate net
+       (R7). A 3 x 5 incremental array with CIH1 and CIH3 placed 1.6
+       pitches off centre on opposite sides passes the rule, because the
+       rule sees one centred group, and the caparray primitive has no
+       per-group top port.
+     - medium
+     - The rule groups units by the pair of their top and bottom nets and
+       counts a unit as a dummy only when both plates are on a supply.
+       The array generator gets a top port for every group, and a
+       generator patch that moves one incremental group off centre must
+       fail the rule.
+     - Open. No array of the shaper is drawn yet.
+   * - V5
+     - The study takes any point whose kT/C alone is under the noise row's
+       20 nV/rtHz. At 19.1 nV/rtHz this leaves 5.9 nV/rtHz for the
+       gm-cell, which would need about 630 uS.
+     - low
+     - None for now. The noise row is a stretch row, and the gm-cell's
+       continuous parts alone read 26 to 33 nV/rtHz, so the row is missed
+       whatever the ratios. The study's kT/C is given for 45 uS, and at
+       the 55 uS that V3 needs it falls by the same ratio, to about
+       15.6 nV/rtHz. The split between kT/C and the gm-cell waits for the
+       NSGA-II front (R10).
+     - The kT/C column of the Ratio study. The noise row stays listed.
+   * - V6
+     - The plan's table of shaper runs sums to 64 S + 302.5 us and not
+       61 S + 284.5 us. With the new code the block holds about 194
+       transistors (the gm-cell, 80 signal switches, 12 code switches and
+       40 driver transistors), 46.6 s per simulated us with 20 % for
+       wiring, while the 200 core-minute limit allows about 136
+       transistors at S = 1 us and 149 at S = 0.5 us.
+     - medium
+     - The code saves 52 transistors against the former plan, and the
+       rest must come from the switches and drivers. The shaper page
+       keeps the count and the corrected run table once the schematic
+       exists.
+     - Open. The shaper's budget table waits for its schematic.

@@ -3,7 +3,7 @@ Proof study
 
 Every capacitor ratio of the shaper comes from ``samsha.model.ChargeModel``, an exact charge-conservation model of the phase schedule with ideal switches. This page compares that model, and the z-domain equations (3), (7), (10) and (11) of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection (section II-C and II-D), with ideal-switch ngspice testbenches at fs = 10 MHz, alpha = 0.9 and alpha_o = 0.5. The bound is 0.5 dB up to 1 MHz. It also recomputes the first-order estimate, fixes the shaper's ratios and reports the staircase of the sampling capacitor.
 
-Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit @PROOFCOMMIT@, in @PROOFTIME@ on one core, except the comparison of the conventional filter, which ``make ratios`` writes. The tables are the CSV files in doc/proof/.
+Every table and plot below was written by ``make proof`` (``python -m samsha.proof``) at commit 3371dec, in 1 min 58 s on one core, except the comparison of the conventional filter, which ``make ratios`` writes. The tables are the CSV files in doc/proof/.
 
 Phase schedule
 --------------

@@ -1,7 +1,7 @@
 Ratio study
 ===========
 
-The shaper's capacitor ratios and its bandwidth code come from the exact charge model of the phase schedule (Proof study, section Exact charge model), run over a grid of ratios with the capacitance that the switches add to every node. ``make ratios`` (``python -m samsha.ratios``) runs the study and writes the tables and the plot below, the comparison of the conventional filter in the Proof study page, and sizing/shaper.toml. Every figure on this page comes from the run of that command at commit @COMMIT@, in @MINUTES@ minutes on seven cores.
+The shaper's capacitor ratios and its bandwidth code come from the exact charge model of the phase schedule (Proof study, section Exact charge model), run over a grid of ratios with the capacitance that the switches add to every node. ``make ratios`` (``python -m samsha.ratios``) runs the study and writes the tables and the plot below, the comparison of the conventional filter in the Proof study page, and sizing/shaper.toml. Every figure on this page comes from the run of that command at commit c5c6608, in 8 min 18 s on seven cores.
 
 Switch capacitance
 ------------------
@@ -17,7 +17,7 @@ The study takes the single-finger 8 um / 16 um gate of the transistor-level prob
 Sweep
 -----
 
-At Cs of 12 units in parts of 4, 2, 2 and 4, the sweep runs CH1 over 0 to 15 units, CH2 and CH3 together over 0 to 8 units, CH4 over 0 to 12 units and CIH over 2 to 6 units. A CH of 0 units leaves only the switch capacitance on its node. Cs of 10, 11, 13 and 14 units was run on a coarser grid with the parts in the same shares. Every bandwidth is read against the gain at 50 kHz, and the gain and the CH1 swing are given over gm/(Cs fs) at 12 units, which is the gm that the gm-cell's reference sets. CH1's swing is given at the read instant and as its peak within the period for a 50 kHz input, because the gm-cell drives CH1 for the whole period. The kT/C column is the input-referred density at 200 kHz for the gm that gives 11.5 dB, without the gm-cell's own noise. sweep.csv keeps the rows at Cs of 12 units between 440 and 490 kHz.
+At Cs of 12 units in parts of 4, 2, 2 and 4, the sweep runs CH1 over 0 to 15 units, CH2 and CH3 together over 0 to 8 units, CH4 over 0 to 12 units and CIH over 2 to 6 units. A CH of 0 units leaves only the switch capacitance on its node. Cs of 10, 11, 13 and 14 units was run on a coarser grid with the parts in the same shares. Every bandwidth is read against the gain at 50 kHz, and the gain and the CH1 swing are given over gm/(Cs fs) at 12 units, which is the gm that the gm-cell's reference sets. CH1's swing is given at the read instant and as its peak within the period for a 50 kHz input, because the gm-cell drives CH1 for the whole period. The kT/C column is the input-referred density at 200 kHz for the gm that gives 11.5 dB over gm/(Cs fs) (45 uS a half), without the gm-cell's own noise. sweep.csv keeps the rows at Cs of 12 units between 440 and 490 kHz.
 
 .. csv-table:: Most attenuation in the window for each Cs and CIH
    :file: ratios/best.csv
@@ -27,7 +27,7 @@ At Cs of 12 units in parts of 4, 2, 2 and 4, the sweep runs CH1 over 0 to 15 uni
 
 Each CIH sets a band of attenuation against bandwidth, and within the band CH1, CH2 to CH4 and Cs trade bandwidth for attenuation along one curve. Within the limits and the window, each unit of CIH from 2 to 5 units adds 1.2 to 3.0 dB at 3 MHz. With CIH of 6 units, no point reaches 450 kHz with CH1's peak under 1.7 and kT/C under 20 nV/rtHz.
 
-Two limits shape the choice besides the bandwidth. CH1 integrates the gm-cell's current in every sub-phase, and in the first sub-phase of each main phase it stands alone, so its own capacitance sets the gm-cell's swing. The gm-cell was sized for a CH1 swing of 1.7 times gm/(Cs fs), so no point above that peak is taken. CH4 is the output, and a CH4 with only its switch capacitance freezes a kT/C of about 0.75 units on it at the read. The input-referred kT/C then rises from 16.6 to about 37 nV/rtHz (table of points), against the noise row's 20 nV/rtHz, so no point above 20 nV/rtHz of kT/C alone is taken. CH2 and CH3 are read only through CH4, and their own kT/C is filtered before it reaches the output.
+Two limits shape the choice besides the bandwidth. CH1 integrates the gm-cell's current in every sub-phase, and in the first sub-phase of each main phase it stands alone, so its own capacitance sets the gm-cell's swing. The gm-cell was sized for a CH1 swing of 1.7 times gm/(Cs fs), so no point above that peak is taken. CH4 is the output. With no drawn CH4 the node holds only its switch capacitance (about 75 fF) when the last incremental switch opens before the read, and the kT/C that this freezes reaches the output unfiltered. The input-referred kT/C is then about 37 nV/rtHz (table of points), against 16.6 nV/rtHz at the former ratios and the noise row's 20 nV/rtHz, so no point above 20 nV/rtHz of kT/C alone is taken. CH2 and CH3 are read only through CH4, and their own kT/C is filtered before it reaches the output.
 
 Choice
 ------
@@ -59,7 +59,9 @@ The point of most attenuation at 3 MHz is taken between 450 and 480 kHz, the ran
      - 4, as the bandwidth code's bits of 1, 2 and 4 units at code 4
      - re-centring in both directions
 
-At the nominal code, with the code's switches on the bus, the model gives 456.4 kHz, 42.30 dB at 3 MHz, 57.40 dB at 4.9 MHz, 40.52 dB of alias rejection at fs + 100 kHz, 19.1 nV/rtHz of kT/C and a CH1 peak of 1.37. Against the attenuation row of 30 dB this is 12.3 dB of margin, and 2.3 dB over the plan's goal of 40 dB, where the former ratios leave 5.7 dB with the same switches. A half holds 78 units at the nominal code and 81 drawn units with the whole code. The gain at 50 kHz is 1.45 dB under gm/(Cs fs) at 12 units, because the switch capacitance on the bus and on the parts (2.1 units) is emptied by the reset with Cs and acts as part of it. The former ratios lose the same 1.41 dB with these switches, so the loss belongs to the switch size and not to the ratios, and the gain row must be held with it at ss.
+At the nominal code, with the code's switches on the bus, the model gives 456.4 kHz, 42.30 dB at 3 MHz, 57.40 dB at 4.9 MHz, 40.52 dB of alias rejection at fs + 100 kHz, 19.1 nV/rtHz of kT/C and a CH1 peak of 1.37. Against the attenuation row of 30 dB this is 12.3 dB of margin, and 2.3 dB over the plan's goal of 40 dB, where the former ratios leave 5.7 dB with the same switches. A half holds 78 units at the nominal code and 81 drawn units with the whole code. The gain at 50 kHz is 1.45 dB under gm/(Cs fs) at 12 units, because the switch capacitance on the bus and on the parts (2.1 units) is emptied by the reset with Cs and acts as part of it. The former ratios lose the same 1.41 dB with these switches, so the loss belongs to the switch size and not to the ratios, and the gain row must be held with it at ss. With the sampled output load of the shaper page (about 0.7 dB for 100 fF) as well, 11 dB needs about 55 uS a half (Design review, section Review of the ratios, V3).
+
+The review of these ratios (Design review, section Review of the ratios) found that the larger CIH makes the slowest settling window 19 % slower, and that the reference switch's own distortion at ss misses its share of the thd budget (V1 and V2). Both fall to the switch of the shaper schematic, which must be chosen and checked on these ratios.
 
 .. csv-table:: Points of the former plan, of the review and of the probe, and the chosen ratios
    :file: ratios/points.csv
@@ -91,7 +93,7 @@ Least history capacitance
 
 CH2 and CH3 hold no drawn capacitor, and their nodes carry only the capacitance of their four switches, about 75 fF with the reference switch. This is the least history capacitance that the study keeps. Between sub-phases the node holds nothing but that capacitance, so the charge that a switch injects on opening lands on 75 fF instead of several hundred. The tg_n12p24 datasheet gives 2.5 to 3.4 fC for a 12 um / 24 um gate, which would move such a node by 33 to 45 mV at each edge, and the pedestal and its change with the signal are what matter for the offset and the thd row. CH4 could not follow them to zero because of its kT/C, and CH1 because of the gm-cell's swing.
 
-Before the shaper schematic is signed off, its issue must run a transistor-level bench of one half with the drawn switches and their drivers, at ss and ff, that reads the step on CH2 and CH3 at every pih and ph edge for three DC input levels across the output swing. The step's change over the swing sets the distortion that the node adds, and it must stay under the switches' share of the thd budget (-64 dBc). Where it does not, CH2 and CH3 take 1 unit each. In the window this keeps 42.2 dB only with a CH1 of 1 unit (peak 1.64), and with CH1's peak near the chosen one it falls to CIH of 4 units and 39.3 dB (sweep.csv).
+Before the shaper schematic is signed off, a transistor-level bench of one half must be run with the drawn switches and their drivers, at ss and ff, that reads the step on CH2 and CH3 at every pih and ph edge for three DC input levels across the output swing. The step's change over the swing sets the distortion that the node adds, and it must stay under the switches' share of the thd budget (-64 dBc). Where it does not, CH2 and CH3 take 1 unit each. In the window this keeps 42.2 dB only with a CH1 of 1 unit (peak 1.64), and with CH1's peak near the chosen one it falls to CIH of 4 units and 39.3 dB (sweep.csv).
 
 Capacitor arrays
 ----------------
