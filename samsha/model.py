@@ -248,16 +248,11 @@ class ChargeModel:
                                for index, (_, _, high) in enumerate(self.stretches)]).T
         read_vector = self._read_vector(read)
         identity = numpy.eye(len(self.names))
-        starts = numpy.array([start for start, _, _ in self.stretches]) * 1e-9
-        ends = numpy.array([end for _, end, _ in self.stretches]) * 1e-9
         results = []
         for frequency in numpy.atleast_1d(numpy.asarray(frequencies_hz, dtype=float)):
             omega = 2 * math.pi * frequency
             if packets_ns is None:
-                if omega == 0:
-                    charges = ends - starts
-                else:
-                    charges = (numpy.exp(1j * omega * ends) - numpy.exp(1j * omega * starts)) / (1j * omega)
+                charges = self._current_charges(omega)
             else:
                 charges = numpy.zeros(len(self.stretches), dtype=complex)
                 for instant in packets_ns:
@@ -278,12 +273,7 @@ class ChargeModel:
         """
         transition, after = self._propagation
         omega = 2 * math.pi * frequency_hz
-        starts = numpy.array([start for start, _, _ in self.stretches]) * 1e-9
-        ends = numpy.array([end for _, end, _ in self.stretches]) * 1e-9
-        if omega == 0:
-            charges = ends - starts
-        else:
-            charges = (numpy.exp(1j * omega * ends) - numpy.exp(1j * omega * starts)) / (1j * omega)
+        charges = self._current_charges(omega)
         spreads = [self.spread(high, source) for _, _, high in self.stretches]
         drive = sum(after[index] @ spreads[index] * charges[index] for index in range(len(self.stretches)))
         state = linalg.solve(numpy.exp(1j * omega * self.period_s) * numpy.eye(len(self.names)) - transition, drive)
@@ -297,6 +287,14 @@ class ChargeModel:
             instants.append(end)
             voltages.append(read_vector @ state)
         return numpy.array(instants), numpy.array(voltages)
+
+    def _current_charges(self, omega):
+        """Charge of the current e^(j omega t) within each stretch."""
+        starts = numpy.array([start for start, _, _ in self.stretches]) * 1e-9
+        ends = numpy.array([end for _, end, _ in self.stretches]) * 1e-9
+        if omega == 0:
+            return ends - starts
+        return (numpy.exp(1j * omega * ends) - numpy.exp(1j * omega * starts)) / (1j * omega)
 
     def _stretch_of(self, instant):
         for index, (start, end, _) in enumerate(self.stretches):
@@ -344,6 +342,11 @@ def history(prefix, node, ch, cih, signals=("pih1", "pih2", "pih3")):
     return capacitors, switches
 
 
+def stage_values(ch, stages):
+    """One history capacitance a stage, from one value for all or a value a stage."""
+    return list(ch) if numpy.ndim(ch) else [ch] * stages
+
+
 def shaper_network(cs, ch, cih, phases=5, parts=(1 / 3, 1 / 6, 1 / 6, 1 / 3), reset_parts=False, parasitic=None):
     """One half of the N-phase shaper: Cs in parts on a bus, history capacitors h1 to h(N-1).
 
@@ -352,7 +355,7 @@ def shaper_network(cs, ch, cih, phases=5, parts=(1 / 3, 1 / 6, 1 / 6, 1 / 3), re
     to the capacitance that its switches and wiring add.
     """
     stages = phases - 1
-    history_values = list(ch) if numpy.ndim(ch) else [ch] * stages
+    history_values = stage_values(ch, stages)
     if len(history_values) != stages:
         raise ModelError(f"{len(history_values)} history capacitors given for {stages} stages")
     capacitors, switches = {}, []

@@ -285,12 +285,8 @@ def settling(cs, ch, cih, staircase=True, reset_parts=False, parasitic=None):
     return max(SETTLE_PERIODS, int(math.ceil(math.log(1e-9) / math.log(radius))))
 
 
-def _history(ch, phases=5):
-    return list(ch) if numpy.ndim(ch) else [ch] * (phases - 1)
-
-
 def shaper_deck(plan, cs, ch, cih, current, stop, reset_parts=False, parasitic=None, step=STEP):
-    return sim.render("proof/shaper.sp.j2", phases=5, cs=cs, history=_history(ch), cih=cih, sources=_sources(plan),
+    return sim.render("proof/shaper.sp.j2", phases=5, cs=cs, history=model.stage_values(ch, 4), cih=cih, sources=_sources(plan),
                       reset_parts=reset_parts, parasitic=sorted((parasitic or {}).items()), current=current,
                       step=step, stop=stop, output="shaper.txt")
 

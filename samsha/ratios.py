@@ -122,10 +122,13 @@ def charge_model(ratios):
         raise RatioError(f"Cs needs three positive switched parts and a fourth of zero or more, not {ratios.parts}")
     if min(*ratios.history, ratios.side, ratios.wire) < 0 or ratios.cih <= 0:
         raise RatioError(f"{ratios} holds a negative capacitance or no CIH")
+    return _network_model(ratios, [ratios.cih * UNIT_F] * 3)
+
+
+def _network_model(ratios, incremental):
     plan = schedule.shaper(staircase=ratios.staircase)
-    cs = ratios.cs * UNIT_F
     network = model.shaper_network(
-        cs, [value * UNIT_F for value in ratios.history], [ratios.cih * UNIT_F] * 3,
+        ratios.cs * UNIT_F, [value * UNIT_F for value in ratios.history], incremental,
         parts=[part / ratios.cs for part in ratios.parts],
         parasitic={node: value * UNIT_F for node, value in parasitic(ratios).items()})
     return model.ChargeModel(network, plan, READ_NS)
@@ -316,23 +319,18 @@ def equal_bandwidth(target_hz, share, staircase=True, cs=REFERENCE_CS):
 
 
 def _bandwidth(ratios):
-    if ratios.cih == 0:
-        charge = conventional_model(ratios)
-    else:
-        charge = charge_model(ratios)
+    charge = filter_model(ratios)
     response = lambda frequency: charge.response([frequency], "h1", "h4")[0]
     return measure.corner(response, GAIN_HZ, GAIN_HZ, FS_HZ / 2 - 1e3)
 
 
-def conventional_model(ratios):
-    plan = schedule.shaper(staircase=ratios.staircase)
-    network = model.shaper_network(ratios.cs * UNIT_F, ratios.ch * UNIT_F, [],
-                                   parts=[part / ratios.cs for part in ratios.parts])
-    return model.ChargeModel(network, plan, READ_NS)
+def filter_model(ratios):
+    """The model of the conventional filter for ratios without CIH, and of the proposed filter otherwise."""
+    return _network_model(ratios, []) if ratios.cih == 0 else charge_model(ratios)
 
 
 def stopband(ratios, frequencies_hz):
-    charge = conventional_model(ratios) if ratios.cih == 0 else charge_model(ratios)
+    charge = filter_model(ratios)
     response = charge.response(numpy.concatenate([[GAIN_HZ], frequencies_hz]), "h1", "h4")
     return 20 * numpy.log10(abs(response[0]) / abs(response[1:]))
 
@@ -635,7 +633,7 @@ def plots(doc, proof_doc, rows, chosen, curves):
     for label, ratios in curves:
         if label.startswith("proposed") and not label.endswith((" 0", " 0.4", " 0.8", " 0.95")):
             continue
-        charge = conventional_model(ratios) if ratios.cih == 0 else charge_model(ratios)
+        charge = filter_model(ratios)
         response = charge.response(frequency, "h1", "h4")
         low = abs(charge.response([GAIN_HZ], "h1", "h4")[0])
         axis.semilogx(frequency / 1e3, 20 * numpy.log10(abs(response) / low), label=label)
