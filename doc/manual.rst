@@ -82,13 +82,15 @@ The standalone cell ``guardring_ptap`` is a ptap ring around a single 1 um by 0.
 Capacitor array
 ---------------
 
-``caparray`` is a grid of identical cap_cmim units drawn with the kit's cmim PCell. Its groups are binary bits first (bit i holds 2^i units) and then any fixed groups of the sizing, and each group is port bot0, bot1 and so on in that order. Every active unit's top plate is port top. The bottom plates carry the groups apart, so a code switch can be a plain nMOS from a bottom plate to vss that never carries the signal.
+``caparray`` is a grid of identical cap_cmim units drawn with the kit's cmim PCell. The groups of caparray_bin4 are binary bits first (bit i holds 2^i units) and then any fixed groups of its sizing. The shaper's arrays (caparray_cs, caparray_ch1, caparray_ch4 and caparray_cih) name their capacitor in sizing/primitives.toml, and ``samsha.sizing`` takes their groups from sizing/shaper.toml, as the capacitor array datasheet describes. ``sizing.cells`` returns every array with its groups resolved, so the generator, the schematic and the views see the same counts.
 
-The active units fill an inner grid that is as square as their count allows, and ``samsha.centroid`` places them. Units go in pairs that mirror each other through the grid's centre, and a group with an odd count takes the centre cell, so every group's centroid is exactly the array's centre. Pairs are handed out from the centre outwards, each to the group with the largest share of its pairs still to place, so every group spans the array. At most one group may have an odd count, and only when both grid sides are odd. The generator refuses any other set of counts.
+Most arrays are switched at the bottom plate. Each group is port bot0, bot1 and so on in group order, and every active unit's top plate is port top, so a code switch can be a plain nMOS from a bottom plate to vss that never carries the signal. caparray_cih is switched at the top plate. Each group is port top0, top1 and top2, and every active unit's bottom plate is port bot.
+
+The active units fill an inner grid that is as square as their count allows, and ``samsha.centroid`` places them. Units go in pairs that mirror each other through the grid's centre, so every pair's centroid is the array's centre. Where both grid sides are odd, the odd group with the fewest units takes the centre cell. Any other odd groups are taken two at a time: one takes three free cells whose offsets from the centre sum to zero, the most compact such set, and the other takes the mirror image of those three. Pairs are then handed out from the centre outwards, each to the group with the largest share of its pairs still to place, so every group spans the array. Every group's centroid is therefore exactly the array's centre. The planner refuses an odd group where a grid side is even, a second group of one unit, and odd groups that find no free cells, and names the group.
 
 A ring of dummy units surrounds the inner grid. A dummy's top plate is tied to its own bottom plate by TopVia1 in a strip on the side away from the array, and Metal5 links join the dummies into a ring that is tied to the ptap guard ring at both top corners (port vss).
 
-TopMetal1 covers every unit it connects with 0.6 um to spare on each side, because the kit's deck flags a TopMetal1 edge closer than 0.6 um to a MIM edge, including one that crosses it. One strap a column joins the active units, and two bars in the gaps next to the dummy rows join the straps. Each active unit drops from its Metal5 rim through Via4 and Via3 to a Metal3 tab, which runs to its group's Metal2 track in the channel on its left. Every channel holds one track of every group, whether or not that column holds a unit of the group, and the tracks end on the Metal3 buses below the array, where the bot ports are labelled. The gap between units is the larger of what the tracks need and what the TopMetal1 bars need, and is the same in both axes.
+TopMetal1 covers every unit it connects with 0.6 um to spare on each side, because the kit's deck flags a TopMetal1 edge closer than 0.6 um to a MIM edge, including one that crosses it. In a bottom-switched array one strap a column joins the active top plates, and two bars in the gaps next to the dummy rows join the straps. Each active unit drops from its Metal5 rim through Via4 and Via3 to a Metal3 tab, which runs to its group's Metal2 track in the channel on its left. In caparray_cih each unit's TopMetal1 instead reaches left over a Metal5 island in the channel, 1.5 um above the unit's centre, and drops there to its group's track. Its bottom plates are joined by Metal5 links between neighbouring units, the horizontal ones 1.5 um below the centres, and a Metal4 line from the middle unit of the lowest row runs down across the buses to the bot port. The links cross the tracks of every group alike and the line crosses every bus once, so no top plate gains more wiring to the bottom plate than another. Every channel holds one track of every group, whether or not that column holds a unit of the group, and the tracks end on the Metal3 buses below the array, where the group ports are labelled. The gap between units is the larger of what the tracks need and what the TopMetal1 bars need, and is the same in both axes.
 
 .. list-table::
    :header-rows: 1
@@ -98,15 +100,21 @@ TopMetal1 covers every unit it connects with 0.6 um to spare on each side, becau
      - use
    * - top
      - TopMetal1
-     - common top plate
+     - common top plate of a bottom-switched array
    * - bot0 to botK
      - Metal3
-     - bottom plate of each group
+     - bottom plate of each group of a bottom-switched array
+   * - top0 to topK
+     - Metal3
+     - top plate of each group of a top-switched array
+   * - bot
+     - Metal4
+     - common bottom plate of a top-switched array
    * - vss
      - Metal1
      - dummies and the ptap guard ring
 
-The unit side must be a multiple of 10 nm within the MIM width and area rules. The schematic lists each active unit as its own instance, so that mismatch draws every unit apart, and the dummies as one instance with both plates on vss.
+The unit side must be a multiple of 10 nm within the MIM width and area rules. The schematic lists each active unit as its own instance, so that mismatch draws every unit apart, and the dummies as one instance with both plates on vss. ``samsha.build`` passes the generator no switched plate, so the generator takes it from the array's entry in sizing/primitives.toml by cell name, and an array that the sizing does not hold is switched at the bottom plate.
 
 Pair and mirror
 ---------------
@@ -147,9 +155,9 @@ The array part takes every merged MIM rectangle as a unit and traces its plates 
    * - array centre
      - the midpoint of the smallest and greatest unit centre in each axis, dummies included
    * - group
-     - the active units that share one bottom net
+     - the active units that share one bottom net, or one top net where every active unit shares one bottom net
 
-Every boundary unit must be a dummy. Every group's centroid must lie within half a pitch of the array centre in each axis, and a centroid exactly half a pitch off passes. The comparison is made in whole database units (2|S - n c| <= n p with S the sum of the group's n centres, c the centre and p the pitch), so the equality is exact. Units are grouped by the bottom plate because every active unit shares the top plate, and a grouping by the top plate would judge one group that is always centred. A unit that is not a rectangle, units of unequal size in one array, a unit without Metal5 under it and an array without an active unit also fail.
+Every boundary unit must be a dummy. Every group's centroid must lie within half a pitch of the array centre in each axis, and a centroid exactly half a pitch off passes. The comparison is made in whole database units (2|S - n c| <= n p with S the sum of the group's n centres, c the centre and p the pitch), so the equality is exact. Units are grouped by the bottom plate because in most arrays every active unit shares the top plate, and a grouping by the top plate would judge one group that is always centred. Where every active unit shares one bottom plate and the top plates differ, as in caparray_cih, the units are grouped by the top plate for the same reason. A cut in a top strap of a bottom-switched array leaves the grouping by bottom plate, and LVS reports the cut. A unit that is not a rectangle, units of unequal size in one array, a unit without Metal5 under it and an array without an active unit also fail.
 
 gm-cell
 -------

@@ -1,3 +1,4 @@
+import itertools
 import math
 
 
@@ -17,12 +18,37 @@ def shape(total):
     return rows, total // rows
 
 
+def _triples(rows, columns, taken):
+    """Sets of three free cells whose offsets from the centre sum to zero, each disjoint from its own
+    mirror image, the most compact first."""
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+
+    def offset(cell):
+        return round(cell[0] - centre[0]), round(cell[1] - centre[1])
+
+    free = sorted((row, column) for row in range(rows) for column in range(columns) if (row, column) not in taken)
+    found = []
+    for triple in itertools.combinations(free, 3):
+        offsets = [offset(cell) for cell in triple]
+        if any(sum(axis) for axis in zip(*offsets)):
+            continue
+        mirrored = {(rows - 1 - row, columns - 1 - column) for row, column in triple}
+        if mirrored & set(triple) or mirrored & taken:
+            continue
+        spread = sum(dy * dy + dx * dx for dy, dx in offsets)
+        found.append((spread, triple))
+    return [triple for _, triple in sorted(found)]
+
+
 def plan(counts):
     """Inner grid position of every unit: {(row, column): group}, with every group's centroid at the centre.
 
     Units go in pairs that mirror each other through the centre, so each pair's centroid is the
-    centre. Pairs are handed out from the centre outwards, each to the group that has the largest
-    share of its pairs still to come, so that every group spans the array.
+    centre. Where both grid sides are odd, one odd group takes the centre cell, and the other odd
+    groups are taken two at a time: one of them takes three cells whose offsets from the centre sum
+    to zero, and the other the mirror image of those three. Pairs are handed out from the centre
+    outwards, each to the group that has the largest share of its pairs still to come, so that every
+    group spans the array.
     """
     if not counts or min(counts) < 1:
         raise ValueError(f"groups {counts} need one unit or more each")
@@ -30,13 +56,31 @@ def plan(counts):
     rows, columns = shape(total)
     odd = [index for index, count in enumerate(counts) if count % 2]
     centre_cell = rows % 2 == 1 and columns % 2 == 1
-    if len(odd) != (1 if centre_cell else 0):
-        raise ValueError(f"groups {counts} cannot share one centroid: {len(odd)} groups have an odd count")
+    if odd and not centre_cell:
+        raise ValueError(f"groups {counts} cannot share one centroid: the {rows} x {columns} grid has no centre "
+                         f"cell, so no group can have an odd count")
 
     placed = {}
     needed = [count // 2 for count in counts]
-    if centre_cell:
-        placed[(rows // 2, columns // 2)] = odd[0]
+    if odd:
+        # the smallest odd group takes the centre, because a single unit can sit nowhere else
+        middle = min(odd, key=lambda index: (counts[index], index))
+        placed[(rows // 2, columns // 2)] = middle
+        rest = [index for index in odd if index != middle]
+        single = [index for index in rest if counts[index] < 3]
+        if single:
+            raise ValueError(f"groups {counts} cannot share one centroid: group {single[0]} holds one unit "
+                             f"and the centre cell is taken by group {middle}")
+        for first, second in zip(rest[::2], rest[1::2]):
+            triples = _triples(rows, columns, set(placed))
+            if not triples:
+                raise ValueError(f"groups {counts} cannot share one centroid: the {rows} x {columns} grid has "
+                                 f"no free cells for the odd groups {first} and {second}")
+            for row, column in triples[0]:
+                placed[(row, column)] = first
+                placed[(rows - 1 - row, columns - 1 - column)] = second
+            needed[first] -= 1
+            needed[second] -= 1
 
     def distance(cell):
         row, column = cell

@@ -17,12 +17,16 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
 def groups(params):
-    return centroid.counts(params["bits"], params["fixed"])
+    """Unit counts of an array's groups, as sizing.cells resolved them."""
+    return list(params["groups"])
 
 
 def ports(kind, params):
     if kind == "caparray":
-        return ["top"] + [f"bot{index}" for index in range(len(groups(params)))] + ["vss"]
+        count = len(groups(params))
+        if params["switched"] == "top":
+            return [f"top{index}" for index in range(count)] + ["bot", "vss"]
+        return ["top"] + [f"bot{index}" for index in range(count)] + ["vss"]
     return PORTS[kind]
 
 
@@ -33,7 +37,8 @@ def _um(value):
 def subcircuit(kind, name, params):
     if kind == "gmcell":
         return gmcell.subcircuit(name, params)
-    lines = [f"* {name}: written by samsha.netlist from sizing/primitives.toml", f".subckt {name} {' '.join(ports(kind, params))}"]
+    source = "sizing/primitives.toml and sizing/shaper.toml" if "shaper" in params else "sizing/primitives.toml"
+    lines = [f"* {name}: written by samsha.netlist from {source}", f".subckt {name} {' '.join(ports(kind, params))}"]
     if kind == "tg":
         fingers = params["fingers"]
         lines.append(f"XMN a en b vss sg13_lv_nmos w={_um(params['wn'])} l=0.13u ng={fingers} m=1")
@@ -58,9 +63,11 @@ def subcircuit(kind, name, params):
     elif kind == "caparray":
         # one instance a unit, so that mismatch draws each unit on its own
         side = _um(params["unit"])
+        top_switched = params["switched"] == "top"
         for index, count in enumerate(groups(params)):
+            plates = f"top{index} bot" if top_switched else f"top bot{index}"
             for unit in range(count):
-                lines.append(f"XC{index}_{unit} top bot{index} cap_cmim w={side} l={side}")
+                lines.append(f"XC{index}_{unit} {plates} cap_cmim w={side} l={side}")
         lines.append(f"XCD vss vss cap_cmim w={side} l={side} m={centroid.dummy_count(groups(params))}")
     else:
         raise ValueError(f"no schematic for cell kind '{kind}'")

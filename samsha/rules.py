@@ -125,15 +125,16 @@ METALS = ("TopMetal1", "Metal5", "Metal4", "Metal3", "Metal2", "Metal1")
 
 @dataclass(frozen=True)
 class Unit:
-    """A MIM unit: its box in database units, the nets of its plates and the label of its bottom net.
+    """A MIM unit: its box in database units, the nets of its plates and their labels.
 
     x and y are twice the centre, so that they are integers. bottom is None when no Metal5 lies
-    under the centre, and name is empty when the bottom net has no label.
+    under the centre, and a name is empty when its net has no label.
     """
     box: pya.Box
     top: int
     bottom: int | None
     name: str
+    top_name: str = ""
 
     @property
     def x(self):
@@ -242,19 +243,30 @@ def judge(cell, units, dbu):
         if not all(present(unit, across, up) for across, up in directions):
             fail(unit.x, unit.y, "unit on the array's boundary is not a dummy")
 
+    # a top-switched array shares one bottom plate, so only there do the top plates tell the groups apart
+    active = [unit for unit in units if not unit.dummy and unit.bottom is not None]
+    if len({unit.top for unit in active}) > 1 and len({unit.bottom for unit in active}) == 1:
+        def key(unit):
+            return unit.top, unit.top_name
+    else:
+        def key(unit):
+            return unit.bottom, unit.name
+
     groups = {}
-    for unit in units:
-        if not unit.dummy and unit.bottom is not None:
-            groups.setdefault(unit.bottom, []).append(unit)
+    names = {}
+    for unit in active:
+        net, name = key(unit)
+        groups.setdefault(net, []).append(unit)
+        names[net] = name
     if not groups:
         fail(*centre, "array holds no active unit")
-    for members in groups.values():
+    for net, members in groups.items():
         n = len(members)
         total_x, total_y = sum(unit.x for unit in members), sum(unit.y for unit in members)
         if centred(total_x, n, low_x, high_x, step_x) and centred(total_y, n, low_y, high_y, step_y):
             continue
         first = min(members, key=lambda unit: (unit.x, unit.y))
-        name = first.name or f"at ({first.x * dbu / 2:.3f}, {first.y * dbu / 2:.3f})"
+        name = names[net] or f"at ({first.x * dbu / 2:.3f}, {first.y * dbu / 2:.3f})"
         off_x = (2 * total_x - n * (low_x + high_x)) * dbu / (4 * n)
         off_y = (2 * total_y - n * (low_y + high_y)) * dbu / (4 * n)
         fail(total_x / n, total_y / n,
@@ -272,8 +284,9 @@ def array(cell):
     most common step between distinct unit centres, the smaller on a tie, and a neighbour is
     present when a unit centre lies within a quarter pitch of the expected place in both axes. A
     unit that misses any of its eight neighbours, corners included, is on the boundary and must be a dummy. Active
-    units are grouped by bottom net, and every group's centroid must lie within half a pitch of the
-    array's centre, the midpoint of its smallest and greatest unit centre, in each axis.
+    units are grouped by bottom net, or by top net in an array whose active units share one bottom net,
+    and every group's centroid must lie within half a pitch of the array's centre, the midpoint of its
+    smallest and greatest unit centre, in each axis.
     """
     dbu = cell.layout().dbu
     mim = region(cell, "MIM.drawing").merged()
@@ -291,7 +304,7 @@ def array(cell):
         top = l2n.probe_net(conductors["MIM"], box.center())
         bottom = l2n.probe_net(conductors["Metal5"], box.center())
         name = bottom.name if bottom is not None else ""
-        units.append(Unit(box, top.cluster_id, None if bottom is None else bottom.cluster_id, name))
+        units.append(Unit(box, top.cluster_id, None if bottom is None else bottom.cluster_id, name, top.name or ""))
     for members in arrays(units):
         failures += judge(cell, members, dbu)
     return sorted(failures, key=lambda failure: (failure.x, failure.y, failure.reason))

@@ -11,10 +11,25 @@ from samsha import capacitance, kit, measure, netlist, sizing
 from samsha.capacitance import CapacitanceError
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZING = sizing.load()["caparray"]
-NAMES = {"caparray_ch4": ("ch4", "bit"), "caparray_cs": ("cs", "part")}
-ARRAYS = {cell: (prefix, word, netlist.groups(SIZING[cell])) for cell, (prefix, word) in NAMES.items()}
-SIDE = SIZING["caparray_ch4"]["unit"] * 1e-6
+SIZING = {name: params for kind, name, params in sizing.cells() if kind == "caparray"}
+PREFIXES = {"caparray_bin4": "bin4", "caparray_cs": "cs", "caparray_ch1": "ch1", "caparray_ch4": "ch4", "caparray_cih": "cih"}
+SIDE = SIZING["caparray_bin4"]["unit"] * 1e-6
+
+
+def group_names(cell):
+    """Figure name of each group of an array, in port order; an array of one group reads only its total."""
+    counts = netlist.groups(SIZING[cell])
+    if len(counts) == 1:
+        return []
+    if SIZING[cell]["switched"] == "top":
+        return [f"top{index}" for index in range(len(counts))]
+    if cell == "caparray_cs":
+        bits = sizing.load("shaper")["code"]["bits"]
+        return [f"bit{index}" for index in range(bits)] + [f"part{index}" for index in range(len(counts) - bits)]
+    return [f"bit{index}" for index in range(len(counts))]
+
+
+ARRAYS = {cell: (prefix, group_names(cell), netlist.groups(SIZING[cell])) for cell, prefix in PREFIXES.items()}
 KIT_FILES = ["cornerCAP.lib", "capacitors_mod.lib", "capacitors_mod_mismatch.lib"]
 
 # the schematic has no wiring, so only the print precision of 7 digits separates it from the
@@ -36,15 +51,42 @@ def cap_corner(corner):
 
 
 def group_counts():
-    """{figure prefix: (unit count, active units of the array)} of every bit and part."""
-    return {f"{prefix}_{word}{index}": (count, sum(counts))
-            for prefix, word, counts in ARRAYS.values() for index, count in enumerate(counts)}
+    """{figure prefix: (unit count, active units of the array)} of every group that the bench reads alone."""
+    return {f"{prefix}_{name}": (count, sum(counts))
+            for prefix, names, counts in ARRAYS.values() for name, count in zip(names, counts)}
+
+
+def top_loads():
+    """Figures of every top plate's capacitance to vss."""
+    return [f"{prefix}_{name}_vss_ff" for prefix, names, _ in ARRAYS.values() for name in names if name.startswith("top")] + \
+        [f"{prefix}_top_vss_ff" for cell, (prefix, _, _) in ARRAYS.items() if SIZING[cell]["switched"] == "bottom"]
 
 
 # hand calculation
 
-def test_both_arrays_share_one_unit():
+def test_every_array_shares_one_unit():
     assert len({params["unit"] for params in SIZING.values()}) == 1
+
+
+def test_bench_reads_every_array_of_the_sizing():
+    assert set(PREFIXES) == set(SIZING)
+
+
+def test_bench_instances_follow_the_ports():
+    """A change of a group count in the sizing that the bench does not follow fails here, not in signoff."""
+    instances = {}
+    for line in (ROOT / "benches" / "caparray_char.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            instances[words[-1]] = [word.split("_", 1)[1] for word in words[1:-1]]
+    for cell, params in SIZING.items():
+        assert instances[cell] == netlist.ports("caparray", params), cell
+
+
+def test_cs_names_split_the_code_from_the_parts():
+    assert ARRAYS["caparray_cs"][1] == ["bit0", "bit1", "bit2", "part0", "part1", "part2"]
+    assert ARRAYS["caparray_cih"][1] == ["top0", "top1", "top2"]
+    assert ARRAYS["caparray_ch1"][1] == [] and ARRAYS["caparray_ch4"][1] == []
 
 
 @pytest.mark.parametrize("corner, factor", [("typ", 1.0), ("bcs", 0.9), ("wcs", 1.1)])
@@ -253,12 +295,12 @@ def test_unit_matches_the_hand_calculation(corner, corner_logs):
     setting = corners()[corner]
     hand = capacitance.capacitance(SIDE, SIDE, cap_corner(setting), setting["temp"])
     units = unit_capacitances(corner_logs[corner])
-    assert len(units) == 10
+    assert len(units) == len(group_counts()) + len(ARRAYS)
     assert not disagreements(units, hand)
 
 
 def test_corners_scale_the_unit(corner_logs):
-    typical, slow, fast = (unit_capacitances(corner_logs[name])["ch4_bit3"] for name in ("tt", "ss", "ff"))
+    typical, slow, fast = (unit_capacitances(corner_logs[name])["bin4_bit3"] for name in ("tt", "ss", "ff"))
     assert slow / typical == pytest.approx(1.1, abs=0.01)
     assert fast / typical == pytest.approx(0.9, abs=0.01)
 
@@ -267,25 +309,28 @@ def test_schematic_has_no_ratio_error_and_no_top_plate_load(corner_logs):
     for log in corner_logs.values():
         ratios = measure.figures(log, [f"{name}_ratio_pct" for name in group_counts()])
         assert max(map(abs, ratios.values())) < 1e-9
-        loads = measure.figures(log, [f"{prefix}_top_vss_ff" for prefix, _, _ in ARRAYS.values()])
-        assert set(loads.values()) == {0}
+        loads = measure.figures(log, top_loads())
+        assert len(loads) == 7 and set(loads.values()) == {0}
 
 
 def test_one_unit_just_past_the_tolerance_is_reported():
     hand = capacitance.capacitance(SIDE, SIDE, "typ")
-    units = {"ch4_bit3": hand * (1 + 0.8 * TOLERANCE), "cs_part1": hand * (1 - 0.8 * TOLERANCE)}
+    units = {"bin4_bit3": hand * (1 + 0.8 * TOLERANCE), "cih_top1": hand * (1 - 0.8 * TOLERANCE)}
     assert not disagreements(units, hand)
-    units = {"ch4_bit3": hand * (1 + 1.2 * TOLERANCE), "cs_part1": hand * (1 - 0.8 * TOLERANCE)}
-    assert [line.split(":")[0] for line in disagreements(units, hand)] == ["ch4_bit3"]
-    units = {"ch4_bit3": hand * (1 + 0.8 * TOLERANCE), "cs_part1": hand * (1 - 1.2 * TOLERANCE)}
-    assert [line.split(":")[0] for line in disagreements(units, hand)] == ["cs_part1"]
+    units = {"bin4_bit3": hand * (1 + 1.2 * TOLERANCE), "cih_top1": hand * (1 - 0.8 * TOLERANCE)}
+    assert [line.split(":")[0] for line in disagreements(units, hand)] == ["bin4_bit3"]
+    units = {"bin4_bit3": hand * (1 + 0.8 * TOLERANCE), "cih_top1": hand * (1 - 1.2 * TOLERANCE)}
+    assert [line.split(":")[0] for line in disagreements(units, hand)] == ["cih_top1"]
 
 
 @pytest.mark.parametrize("old, new, says", [
-    (r"ch4_bit3_ff = \S+", "ch4_bit3_ff = nan", "not finite"),
-    (r"ch4_bit3_ff = \S+", "ch4_bit3_ff = 7.99646e+0x", "not a number"),
-    (r"ch4_bit3_ff = \S+\n", "", "ch4_bit3_ff was not printed"),
+    (r"bin4_bit3_ff = \S+", "bin4_bit3_ff = nan", "not finite"),
+    (r"bin4_bit3_ff = \S+", "bin4_bit3_ff = 7.99646e+0x", "not a number"),
+    (r"bin4_bit3_ff = \S+\n", "", "bin4_bit3_ff was not printed"),
     (r"(cs_total_ff = \S+\n)", r"\1\1", "printed 2 times"),
+    (r"cih_top2_ff = \S+\n", "", "cih_top2_ff was not printed"),
+    (r"cih_top1_ff = \S+", "cih_top1_ff = inf", "not finite"),
+    (r"ch1_total_ff = \S+", "ch1_total_ff = 2.99e+0z", "not a number"),
 ])
 def test_garbled_bench_output_fails(corner_logs, old, new, says):
     log, replaced = re.subn(old, new, corner_logs["tt"])
@@ -295,9 +340,16 @@ def test_garbled_bench_output_fails(corner_logs, old, new, says):
 
 
 def test_halved_bench_output_disagrees(corner_logs):
-    log = re.sub(r"ch4_bit0_ff = (\S+)", lambda match: f"ch4_bit0_ff = {float(match[1]) / 2:e}", corner_logs["tt"])
+    log = re.sub(r"bin4_bit0_ff = (\S+)", lambda match: f"bin4_bit0_ff = {float(match[1]) / 2:e}", corner_logs["tt"])
     hand = capacitance.capacitance(SIDE, SIDE, "typ")
-    assert [line.split(":")[0] for line in disagreements(unit_capacitances(log), hand)] == ["ch4_bit0"]
+    assert [line.split(":")[0] for line in disagreements(unit_capacitances(log), hand)] == ["bin4_bit0"]
+
+
+def test_each_top_plate_of_cih_is_read_alone(corner_logs):
+    """cih_top1 comes from the second run, so a halved unit of top1 alone moves only its own figure."""
+    hand = capacitance.capacitance(SIDE, SIDE, "typ")
+    log = re.sub(r"cih_top1_ff = (\S+)", lambda match: f"cih_top1_ff = {float(match[1]) * 0.9:e}", corner_logs["tt"])
+    assert [line.split(":")[0] for line in disagreements(unit_capacitances(log), hand)] == ["cih_top1"]
 
 
 # mismatch

@@ -290,8 +290,8 @@ def place_of(rows, row, column, origin=(0.0, 0.0), pitch=(PITCH, PITCH)):
     return origin[0] + column * pitch[0], origin[1] + (len(rows) - 1 - row) * pitch[1]
 
 
-def caparray(cell, rows, moves=None, sides=None, origin=(0.0, 0.0), labels=True, pitch=(PITCH, PITCH)):
-    """Draw a MIM array from a map: D a dummy, a digit 0 to 6 a unit of that group, a space no unit.
+def caparray(cell, rows, moves=None, sides=None, origin=(0.0, 0.0), labels=True, pitch=(PITCH, PITCH), switched="bottom"):
+    """Draw a MIM array from a map: D a dummy, a digit 0 to 5 a unit of that group, a space no unit.
 
     Every unit is a MIM box on its Metal5 plate with a Vmim under a TopMetal1 pad. An active pad
     reaches up to a TopMetal1 strap above its row, and the straps join in the gap right of the first
@@ -300,6 +300,10 @@ def caparray(cell, rows, moves=None, sides=None, origin=(0.0, 0.0), labels=True,
     A dummy's pad reaches left of the MIM to a TopVia1 on its own plate. moves shifts units by
     (dx, dy) and sides resizes them, both keyed by (row, column). pitch is the x and y pitch; the
     strap and joint positions hold for a pitch of PITCH or more.
+
+    With switched "top" the groups are told apart by the top plate: an active pad reaches right to a
+    TopVia1 on a Metal5 island in the gap, which drops to its group's track, every bottom plate drops
+    to the track of group 6 (label b), and there are no straps.
     """
     moves, sides = moves or {}, sides or {}
     tracks, actives = {}, []
@@ -319,14 +323,22 @@ def caparray(cell, rows, moves=None, sides=None, origin=(0.0, 0.0), labels=True,
                 draw.box(cell, "TopMetal1.drawing", x - h - 0.55, y - 0.3, x - h + 0.3, y + 0.3)
                 continue
             group = int(kind)
-            track = y0 - 1.6 + 0.5 * group
+            drops = [(x, group)] if switched == "bottom" else [(x, 6), (x + 3.0, group)]
+            for stub, net in drops:
+                track = y0 - 1.6 + 0.5 * net
+                draw.box(cell, "Metal4.drawing", stub - 0.2, y - 1.8, stub + 0.2, y + 1.8)
+                draw.box(cell, "Via3.drawing", stub - 0.1, track + 0.025, stub + 0.1, track + 0.225)
+                reach = tracks.setdefault(net, {}).setdefault(track, stub)
+                tracks[net][track] = max(reach, stub)
+            draw.box(cell, "Via4.drawing", x - 0.1, y + 1.3, x + 0.1, y + 1.5)
+            if switched == "top":
+                draw.box(cell, "TopMetal1.drawing", x + h - 0.3, y - 0.3, x + 3.2, y + 0.3)
+                draw.box(cell, "Metal5.drawing", x + 2.8, y - 0.5, x + 3.2, y + 0.5)
+                draw.box(cell, "TopVia1.drawing", x + 2.85, y - 0.15, x + 3.15, y + 0.15)
+                draw.box(cell, "Via4.drawing", x + 2.9, y - 0.4, x + 3.1, y - 0.2)
+                continue
             actives.append((x0, y0))
             draw.box(cell, "TopMetal1.drawing", x - 0.4, y, x + 0.4, y0 + SIDE / 2 + 1.4)
-            draw.box(cell, "Via4.drawing", x - 0.1, y + 1.3, x + 0.1, y + 1.5)
-            draw.box(cell, "Metal4.drawing", x - 0.2, y - 1.8, x + 0.2, y + 1.8)
-            draw.box(cell, "Via3.drawing", x - 0.1, track + 0.025, x + 0.1, track + 0.225)
-            reach = tracks.setdefault(group, {}).setdefault(track, x)
-            tracks[group][track] = max(reach, x)
 
     for group, rows_of_group in sorted(tracks.items()):
         bus = origin[0] - SIDE / 2 - 3.5 - 0.8 * group
@@ -336,7 +348,7 @@ def caparray(cell, rows, moves=None, sides=None, origin=(0.0, 0.0), labels=True,
         draw.box(cell, "Metal2.drawing", bus - 0.3, min(rows_of_group), bus, max(rows_of_group) + 0.25)
         if labels:
             first = min(rows_of_group)
-            draw.label(cell, "Metal3", f"c{group}", bus - 0.3, first, bus, first + 0.25)
+            draw.label(cell, "Metal3", "b" if group == 6 else f"c{group}", bus - 0.3, first, bus, first + 0.25)
 
     if actives:
         left = min(x for x, _ in actives) - 0.4
@@ -406,10 +418,12 @@ def half_pitch_case(axis, side):
 @pytest.mark.parametrize("side", ["left", "right"])
 @pytest.mark.parametrize("axis", ["x", "y"])
 @pytest.mark.parametrize("step, expected", [(-0.005, 0), (0.0, 0), (0.005, 1)], ids=["under", "equal", "over"])
-def test_group_off_by_half_a_pitch(tmp_path, capsys, axis, side, step, expected):
-    """Group 0 sits half a pitch off centre; its unit moved 5 nm outward fails, inward passes, equality passes."""
+@pytest.mark.parametrize("switched", ["bottom", "top"])
+def test_group_off_by_half_a_pitch(tmp_path, capsys, axis, side, step, expected, switched):
+    """Group 0 sits half a pitch off centre; its unit moved 5 nm outward fails, inward passes, equality passes,
+    whether the groups are told apart by the bottom plate or by the top plate."""
     rows, where, (ox, oy) = half_pitch_case(axis, side)
-    layout, _ = caplayout(rows, moves={where: (ox * step, oy * step)})
+    layout, _ = caplayout(rows, moves={where: (ox * step, oy * step)}, switched=switched)
     assert array_check(write(layout, tmp_path / "half.gds")) == expected
     out = capsys.readouterr().out
     if expected:
@@ -458,12 +472,13 @@ def test_active_unit_moved_by_half_a_pitch(tmp_path, sign, step, expected, reque
     assert array_check(write(layout, tmp_path / "moved.gds")) == expected
 
 
+@pytest.mark.parametrize("switched", ["bottom", "top"])
 @pytest.mark.parametrize("rows", [["DDDDDD", "D1000D", "DDDDDD"], CLEAN], ids=["one off", "clean"])
-def test_swapped_groups_get_the_same_verdict(tmp_path, capsys, rows):
+def test_swapped_groups_get_the_same_verdict(tmp_path, capsys, rows, switched):
     swapped = [line.replace("0", "x").replace("1", "0").replace("x", "1") for line in rows]
     verdicts = []
     for name, drawn in (("given", rows), ("swapped", swapped)):
-        layout, _ = caplayout(drawn)
+        layout, _ = caplayout(drawn, switched=switched)
         code = array_check(write(layout, tmp_path / f"{name}.gds"))
         verdicts.append((code, capsys.readouterr().out))
     (code, out), (swapped_code, swapped_out) = verdicts
@@ -486,6 +501,71 @@ def test_bits_grouped_by_bottom_plate(tmp_path, capsys):
     assert array_check(write(layout, tmp_path / "msb.gds")) == 1
     out = capsys.readouterr().out
     assert "centroid of group c3 is off the array's centre by (-6.0000, 0.0000) um" in out
+
+
+# top-switched arrays
+
+# three groups of five, every centroid at the centre by mirrored pairs and a mirrored pair of triples
+THREE = ["DDDDDDD", "D00121D", "D21202D", "D12010D", "DDDDDDD"]
+
+
+def test_three_groups_of_the_plan_are_exactly_centred():
+    inner = [line[1:-1] for line in THREE[1:-1]]
+    for group in "012":
+        cells = [(row, column) for row, line in enumerate(inner) for column, kind in enumerate(line) if kind == group]
+        assert len(cells) == 5
+        assert sum(row - 1 for row, _ in cells) == 0 and sum(column - 2 for _, column in cells) == 0
+
+
+@pytest.mark.parametrize("rows", [THREE, CLEAN, BITS], ids=["three", "clean", "bits"])
+def test_top_switched_array_passes(tmp_path, capsys, rows):
+    layout, _ = caplayout(rows, switched="top")
+    assert array_check(write(layout, tmp_path / "top.gds")) == 0
+    assert capsys.readouterr().out.strip() == "rules: clean (1 cells)"
+
+
+def test_groups_of_a_top_switched_array_are_told_by_the_top_plate(tmp_path, capsys):
+    """Every active unit shares the bottom plate, so only the top plate tells the groups apart, and the
+    group in the left half sits a full pitch off centre."""
+    rows = ["DDDDDD", "D3322D", "D3311D", "D3300D", "D3322D", "DDDDDD"]
+    layout, _ = caplayout(rows, switched="top")
+    assert array_check(write(layout, tmp_path / "left.gds")) == 1
+    out = capsys.readouterr().out
+    assert "centroid of group c3 is off the array's centre by (-6.0000, 0.0000) um" in out
+    assert "group b " not in out
+
+
+def test_top_switched_group_one_unit_off(tmp_path, capsys):
+    """The plan of three groups of five with a unit of group 1 and one of group 2 swapped across the array:
+    both move off centre by four fifths of a pitch and one fifth of a row."""
+    rows = ["DDDDDDD", "D00121D", "D21201D", "D22010D", "DDDDDDD"]
+    layout, _ = caplayout(rows, switched="top")
+    assert array_check(write(layout, tmp_path / "swap.gds")) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "rules: 2 failures in 1 cells"
+    assert any("centroid of group c1 " in line for line in lines)
+    assert any("centroid of group c2 " in line for line in lines)
+
+
+def test_top_switched_group_is_named_by_place_without_label(tmp_path, capsys):
+    layout, _ = caplayout(["DDDDDD", "D1000D", "DDDDDD"], labels=False, switched="top")
+    assert array_check(write(layout, tmp_path / "bare.gds")) == 1
+    assert "centroid of group at (6.000, 6.000) is off the array's centre by (-9.0000, 0.0000) um" in capsys.readouterr().out
+
+
+def test_broken_top_strap_keeps_the_bottom_grouping(tmp_path, capsys):
+    """Units with their own bottom plates are grouped by them even where a cut strap splits their top plate,
+    which LVS reports, so a group stays one group."""
+    layout, cell = caplayout(["DDDDDD", "D1001D", "DDDDDD"])
+    cut(cell, (8.9, 8.0, 9.1, 9.0), ["TopMetal1.drawing"])
+    assert array_check(write(layout, tmp_path / "cut.gds")) == 0
+
+
+def test_drawn_top_switched_array_passes(tmp_path, capsys):
+    params, layout, cell = primitive("caparray_cih")
+    assert params["switched"] == "top"
+    assert array_check(write(layout, tmp_path / "caparray_cih.gds")) == 0
+    assert capsys.readouterr().out.strip() == "rules: clean (1 cells)"
 
 
 # dummy ring

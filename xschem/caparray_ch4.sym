@@ -8,24 +8,15 @@ generator="samsha.views from cells/caparray_ch4.spice"
 V {}
 S {}
 E {}
-B 4 -60 -60 60 60 {}
-L 4 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=top dir=inout}
-T {top} -55 -46 0 0 0.2 0.2 {}
-L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=bot0 dir=inout}
-T {bot0} -55 -26 0 0 0.2 0.2 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=bot1 dir=inout}
-T {bot1} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=bot2 dir=inout}
-T {bot2} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=bot3 dir=inout}
-T {bot3} -55 34 0 0 0.2 0.2 {}
-L 4 60 -40 80 -40 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=vss dir=inout}
-T {vss} 55 -46 0 1 0.2 0.2 {}
-T {@symname} -60 -80 0 0 0.25 0.25 {}
-T {@name} -60 65 0 0 0.2 0.2 {}
+B 4 -60 -30 60 30 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=top dir=inout}
+T {top} -55 -16 0 0 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=bot0 dir=inout}
+T {bot0} -55 4 0 0 0.2 0.2 {}
+L 4 60 -10 80 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=vss dir=inout}
+T {vss} 55 -16 0 1 0.2 0.2 {}
+T {@symname} -60 -50 0 0 0.25 0.25 {}
+T {@name} -60 35 0 0 0.2 0.2 {}
