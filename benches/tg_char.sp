@@ -32,6 +32,39 @@ va12_high a12_high 0 {vdd - 0.1 - delta/2}
 vb12_high b12_high 0 {vdd - 0.1 + delta/2}
 xn12p24_high a12_high b12_high en_on enb_on vdd 0 tg_n12p24
 
+* on-resistance, tg_n30p60
+va30_low a30_low 0 {0.1 - delta/2}
+vb30_low b30_low 0 {0.1 + delta/2}
+xn30p60_low a30_low b30_low en_on enb_on vdd 0 tg_n30p60
+va30_mid a30_mid 0 {vdd/2 - delta/2}
+vb30_mid b30_mid 0 {vdd/2 + delta/2}
+xn30p60_mid a30_mid b30_mid en_on enb_on vdd 0 tg_n30p60
+va30_high a30_high 0 {vdd - 0.1 - delta/2}
+vb30_high b30_high 0 {vdd - 0.1 + delta/2}
+xn30p60_high a30_high b30_high en_on enb_on vdd 0 tg_n30p60
+
+* on-resistance, tg_n24p48
+va24_low a24_low 0 {0.1 - delta/2}
+vb24_low b24_low 0 {0.1 + delta/2}
+xn24p48_low a24_low b24_low en_on enb_on vdd 0 tg_n24p48
+va24_mid a24_mid 0 {vdd/2 - delta/2}
+vb24_mid b24_mid 0 {vdd/2 + delta/2}
+xn24p48_mid a24_mid b24_mid en_on enb_on vdd 0 tg_n24p48
+va24_high a24_high 0 {vdd - 0.1 - delta/2}
+vb24_high b24_high 0 {vdd - 0.1 + delta/2}
+xn24p48_high a24_high b24_high en_on enb_on vdd 0 tg_n24p48
+
+* on-resistance, tg_n20p40
+va20_low a20_low 0 {0.1 - delta/2}
+vb20_low b20_low 0 {0.1 + delta/2}
+xn20p40_low a20_low b20_low en_on enb_on vdd 0 tg_n20p40
+va20_mid a20_mid 0 {vdd/2 - delta/2}
+vb20_mid b20_mid 0 {vdd/2 + delta/2}
+xn20p40_mid a20_mid b20_mid en_on enb_on vdd 0 tg_n20p40
+va20_high a20_high 0 {vdd - 0.1 - delta/2}
+vb20_high b20_high 0 {vdd - 0.1 + delta/2}
+xn20p40_high a20_high b20_high en_on enb_on vdd 0 tg_n20p40
+
 * charge injection
 * en falls and enb rises, each as a 100 ps ramp from 1 ns, while a is held at mid-rail
 ven en_edge 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
@@ -41,6 +74,12 @@ xn4p8_inj mid load4 en_edge enb_edge vdd 0 tg_n4p8
 cload4 load4 0 {cload}
 xn12p24_inj mid load12 en_edge enb_edge vdd 0 tg_n12p24
 cload12 load12 0 {cload}
+xn30p60_inj mid load30 en_edge enb_edge vdd 0 tg_n30p60
+cload30 load30 0 {cload}
+xn24p48_inj mid load24 en_edge enb_edge vdd 0 tg_n24p48
+cload24 load24 0 {cload}
+xn20p40_inj mid load20 en_edge enb_edge vdd 0 tg_n20p40
+cload20 load20 0 {cload}
 
 .control
 op
@@ -52,8 +91,20 @@ let n4p8_ron_high_ohm = (v(b4_high) - v(a4_high)) / -i(vb4_high)
 let n12p24_ron_low_ohm = (v(b12_low) - v(a12_low)) / -i(vb12_low)
 let n12p24_ron_mid_ohm = (v(b12_mid) - v(a12_mid)) / -i(vb12_mid)
 let n12p24_ron_high_ohm = (v(b12_high) - v(a12_high)) / -i(vb12_high)
+let n30p60_ron_low_ohm = (v(b30_low) - v(a30_low)) / -i(vb30_low)
+let n30p60_ron_mid_ohm = (v(b30_mid) - v(a30_mid)) / -i(vb30_mid)
+let n30p60_ron_high_ohm = (v(b30_high) - v(a30_high)) / -i(vb30_high)
+let n24p48_ron_low_ohm = (v(b24_low) - v(a24_low)) / -i(vb24_low)
+let n24p48_ron_mid_ohm = (v(b24_mid) - v(a24_mid)) / -i(vb24_mid)
+let n24p48_ron_high_ohm = (v(b24_high) - v(a24_high)) / -i(vb24_high)
+let n20p40_ron_low_ohm = (v(b20_low) - v(a20_low)) / -i(vb20_low)
+let n20p40_ron_mid_ohm = (v(b20_mid) - v(a20_mid)) / -i(vb20_mid)
+let n20p40_ron_high_ohm = (v(b20_high) - v(a20_high)) / -i(vb20_high)
 print n4p8_ron_low_ohm n4p8_ron_mid_ohm n4p8_ron_high_ohm
 print n12p24_ron_low_ohm n12p24_ron_mid_ohm n12p24_ron_high_ohm
+print n30p60_ron_low_ohm n30p60_ron_mid_ohm n30p60_ron_high_ohm
+print n24p48_ron_low_ohm n24p48_ron_mid_ohm n24p48_ron_high_ohm
+print n20p40_ron_low_ohm n20p40_ron_mid_ohm n20p40_ron_high_ohm
 
 tran 1p 2.2n 0 2p
 
@@ -62,11 +113,21 @@ meas tran n4p8_load_before_v find v(load4) at=0.9n
 meas tran n4p8_load_after_v find v(load4) at=2.1n
 meas tran n12p24_load_before_v find v(load12) at=0.9n
 meas tran n12p24_load_after_v find v(load12) at=2.1n
+meas tran n30p60_load_before_v find v(load30) at=0.9n
+meas tran n30p60_load_after_v find v(load30) at=2.1n
+meas tran n24p48_load_before_v find v(load24) at=0.9n
+meas tran n24p48_load_after_v find v(load24) at=2.1n
+meas tran n20p40_load_before_v find v(load20) at=0.9n
+meas tran n20p40_load_after_v find v(load20) at=2.1n
 
 * injected charge in fC, positive where the load voltage rises
 let n4p8_qinj_fc = (n4p8_load_after_v - n4p8_load_before_v) * @cload4[capacitance] * 1e15
 let n12p24_qinj_fc = (n12p24_load_after_v - n12p24_load_before_v) * @cload12[capacitance] * 1e15
+let n30p60_qinj_fc = (n30p60_load_after_v - n30p60_load_before_v) * @cload30[capacitance] * 1e15
+let n24p48_qinj_fc = (n24p48_load_after_v - n24p48_load_before_v) * @cload24[capacitance] * 1e15
+let n20p40_qinj_fc = (n20p40_load_after_v - n20p40_load_before_v) * @cload20[capacitance] * 1e15
 print n4p8_qinj_fc n12p24_qinj_fc
+print n30p60_qinj_fc n24p48_qinj_fc n20p40_qinj_fc
 .endc
 
 .end

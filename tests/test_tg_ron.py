@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -7,8 +6,10 @@ import schematic_bench
 from samsha import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = {"tg_n4p8": "n4p8", "tg_n12p24": "n12p24"}
-STEP_OUTPUTS = {"tg_n4p8": "v(out4)", "tg_n12p24": "v(out12)"}
+CELLS = {"tg_n4p8": "n4p8", "tg_n12p24": "n12p24", "tg_n30p60": "n30p60", "tg_n24p48": "n24p48",
+         "tg_n20p40": "n20p40"}
+STEP_OUTPUTS = {"tg_n4p8": "v(out4)", "tg_n12p24": "v(out12)", "tg_n30p60": "v(out30)", "tg_n24p48": "v(out24)",
+                "tg_n20p40": "v(out20)"}
 TOLERANCE = 0.15
 
 
@@ -28,11 +29,28 @@ def bench_log(tmp_path_factory):
     return ngspice(folder, deck)
 
 
+def with_every_size(deck):
+    """The step deck with a switch, its 5 pF and its readings added for every size that it lacks."""
+    for cell, prefix in CELLS.items():
+        if f" {cell}\n" in deck:
+            continue
+        output = STEP_OUTPUTS[cell]
+        node = output[2:-1]
+        circuit = f".include {cell}.spice\nx{prefix} drive {node} en_on enb_on vdd 0 {cell}\nc{prefix} {node} 0 {{cstep}}\n"
+        reading = f"let {prefix}_step_capacitance_f = @c{prefix}[capacitance]\nprint {prefix}_step_capacitance_f\n"
+        for anchor in ("\n.control\n", "set wr_singlescale\n", "wrdata tg_rc_step.txt v(drive)"):
+            assert deck.count(anchor) == 1, anchor
+        deck = deck.replace("\n.control\n", f"{circuit}\n.control\n")
+        deck = deck.replace("set wr_singlescale\n", f"{reading}set wr_singlescale\n")
+        deck = deck.replace("wrdata tg_rc_step.txt v(drive)", f"wrdata tg_rc_step.txt v(drive) {output}")
+    return deck
+
+
 @pytest.fixture(scope="module")
 def step_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tg_rc_step")
     deck = folder / "tg_rc_step.sp"
-    shutil.copy(ROOT / "benches" / "tg_rc_step.sp", deck)
+    deck.write_text(with_every_size((ROOT / "benches" / "tg_rc_step.sp").read_text()))
     log = ngspice(folder, deck)
     return log, folder / "tg_rc_step.txt"
 
@@ -59,3 +77,27 @@ def test_bench_prints_every_figure(bench_log):
     for name in names:
         if "ron" in name:
             assert values[name] > 0, name
+
+
+# listed misses of the 2 fC stretch row, with the sign-off extraction's figures
+INJECTION_MISSES = {
+    "tg_n12p24": "2.5 to 3.4 fC over the corners",
+    "tg_n30p60": "5.4 to 7.2 fC over the corners",
+    "tg_n24p48": "4.5 to 6.0 fC over the corners",
+    "tg_n20p40": "3.9 to 5.2 fC over the corners",
+}
+INJECTION_LIMIT_FC = 2.0
+
+
+def injection_case(cell):
+    if cell not in INJECTION_MISSES:
+        return cell
+    reason = f"listed miss: {cell} injects {INJECTION_MISSES[cell]} against 2 fC"
+    return pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("cell", [injection_case(cell) for cell in CELLS])
+def test_injection_within_the_stretch_limit(cell, bench_log):
+    name = f"{CELLS[cell]}_qinj_fc"
+    charge = measure.figures(bench_log, [name])[name]
+    assert abs(charge) <= INJECTION_LIMIT_FC, f"{cell}: {charge:.2f} fC"
