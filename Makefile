@@ -3,7 +3,7 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlists views lef xschem extract pexcheck ratios proof gmid gmcell-char update-views rules test check clean
+.PHONY: all gds netlists views lef xschem extract pexcheck ratios proof gmid gmcell-char shaper-long shaper-parts shaper-cost update-views rules test check clean
 
 all: gds netlists views extract
 
@@ -20,6 +20,7 @@ gds: .venv/installed
 netlists: .venv/installed
 	$(PYTHON) -m samsha.netlist --out cells
 	$(PYTHON) -m samsha.netlist --sizing gmcell --out cells
+	$(PYTHON) -m samsha.netlist --sizing shaper_cell --out cells
 	$(PYTHON) -m samsha.benches
 
 views: lef xschem
@@ -37,6 +38,7 @@ lef: gds
 xschem: netlists
 	$(PYTHON) -m samsha.views --out build/xschem
 	$(PYTHON) -m samsha.views --sizing gmcell --out build/xschem
+	$(PYTHON) -m samsha.views --sizing shaper_cell --out build/xschem
 
 extract: gds
 	rm -rf build/pex && mkdir -p build/pex
@@ -69,6 +71,18 @@ gmid: .venv/installed
 # noise and the two-start comparison
 gmcell-char: netlists
 	$(SIGNOFF) run signoff/gmcell_char.toml
+
+# the shaper's schematic characterisation that CI leaves out: the long reference run at tt (with a ten times
+# smaller step and without the output load as well), the window residuals at ss, the open code bits and the
+# history nodes at ss and ff, and the cost of 3 us at every corner, one run at a time
+shaper-long: netlists
+	$(SIGNOFF) sim signoff/shaper_char.toml long long_fine long_bare -j 3 --corner tt --schematic --out build/signoff/shaper_long
+
+shaper-parts: netlists
+	$(SIGNOFF) sim signoff/shaper_char.toml settle openbit history_low history_mid history_high -j 3 --corner ss,ff --schematic --out build/signoff/shaper_parts
+
+shaper-cost: netlists
+	$(SIGNOFF) sim signoff/shaper_char.toml cost -j 1 --corner tt,ss,ff --schematic --out build/signoff/shaper_cost
 
 update-views: views
 	cp build/lef/*.lef lef/

@@ -32,16 +32,16 @@ va12_high a12_high 0 {vdd - 0.1 - delta/2}
 vb12_high b12_high 0 {vdd - 0.1 + delta/2}
 xn12p24_high a12_high b12_high en_on enb_on vdd 0 tg_n12p24
 
-* on-resistance, tg_n30p60
-va30_low a30_low 0 {0.1 - delta/2}
-vb30_low b30_low 0 {0.1 + delta/2}
-xn30p60_low a30_low b30_low en_on enb_on vdd 0 tg_n30p60
-va30_mid a30_mid 0 {vdd/2 - delta/2}
-vb30_mid b30_mid 0 {vdd/2 + delta/2}
-xn30p60_mid a30_mid b30_mid en_on enb_on vdd 0 tg_n30p60
-va30_high a30_high 0 {vdd - 0.1 - delta/2}
-vb30_high b30_high 0 {vdd - 0.1 + delta/2}
-xn30p60_high a30_high b30_high en_on enb_on vdd 0 tg_n30p60
+* on-resistance, tg_n36p72
+va36_low a36_low 0 {0.1 - delta/2}
+vb36_low b36_low 0 {0.1 + delta/2}
+xn36p72_low a36_low b36_low en_on enb_on vdd 0 tg_n36p72
+va36_mid a36_mid 0 {vdd/2 - delta/2}
+vb36_mid b36_mid 0 {vdd/2 + delta/2}
+xn36p72_mid a36_mid b36_mid en_on enb_on vdd 0 tg_n36p72
+va36_high a36_high 0 {vdd - 0.1 - delta/2}
+vb36_high b36_high 0 {vdd - 0.1 + delta/2}
+xn36p72_high a36_high b36_high en_on enb_on vdd 0 tg_n36p72
 
 * on-resistance, tg_n24p48
 va24_low a24_low 0 {0.1 - delta/2}
@@ -74,8 +74,8 @@ xn4p8_inj mid load4 en_edge enb_edge vdd 0 tg_n4p8
 cload4 load4 0 {cload}
 xn12p24_inj mid load12 en_edge enb_edge vdd 0 tg_n12p24
 cload12 load12 0 {cload}
-xn30p60_inj mid load30 en_edge enb_edge vdd 0 tg_n30p60
-cload30 load30 0 {cload}
+xn36p72_inj mid load36 en_edge enb_edge vdd 0 tg_n36p72
+cload36 load36 0 {cload}
 xn24p48_inj mid load24 en_edge enb_edge vdd 0 tg_n24p48
 cload24 load24 0 {cload}
 xn20p40_inj mid load20 en_edge enb_edge vdd 0 tg_n20p40
@@ -91,9 +91,9 @@ let n4p8_ron_high_ohm = (v(b4_high) - v(a4_high)) / -i(vb4_high)
 let n12p24_ron_low_ohm = (v(b12_low) - v(a12_low)) / -i(vb12_low)
 let n12p24_ron_mid_ohm = (v(b12_mid) - v(a12_mid)) / -i(vb12_mid)
 let n12p24_ron_high_ohm = (v(b12_high) - v(a12_high)) / -i(vb12_high)
-let n30p60_ron_low_ohm = (v(b30_low) - v(a30_low)) / -i(vb30_low)
-let n30p60_ron_mid_ohm = (v(b30_mid) - v(a30_mid)) / -i(vb30_mid)
-let n30p60_ron_high_ohm = (v(b30_high) - v(a30_high)) / -i(vb30_high)
+let n36p72_ron_low_ohm = (v(b36_low) - v(a36_low)) / -i(vb36_low)
+let n36p72_ron_mid_ohm = (v(b36_mid) - v(a36_mid)) / -i(vb36_mid)
+let n36p72_ron_high_ohm = (v(b36_high) - v(a36_high)) / -i(vb36_high)
 let n24p48_ron_low_ohm = (v(b24_low) - v(a24_low)) / -i(vb24_low)
 let n24p48_ron_mid_ohm = (v(b24_mid) - v(a24_mid)) / -i(vb24_mid)
 let n24p48_ron_high_ohm = (v(b24_high) - v(a24_high)) / -i(vb24_high)
@@ -102,7 +102,7 @@ let n20p40_ron_mid_ohm = (v(b20_mid) - v(a20_mid)) / -i(vb20_mid)
 let n20p40_ron_high_ohm = (v(b20_high) - v(a20_high)) / -i(vb20_high)
 print n4p8_ron_low_ohm n4p8_ron_mid_ohm n4p8_ron_high_ohm
 print n12p24_ron_low_ohm n12p24_ron_mid_ohm n12p24_ron_high_ohm
-print n30p60_ron_low_ohm n30p60_ron_mid_ohm n30p60_ron_high_ohm
+print n36p72_ron_low_ohm n36p72_ron_mid_ohm n36p72_ron_high_ohm
 print n24p48_ron_low_ohm n24p48_ron_mid_ohm n24p48_ron_high_ohm
 print n20p40_ron_low_ohm n20p40_ron_mid_ohm n20p40_ron_high_ohm
 
@@ -113,8 +113,8 @@ meas tran n4p8_load_before_v find v(load4) at=0.9n
 meas tran n4p8_load_after_v find v(load4) at=2.1n
 meas tran n12p24_load_before_v find v(load12) at=0.9n
 meas tran n12p24_load_after_v find v(load12) at=2.1n
-meas tran n30p60_load_before_v find v(load30) at=0.9n
-meas tran n30p60_load_after_v find v(load30) at=2.1n
+meas tran n36p72_load_before_v find v(load36) at=0.9n
+meas tran n36p72_load_after_v find v(load36) at=2.1n
 meas tran n24p48_load_before_v find v(load24) at=0.9n
 meas tran n24p48_load_after_v find v(load24) at=2.1n
 meas tran n20p40_load_before_v find v(load20) at=0.9n
@@ -123,11 +123,11 @@ meas tran n20p40_load_after_v find v(load20) at=2.1n
 * injected charge in fC, positive where the load voltage rises
 let n4p8_qinj_fc = (n4p8_load_after_v - n4p8_load_before_v) * @cload4[capacitance] * 1e15
 let n12p24_qinj_fc = (n12p24_load_after_v - n12p24_load_before_v) * @cload12[capacitance] * 1e15
-let n30p60_qinj_fc = (n30p60_load_after_v - n30p60_load_before_v) * @cload30[capacitance] * 1e15
+let n36p72_qinj_fc = (n36p72_load_after_v - n36p72_load_before_v) * @cload36[capacitance] * 1e15
 let n24p48_qinj_fc = (n24p48_load_after_v - n24p48_load_before_v) * @cload24[capacitance] * 1e15
 let n20p40_qinj_fc = (n20p40_load_after_v - n20p40_load_before_v) * @cload20[capacitance] * 1e15
 print n4p8_qinj_fc n12p24_qinj_fc
-print n30p60_qinj_fc n24p48_qinj_fc n20p40_qinj_fc
+print n36p72_qinj_fc n24p48_qinj_fc n20p40_qinj_fc
 .endc
 
 .end

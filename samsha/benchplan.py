@@ -41,3 +41,37 @@ LOAD_RECORD_US = 1e6 / LOAD_TONE_HZ
 # starts are compared over TWOSTART_WINDOW_US from the fall of each
 GM_RECORD_US = 2.0
 TWOSTART_WINDOW_US = 2.0
+
+# shaper: the output is read once a period, after ph5 has fallen, as in the exact charge model
+SHAPER_READ_NS = 99.75
+LOAD_STATIC_FF = 100.0
+LOAD_SAMPLED_FF = 100.0
+
+# long reference run: differential tones (Hz, mV of differential amplitude), each a whole bin of the record;
+# 3 MHz is larger because the filter takes about 42 dB from it
+LONG_TONES = ((50e3, 6.0), (100e3, 6.0), (200e3, 6.0), (300e3, 6.0), (350e3, 6.0), (400e3, 6.0), (450e3, 6.0),
+              (500e3, 6.0), (550e3, 6.0), (600e3, 6.0), (650e3, 6.0), (700e3, 6.0), (1e6, 6.0), (1.5e6, 6.0),
+              (2e6, 6.0), (3e6, 40.0))
+LONG_LEAD_US = 3.0
+LONG_RECORD_US = 20.0
+LONG_FINE_STEP_NS = STEP_NS / 10
+
+# settling bench: a drive current into CH1 while it stands alone, read from the third period on
+SETTLE_DRIVE_UA = 6.0
+SETTLE_DRIVE_HZ = 1.37e6
+SETTLE_STOP_US = 0.6
+SETTLE_STEP_NS = 0.02
+
+# open-bit bench: the bus swings by the CH1 peak at full scale and jumps by the largest step between nodes
+OPENBIT_SWING_V = 0.25
+OPENBIT_JUMP_V = 0.1
+OPENBIT_TONE_HZ = 100e3
+OPENBIT_JUMP_PERIOD_NS = 20.0
+OPENBIT_STOP_US = 20.0
+
+# history injection bench: levels of the whole network from vdd/2, read over its last period
+HISTORY_LEVELS_V = (-0.2, 0.0, 0.2)
+HISTORY_STOP_US = 0.5
+
+# cost bench: the loaded block with one tone, timed on one thread
+COST_STOP_US = 3.0

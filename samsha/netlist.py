@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from samsha import centroid, gmcell, sizing
+from samsha import centroid, gmcell, shaper, sizing
 
 PORTS = {
     "tg": ["a", "b", "en", "enb", "vdd", "vss"],
@@ -11,6 +11,7 @@ PORTS = {
     "mirror": ["iin", "iout", "s", "b"],
     "rppd": ["p", "n", "b"],
     "gmcell": gmcell.PORTS,
+    "shaper": shaper.PORTS,
 }
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -37,6 +38,8 @@ def _um(value):
 def subcircuit(kind, name, params):
     if kind == "gmcell":
         return gmcell.subcircuit(name, params)
+    if kind == "shaper":
+        return shaper.subcircuit(name, params)
     source = "sizing/primitives.toml and sizing/shaper.toml" if "shaper" in params else "sizing/primitives.toml"
     lines = [f"* {name}: written by samsha.netlist from {source}", f".subckt {name} {' '.join(ports(kind, params))}"]
     if kind == "tg":
@@ -86,6 +89,10 @@ def main(argv=None):
         path = folder / f"{name}.spice"
         path.write_text(subcircuit(kind, name, params))
         print(path)
+        if kind == "shaper":
+            path = folder / f"{name}_network.spice"
+            path.write_text(shaper.network_netlist(f"{name}_network", params))
+            print(path)
     return 0
 
 

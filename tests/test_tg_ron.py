@@ -6,9 +6,9 @@ import schematic_bench
 from samsha import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = {"tg_n4p8": "n4p8", "tg_n12p24": "n12p24", "tg_n30p60": "n30p60", "tg_n24p48": "n24p48",
+CELLS = {"tg_n4p8": "n4p8", "tg_n12p24": "n12p24", "tg_n36p72": "n36p72", "tg_n24p48": "n24p48",
          "tg_n20p40": "n20p40"}
-STEP_OUTPUTS = {"tg_n4p8": "v(out4)", "tg_n12p24": "v(out12)", "tg_n30p60": "v(out30)", "tg_n24p48": "v(out24)",
+STEP_OUTPUTS = {"tg_n4p8": "v(out4)", "tg_n12p24": "v(out12)", "tg_n36p72": "v(out36)", "tg_n24p48": "v(out24)",
                 "tg_n20p40": "v(out20)"}
 TOLERANCE = 0.15
 
@@ -82,7 +82,7 @@ def test_bench_prints_every_figure(bench_log):
 # listed misses of the 2 fC stretch row, with the sign-off extraction's figures
 INJECTION_MISSES = {
     "tg_n12p24": "2.5 to 3.4 fC over the corners",
-    "tg_n30p60": "5.4 to 7.2 fC over the corners",
+    "tg_n36p72": "6.1 to 8.2 fC over the corners",
     "tg_n24p48": "4.5 to 6.0 fC over the corners",
     "tg_n20p40": "3.9 to 5.2 fC over the corners",
 }

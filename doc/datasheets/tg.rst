@@ -55,12 +55,12 @@ Sizes
      - 8
      - 92.6 um2
      - 11.3 fF
-   * - tg_n30p60
-     - 30 um / 0.13 um
-     - 60 um / 0.13 um
+   * - tg_n36p72
+     - 36 um / 0.13 um
+     - 72 um / 0.13 um
      - 6
-     - 166.2 um2
-     - 19.4 fF
+     - 190.2 um2
+     - 22.4 fF
    * - tg_n24p48
      - 24 um / 0.13 um
      - 48 um / 0.13 um
@@ -76,7 +76,7 @@ Sizes
 
 Area and wiring capacitance are the figures of the sign-off extraction.
 
-The three larger sizes are the shaper's switches, chosen by its settling bench at ss. tg_n30p60 is ph1, which joins the bus to CH1. tg_n24p48 is pih1 to pih3 on CH1, and tg_n20p40 is ph2 to ph5 and the incremental switches of the other stages. Their finger counts keep every pMOS finger at 12 um or less (see Finger width).
+The three larger sizes are the shaper's switches, chosen by its settling bench at ss. tg_n36p72 is ph1, which joins the bus to CH1. tg_n24p48 is pih1 to pih3 on CH1, and tg_n20p40 is ph2 to ph5 and the incremental switches of the other stages. Their finger counts keep every pMOS finger at 12 um or less (see Finger width).
 
 Finger width
 ------------
@@ -235,7 +235,7 @@ Characterisation
 
 The bench (benches/tg_char.sp) closes each switch (en at vdd, enb at 0 V) between two sources 1 mV apart and reads the on-resistance from the current, with a and b at 0.1 V, at vdd/2 and at vdd - 0.1 V. For charge injection, a is held at vdd/2 by a source and b carries a 200 fF load. en falls and enb rises, each from 1.0 ns to 1.1 ns, and the injected charge is the change of the load voltage from 0.9 ns to 2.1 ns, times 200 fF. A positive charge raises the load voltage.
 
-The figures below come from `signoff run signoff/primitives.toml` (signoff 1.6c, verdict SIGNOFF PASS) on the working tree of commit 821bcbd with the three larger sizes added. tg_n4p8 and tg_n12p24 read the same figures there as at commit 0f859cd. The run is on the sign-off extraction with wiring resistance and capacitance (parasitics rc). The corners are those of the specification: tt (1.2 V, 27 C), ss (1.08 V, 85 C, resistors and capacitors wcs) and ff (1.32 V, -40 C, bcs).
+The figures below come from `signoff run signoff/primitives.toml` (signoff 1.6c, verdict SIGNOFF PASS) on the working tree of commit 821bcbd with the three larger sizes added, except tg_n36p72, whose figures come from the same command on the working tree of commit ed9b063, where it replaced a 30 um / 60 um size for the 7 time constants of ph1's window at ss. tg_n4p8 and tg_n12p24 read the same figures there as at commit 0f859cd. The run is on the sign-off extraction with wiring resistance and capacitance (parasitics rc). The corners are those of the specification: tt (1.2 V, 27 C), ss (1.08 V, 85 C, resistors and capacitors wcs) and ff (1.32 V, -40 C, bcs).
 
 .. list-table:: tg_n4p8
    :header-rows: 1
@@ -295,7 +295,7 @@ The figures below come from `signoff run signoff/primitives.toml` (signoff 1.6c,
      - 3.35 fC
      - +-2 fC (stretch)
 
-.. list-table:: tg_n30p60
+.. list-table:: tg_n36p72
    :header-rows: 1
 
    * - figure
@@ -304,24 +304,24 @@ The figures below come from `signoff run signoff/primitives.toml` (signoff 1.6c,
      - ff
      - limit
    * - on-resistance at 0.1 V
-     - 33.4 Ohm
-     - 44.7 Ohm
-     - 27.8 Ohm
+     - 29.3 Ohm
+     - 38.6 Ohm
+     - 24.8 Ohm
      - 1 kOhm (stretch)
    * - on-resistance at vdd/2
-     - 142 Ohm
-     - 409 Ohm
-     - 69.7 Ohm
+     - 116 Ohm
+     - 326 Ohm
+     - 57.8 Ohm
      - 4.5 kOhm; 1 kOhm (stretch)
    * - on-resistance at vdd - 0.1 V
-     - 47.9 Ohm
-     - 67.2 Ohm
-     - 34.4 Ohm
+     - 41.8 Ohm
+     - 57.9 Ohm
+     - 30.5 Ohm
      - 1 kOhm (stretch)
    * - injected charge
-     - 6.28 fC
-     - 5.36 fC
-     - 7.17 fC
+     - 7.18 fC
+     - 6.14 fC
+     - 8.20 fC
      - +-2 fC (stretch)
 
 .. list-table:: tg_n24p48
@@ -384,14 +384,14 @@ The figures below come from `signoff run signoff/primitives.toml` (signoff 1.6c,
 
 Every size meets the binding row. tg_n4p8 and tg_n12p24 miss the 1 kOhm stretch row at vdd/2 at ss, which the three larger sizes meet with 409 to 612 Ohm. Every size but tg_n4p8 misses the charge-injection stretch row at every corner, the three larger ones with 3.9 to 7.2 fC.
 
-At vdd/2 both devices run close to threshold, because the body effect raises the threshold of each to about 0.5 V at tt, and at ss with 1.08 V the two overdrives nearly vanish. The on-resistance at vdd/2 therefore rises 3.2 times from tt to ss, while at the rails it rises only 1.5 times. A switch meets 1 kOhm at vdd/2 at ss from about 16 um / 32 um (1290 Ohm scaled by 12/16 gives 970 Ohm). The three larger sizes follow their width, tg_n30p60 reading 2/3 of tg_n20p40 (409 Ohm against 612 Ohm), because their pMOS fingers stay within the finger limit. Larger switches inject more charge, which the pseudo-differential block is planned to cancel.
+At vdd/2 both devices run close to threshold, because the body effect raises the threshold of each to about 0.5 V at tt, and at ss with 1.08 V the two overdrives nearly vanish. The on-resistance at vdd/2 therefore rises 3.2 times from tt to ss, while at the rails it rises only 1.5 times. A switch meets 1 kOhm at vdd/2 at ss from about 16 um / 32 um (1290 Ohm scaled by 12/16 gives 970 Ohm). The three larger sizes follow their width, tg_n36p72 reading 0.53 of tg_n20p40 at ss (326 Ohm against 612 Ohm, for a width ratio of 0.56), because their pMOS fingers stay within the finger limit. Larger switches inject more charge, which the pseudo-differential block is planned to cancel.
 
-The injected charge read on the schematic at tt is higher than on the extraction: 1.73 fC for tg_n4p8, 4.92 fC for tg_n12p24, 10.71 fC for tg_n30p60, 8.85 fC for tg_n24p48 and 7.62 fC for tg_n20p40. The schematic's devices are simulated with pre_layout=1, under which the kit's model estimates the drain and source geometry itself, while the extraction gives the drawn areas with pre_layout=0. The difference has not been analysed further.
+The injected charge read on the schematic at tt is higher than on the extraction: 1.73 fC for tg_n4p8, 4.92 fC for tg_n12p24, 12.30 fC for tg_n36p72 (working tree of commit ed9b063), 8.85 fC for tg_n24p48 and 7.62 fC for tg_n20p40. The schematic's devices are simulated with pre_layout=1, under which the kit's model estimates the drain and source geometry itself, while the extraction gives the drawn areas with pre_layout=0. The difference has not been analysed further.
 
 Cross-check
 -----------
 
-The on-resistance at vdd/2 is compared with a second simulation, the time constant of a small step (0.55 V to 0.65 V, 10 ps edge) through the closed switch into 5 pF (benches/tg_rc_step.sp). The deck holds tg_n4p8 and tg_n12p24, and tests/test_tg_ron.py adds each larger size with its own 5 pF. The test runs both benches on the schematics at tt and requires them to agree within 15 %. The first two rows below are from the run at commit 0f859cd, the other three from a run on the working tree of commit 821bcbd.
+The on-resistance at vdd/2 is compared with a second simulation, the time constant of a small step (0.55 V to 0.65 V, 10 ps edge) through the closed switch into 5 pF (benches/tg_rc_step.sp). The deck holds tg_n4p8 and tg_n12p24, and tests/test_tg_ron.py adds each larger size with its own 5 pF. The test runs both benches on the schematics at tt and requires them to agree within 15 %. The first two rows below are from the run at commit 0f859cd, tg_n24p48 and tg_n20p40 from a run on the working tree of commit 821bcbd, and tg_n36p72 from the same test's benches on the working tree of commit ed9b063.
 
 .. list-table::
    :header-rows: 1
@@ -411,11 +411,11 @@ The on-resistance at vdd/2 is compared with a second simulation, the time consta
      - 2.00 ns
      - 401 Ohm
      - 1.3 %
-   * - tg_n30p60
-     - 137 Ohm
-     - 0.719 ns
-     - 144 Ohm
-     - 4.6 %
+   * - tg_n36p72
+     - 111 Ohm
+     - 0.587 ns
+     - 117 Ohm
+     - 5.7 %
    * - tg_n24p48
      - 167 Ohm
      - 0.875 ns

@@ -3,7 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-generator="samsha.views from cells/tg_n30p60.spice"
+generator="samsha.views from cells/tg_n36p72.spice"
 }
 V {}
 S {}

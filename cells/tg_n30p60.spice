@@ -1,5 +1,0 @@
-* tg_n30p60: written by samsha.netlist from sizing/primitives.toml
-.subckt tg_n30p60 a b en enb vdd vss
-XMN a en b vss sg13_lv_nmos w=30u l=0.13u ng=6 m=1
-XMP a enb b vdd sg13_lv_pmos w=60u l=0.13u ng=6 m=1
-.ends

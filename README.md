@@ -31,7 +31,7 @@ Every Python package that the project names is served by PyPI, so none is replac
 |---|---|---|---|
 | tg_n4p8 | transmission gate | a b en enb vdd vss | nMOS 4 um, pMOS 8 um, L 0.13 um, 4 fingers |
 | tg_n12p24 | transmission gate | a b en enb vdd vss | nMOS 12 um, pMOS 24 um, L 0.13 um, 8 fingers |
-| tg_n30p60 | transmission gate | a b en enb vdd vss | nMOS 30 um, pMOS 60 um, L 0.13 um, 6 fingers |
+| tg_n36p72 | transmission gate | a b en enb vdd vss | nMOS 36 um, pMOS 72 um, L 0.13 um, 6 fingers |
 | tg_n24p48 | transmission gate | a b en enb vdd vss | nMOS 24 um, pMOS 48 um, L 0.13 um, 4 fingers |
 | tg_n20p40 | transmission gate | a b en enb vdd vss | nMOS 20 um, pMOS 40 um, L 0.13 um, 4 fingers |
 | guardring_ptap | guard ring around a test nMOS | ring d g s | 10 um by 10 um inside |
