@@ -35,10 +35,8 @@ def tone_fit(instants, values, frequencies_hz, order=DRIFT_ORDER):
 
 
 def bandwidth_hz(frequencies_hz, gains_db, reference_db, drop_db=3.0):
-    """Frequency where the gain first falls drop_db under the reference, by a cubic through the tones in log f."""
-    from scipy.interpolate import CubicSpline
-    from scipy.optimize import brentq
-
+    """Frequency where the gain first falls drop_db under the reference, on a cubic in log f through the four
+    tones around the crossing."""
     frequencies_hz, gains_db = numpy.asarray(frequencies_hz, float), numpy.asarray(gains_db, float)
     if frequencies_hz.size < 4 or numpy.any(numpy.diff(frequencies_hz) <= 0):
         raise measure.MeasureError("the bandwidth needs four tones or more in rising order")
@@ -46,9 +44,19 @@ def bandwidth_hz(frequencies_hz, gains_db, reference_db, drop_db=3.0):
     below = numpy.nonzero(relative < 0)[0]
     if below.size == 0 or below[0] == 0:
         raise measure.MeasureError(f"the gain does not cross {drop_db:g} dB under the reference between the tones")
-    curve = CubicSpline(numpy.log(frequencies_hz), relative)
     first = below[0]
-    return math.exp(brentq(curve, math.log(frequencies_hz[first - 1]), math.log(frequencies_hz[first])))
+    around = slice(max(0, min(first - 2, frequencies_hz.size - 4)), None)
+    around = range(around.start, around.start + 4)
+    logs = numpy.log(frequencies_hz[list(around)])
+    curve = numpy.polyfit(logs, relative[list(around)], 3)
+    low, high = math.log(frequencies_hz[first - 1]), math.log(frequencies_hz[first])
+    for _ in range(60):
+        middle = (low + high) / 2
+        if numpy.polyval(curve, middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
 
 
 def responses(data):

@@ -67,7 +67,7 @@ xdut inp inn outp outn vdd_dut 0 ph1 ph2 ph3 ph4 ph5 pis1 pis2 pis3 pih1 pih2 pi
 
 .control
 save v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)
-tran 0.1n 24.5u 1.5u 1n
+tran 0.1n 24.5u 1u 1n
 set wr_singlescale
 set wr_vecnames
 wrdata shaper_long.txt v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)

@@ -128,7 +128,7 @@ def shaper_values(gm_params, fs_hz=FS_HZ):
         "tones": tones,
         "lead_us": f"{LONG_LEAD_US:g}",
         "record_us": f"{LONG_RECORD_US:g}",
-        "record_from_us": f"{START_US:g}",
+        "record_from_us": f"{START_US - 0.5:g}",
         "stop_us": f"{START_US + LONG_LEAD_US + LONG_RECORD_US:g}",
         "cost": False,
         "record": "shaper_long.txt",
