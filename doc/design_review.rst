@@ -101,10 +101,14 @@ Findings of the review
        the last pis sub-phase at ss and mid-rail with the final capacitors,
        and are drawn as fingers. The driver current at ff is budgeted again
        from the resulting gate load.
-     - Not built yet. The block's settling bench at ss, which reports the
-       residual of every sub-phase, and the current row at ff will carry it.
-       The switch characterisation bench (on-resistance at three corners)
-       covers the switch alone and not the settling of the block. The row is
+     - In part. The settling bench of the shaper schematic
+       (benches/shaper_settle.sp, ``make shaper-parts``) reads the residual
+       of every window of the schedule at ss with the final capacitors and
+       the block's own drivers. Every window that begins as a switch closes
+       settles for 7.4 time constants or more, the last pis sub-phase for
+       8.4 (shaper page, section Settling at ss). The 1 ns gaps after an
+       incremental capacitor opens read 6.4 to 6.9. The bench runs outside
+       CI, and the current row at ff waits for the tf bench. The row is
        listed in signoff/pending.
    * - R5
      - One shaper sign-off is about 70 runs (3 corners, 40 mismatch samples,
@@ -200,8 +204,11 @@ Findings of the review
      - The smaller capacitors of R1 shrink the switches. The drivers are
        budgeted from the gate load that R4 sets, and drivers, gm-cell,
        reference and CMFB together stay under 500 uA at ff.
-     - Not built yet. The current row at ff and the driver current printed
-       by the tf bench will carry it. The row is listed in signoff/pending.
+     - In part. One driver a phase signal makes the gate signals of both
+       halves, and the block draws 209, 187 and 235 uA at tt, ss and ff,
+       drivers included, in the cost bench of the schematic (shaper page,
+       section Simulation budget). The current row of the tf bench is not
+       built yet. The row is listed in signoff/pending.
    * - R12
      - Whether the CMFB fault fails the THD row or crashes ngspice depends on
        the device that the patch removes, and a crash is not a catch.
@@ -272,8 +279,12 @@ page of the reference manual.
      - The port table and the datasheet of the shaper must state the largest
        static and sampled load capacitance, and every shaper bench must
        connect that load. A buffer is added if a row then fails.
-     - Not built yet. The shaper benches of the block's sign-off will carry
-       it. The case is listed in signoff/pending.
+     - In part. The shaper page's port table states a static 100 fF and
+       a sampled 100 fF on each output, and the long run at tt applies
+       them: 10.42 dB loaded against 11.23 dB bare, a shift of 0.81 dB
+       against 20 log(1 + CL/Cs) = 0.70 dB (shaper datasheet). The
+       benches of the block's sign-off, which must apply the load too,
+       are not built yet. The case is listed in signoff/pending.
    * - S2
      - At 12 dB of gain and 200 mVpp differential input each output half
        swings +-0.2 V. The gm-cell drives CH1 for the whole period, but Cs
@@ -354,8 +365,11 @@ Before the shaper is built at transistor level, the benches, the bias start and 
        dropped.
      - In part. The gm-cell's benches are timed in the gm-cell datasheet,
        and its noise comes from .noise of its continuous parts in a command
-       bench. The shaper's timing table waits for the shaper's benches. The
-       case is listed in signoff/pending.
+       bench. The shaper page's timing table holds measured seconds of the
+       schematic (36.6 to 46.8 s per simulated us) and an extracted
+       estimate, and a whole sign-off would take about 263 core-minutes on
+       the schematic and 712 after extraction against 200, so the case is
+       not met. It is listed in signoff/pending.
    * - T2
      - At code 5 bits 1 and 3 of every CH are open, and each open bottom
        plate floats on an nMOS to vss. The plate follows its top plate below
@@ -366,10 +380,13 @@ Before the shaper is built at transistor level, the benches, the bias start and 
      - No open plate floats: a second switch joins an open bit's bottom
        plate to its top plate, or the bits are switched at the top plate. tf
        and thd run at a code with open bits.
-     - Not built yet. The gm-cell's load has CH1 as a fixed 5-unit
-       capacitor, so it does not bear on this case. The one-bit bench and tf
-       and thd at the nominal code come with the shaper. The case is listed
-       in signoff/pending.
+     - In part. A code bit of the shaper schematic (code_bit) joins its
+       bottom plate to the bus through a pMOS while it is open. The open-bit
+       bench (benches/shaper_openbit.sp, ``make shaper-parts``) swings the bus
+       by the CH1 peak with every bit open: the bottom plates stay 243 mV
+       (ss) and 362 mV (ff) or more above vss, and an open bit holds 8.6 mV
+       at most. tf and thd at a code with open bits wait for those benches.
+       The case is listed in signoff/pending.
    * - T3
      - The input coupling's tail over a short record corrupts a pulse
        reading: at a 5 kHz corner a 40-period record reads 0.7 dB low at
@@ -416,13 +433,15 @@ Before the shaper is built at transistor level, the benches, the bias start and 
      - The gm patch halves the signal inverters only. Cs has one sizing
        source, from which the drawn parts follow, and its patch doubles the
        drawn parts. The manual gives each fault's expected figure.
-     - In part. The gm_halved fault of signoff/gmcell.toml halves the width
-       of the signal inverters and leaves the unit finger of the reference
-       and the bias lines, and it fails the gm row, read with the outputs
-       held (its expected and measured figures are in the gm-cell
-       datasheet). The
-       cs_doubled fault waits for the shaper's tf bench. The case is listed
-       in signoff/pending.
+     - In part. The arrays of the shaper take their unit counts from
+       sizing/shaper.toml alone, and tests/test_caparray.py shows that a
+       patch of cs_parts there changes the drawn caparray_cs. The gm_halved
+       fault of signoff/gmcell.toml halves the width of the signal inverters
+       and leaves the unit finger of the reference and the bias lines, and
+       it fails the gm row, read with the outputs held (its expected and
+       measured figures are in the gm-cell datasheet). The cs_doubled fault
+       waits for the shaper's tf bench. The case is listed in
+       signoff/pending.
 
 Review of the gm-cell as built
 ------------------------------
@@ -557,9 +576,11 @@ The gm-cell's sign-off took 53 minutes of a 2-core CI run, so the plan was chang
      - high
      - The budget bounds (61 S + 284.5 us) times the cost per simulated
        microsecond at 12,000 core-seconds, and transistors are counted.
-     - In part. The gm-cell's transistor, finger and rppd counts and its
-       cost per simulated microsecond are in the gm-cell datasheet. The
-       shaper's table waits for its schematic.
+     - In part. The gm-cell's counts are in the gm-cell datasheet, and the
+       shaper page counts the block (204 transistors, 453 fingers) and
+       gives its measured cost and the budget table. The block is over the
+       budget and no cut within the present circuit closes the gap
+       (brief:case:sim_budget).
    * - U4
      - The gm-cell's two faults were read only by its 15 us real-load
        bench, which cost 9 runs of that bench, and the plan's CI ran no
@@ -615,7 +636,15 @@ The ratio study changed the plan's ratios and its bandwidth code (Ratio study pa
        at ss with the present ratios, and the ratio study is run again
        with the side capacitance of the chosen switch (SWITCHES and
        REFERENCE_SWITCH in samsha.ratios).
-     - Open. The switch sizing of the shaper schematic is not done.
+     - Answered. ph1 is tg_n36p72 and the incremental switches of CH1
+       tg_n24p48, and the last pis sub-phase settles for 8.4 time
+       constants at ss in the settling bench of the shaper schematic
+       (shaper page, section Settling at ss). The review's 8 um / 16 um
+       reference switch has one pMOS finger of 16 um, where the kit's pMOS
+       conducts less per um (transmission gate datasheet, section Finger
+       width). The ratio study was not run again with the side
+       capacitance of the chosen switches, and the long run at tt reads
+       the difference that they make.
    * - V2
      - In the review's transient deck of one half (100 kHz at 50 mV
        peak a side, ideal gm), the odd harmonics of the switches alone
@@ -656,7 +685,13 @@ The ratio study changed the plan's ratios and its bandwidth code (Ratio study pa
        The array generator gets a top port for every group, and a
        generator patch that moves one incremental group off centre must
        fail the rule.
-     - Open. No array of the shaper is drawn yet.
+     - Answered. caparray_cih has a top port for every group, the own
+       layout rule groups a top-switched array by its top-plate nets, and
+       the cih_group_off_centre fault of signoff/primitives.toml moves one
+       incremental group off centre and fails the rule (capacitor array
+       datasheet). The parts of Cs are switched at their bottom plates in
+       the schematic, so caparray_cs is told apart by its bottom plates as
+       before.
    * - V5
      - The study takes any point whose kT/C alone is under the noise row's
        20 nV/rtHz. At 19.1 nV/rtHz this leaves 5.9 nV/rtHz for the
@@ -681,4 +716,10 @@ The ratio study changed the plan's ratios and its bandwidth code (Ratio study pa
        rest must come from the switches and drivers. The shaper page
        keeps the count and the corrected run table once the schematic
        exists.
-     - Open. The shaper's budget table waits for its schematic.
+     - In part. The shaper page keeps the corrected run table and the
+       count of the schematic: 204 transistors and 453 fingers, 36.6 to
+       46.8 s per simulated us on the schematic and an estimated 104 to
+       116 s after extraction. A sign-off would take about 263
+       core-minutes on the schematic and 712 after extraction, and no
+       cut within the present circuit closes the gap (shaper page,
+       section Simulation budget). Listed as brief:case:sim_budget.

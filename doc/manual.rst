@@ -300,10 +300,15 @@ Phase schedule and charge model
 
 ``samsha.schedule`` holds the phase schedule of the shaper as one table of high intervals per signal, renders it as ngspice PULSE or PWL sources and checks the 0.5 ns gaps between signals that must not overlap. ``samsha.model`` holds the reference paper's z-domain transfer functions and ``ChargeModel``, an exact charge-conservation model of any capacitor and switch network under a schedule. Both are compared with ideal-switch testbenches on the Proof study page. ``samsha.ratios`` runs that model over the shaper's capacitor ratios with the capacitance that the switches add to every node, and chooses the ratios and the bandwidth code (Ratio study page).
 
+Shaper schematic
+----------------
+
+``samsha.shaper`` writes cells/shaper.spice from sizing/shaper.toml (capacitor ratios and code), sizing/shaper_cell.toml (switches, drivers) and sizing/gmcell.toml, with the subcircuit of every primitive that it instantiates, so the file holds the whole block. It also writes cells/shaper_network.spice, one half behind the block's drivers without the gm-cell, which the settling, open-bit and history benches instantiate and the layout does not draw. ``samsha.shaper.inventory`` counts the transistors and fingers of the flattened block by kind. ``samsha.settling`` reads the residual of every window of the schedule from the node voltages of one half, and ``samsha.longrun`` writes the long run's response table and plot from the folder of ``make shaper-long``. The shaper page gives the circuit and its figures.
+
 Sign-off
 --------
 
-Two configurations are signed off by ``make check``. signoff/primitives.toml covers every drawn primitive, at the corners of the locked primitives limits, with the switch and capacitor-array benches and three faults of the own layout rule (no_guardring, no_dummies and msb_off_centre). signoff/shaper.toml covers the shaper against the specification's rows, at the corners of the locked shaper limits. Both include their locked limits files, which are exact copies and never edited.
+Three configurations are signed off by ``make check``. signoff/primitives.toml covers every drawn primitive, at the corners of the locked primitives limits, with the switch and capacitor-array benches and four faults of the own layout rule (no_guardring, no_dummies, msb_off_centre and cih_group_off_centre). signoff/gmcell.toml covers the gm-cell's schematic with one short real-load run and one held-output run a corner and its two faults. signoff/shaper.toml covers the shaper against the specification's rows, at the corners of the locked shaper limits. Each includes its locked limits file, which are exact copies and never edited. signoff/gmcell_char.toml and signoff/shaper_char.toml hold the characterisation that CI leaves out, run by the make targets that the README names.
 
 signoff/pending lists every row that is not met and every cell, study, fault and review finding that is not built yet, each with its reason. A row under which nothing fails is removed once its part is built.
 
