@@ -723,3 +723,85 @@ The ratio study changed the plan's ratios and its bandwidth code (Ratio study pa
        core-minutes on the schematic and 712 after extraction, and no
        cut within the present circuit closes the gap (shaper page,
        section Simulation budget). Listed as brief:case:sim_budget.
+
+Review of the shaper schematic
+------------------------------
+
+The decisions taken while drawing the shaper schematic (Cs parts and code bits switched at their bottom plates, the start preset through the drivers of ph2 to ph5, the switch and driver sizes, and the measured count, cost and long run) were reviewed against the requirements and the plan alone. The review worked each case with its own ideal-switch charge model of the schedule at the chosen ratios and short ngspice decks on the kit's models, which are not kept. Its model read 430 kHz and 10.63 dB at code 4 with the output load and 20 fF on every history node, against the schematic's 416 kHz and 10.42 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A sign-off of 376 to 398.5 us of simulated time at S = 1.5 us
+       costs 229 to 293 core-minutes on the schematic at 36.6 to 46.8 s
+       per simulated us, and the extraction writes the 204 transistors as
+       453 devices, at least 92 s per simulated us and 577 core-minutes,
+       against 200. The block would need about 156 extracted devices, and
+       the signal switches alone hold 286 fingers.
+     - high
+     - Plan the device count again before layout: one finger a switch
+       device where the pMOS finger limit and the settling allow,
+       narrower switches where the settling has margin, a shorter start.
+     - Open. The shaper page's budget table gives 263 core-minutes on the
+       schematic and an estimated 712 after extraction, and names the
+       cuts that were not made (brief:case:sim_budget).
+   * - W2
+     - The code sits under Cs and the reference does not follow it, so the
+       gain falls as the bandwidth rises: codes 0, 4, 5, 6 and 7 give
+       311, 430, 458, 485 and 510 kHz at 13.85, 10.63, 9.99, 9.38 and
+       8.82 dB in the review's model. One unit of wiring on every history
+       node lowers the bandwidth by 5 %, which would put the schematic's
+       416 kHz near 396 kHz, and re-centring by a step costs about 0.6 dB,
+       eating the plan's 1 dB of gain margin at ss. Code 7 misses 9 dB.
+     - medium
+     - Put the code on the history capacitors, where the DC gain does not
+       depend on it, or code the reference's switched MIM with the same
+       bits so that gm follows Cs.
+     - Open. The codes bench, which is to print the gain at each code,
+       and tf at ss after extraction at the re-centred code are not built
+       yet. Listed in signoff/pending.
+   * - W3
+     - The cs_doubled fault may miss the bandwidth row if only the
+       switched parts double: parts of 8, 4 and 4 with the code at 4
+       units give 607 kHz, about 587 kHz after the schematic's offset,
+       inside the row.
+     - medium
+     - Derive the code bits from the Cs unit of the sizing, so that the
+       patch doubles every drawn unit.
+     - Answered. The code bits of caparray_cs are cs_parts[3] over the
+       nominal code times 1, 2 and 4 units, so doubling cs_parts doubles
+       every unit of the array (capacitor array datasheet, and
+       tests/test_caparray.py for a patch of cs_parts). The review's own
+       24-unit case reads 692 kHz. The fault itself waits for the tf
+       bench.
+   * - W4
+     - With a start of 1.5 us the gate bypass might release the gates
+       before the bias lines settle at ss, which U1 forbids, and every ss
+       bench would then fail the 0.5 mV drift check of U5.
+     - medium
+     - Release the gates only after the lines settle at ss, or lengthen
+       the start and count it in the budget.
+     - Answered for the gate lines. In the cost bench of the shaper
+       schematic vbn and vbp move 0.16, 0.22 and 0.09 mV at tt, ss and ff
+       from the fall of start to 3 us, under 0.5 mV. vcmfb moves 2.6, 8.9
+       and 16.6 mV, the common-mode loop of G5, which stays listed.
+   * - W5
+     - A Cs part opened in the staircase floats on its bottom plate, which
+       the bus pulls up to about 185 mV below its level at full scale. Its
+       4 um nMOS then conducts in reverse, 13 nA at ss 85 C and 6.7 nA at
+       ff -40 C, which the review's model puts at -87 and -93 dBc, but
+       373 nA at ff and 85 C, -59 dBc, over the switches' -64 dBc share.
+     - low
+     - Keep the floating plates while the locked corners hold no hot ff,
+       otherwise switch the parts at their top plates or join their open
+       plates.
+     - Answered by the locked corners, which hold ff at -40 C only. The
+       thd bench, which is not built yet, is to print the lowest bottom
+       plate of the parts.

@@ -1,7 +1,177 @@
 Shaper
 ======
 
-The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its capacitor ratios are fixed and its gm-cell is built at schematic level, but the block's schematic, layout and benches are not built yet, so every row of the specification stands in signoff/pending. This page holds the ratios and the rules that the design must follow once it is built, from the cases S1 to S3 of the design review.
+The shaper is the fourth-order (N = 5) charge-sharing IIR low-pass filter of A Charge-Sharing IIR Filter With Linear Interpolation and High Stopband Rejection, clocked at fs = 10 MHz and fed by a pseudo-differential ac-coupled inverter gm-cell. Its schematic, cells/shaper.spice, is written by ``python -m samsha.netlist --sizing shaper_cell`` from three sizing files: the capacitor ratios and the bandwidth code of sizing/shaper.toml, the switches and drivers of sizing/shaper_cell.toml, and the gm-cell of sizing/gmcell.toml. It instantiates the cells that the layout will draw, and the layout is not drawn yet. The block's sign-off benches are not built yet either, so every row of the specification stands in signoff/pending.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - kind
+     - description
+   * - inp, inn
+     - analog input
+     - ac-coupled, 200 mVpp differential full scale
+   * - outp, outn
+     - analog output
+     - top plates of CH4, read once a period after ph5 falls; rated for a static 100 fF and a sampled 100 fF on each output
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+   * - ph1 to ph5
+     - phase input
+     - main phases
+   * - pis1 to pis3
+     - phase input
+     - Cs part enables, high where the part is joined to the bus
+   * - pih1 to pih3
+     - phase input
+     - incremental capacitor enables
+   * - code0 to code2
+     - static input
+     - bandwidth code, bits of 1, 2 and 4 units under the fourth part of Cs, nominal code 4 (code2 high)
+   * - start
+     - digital input
+     - high for the first 1.5 us after power-up
+
+The phase inputs take CMOS levels from ngspice sources rendered from ``samsha.schedule``. The block's drivers make the gate signals from them, so the drivers' current is part of the supply current.
+
+Schematic
+---------
+
+Each half holds one caparray_cs, one caparray_ch1, one caparray_ch4 and four caparray_cih, with the switches between them. caparray_cs carries the three switched parts of Cs (4, 2 and 2 units) and the three code bits (1, 2 and 4 units) on one common top plate, the bus. caparray_cih holds the three incremental capacitors of one history capacitor, 5 units each, each on its own top plate over a common bottom plate on vss. CH2 and CH3 have no drawn capacitor, as the ratio study chose. All arrays take their unit counts from sizing/shaper.toml, so a patch of the Cs parts there changes what is drawn (the capacitor array datasheet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - between
+     - cell
+     - reason
+   * - ph1
+     - bus and CH1
+     - tg_n36p72 (6 fingers)
+     - the slowest window of the settling bench at ss, pih1 on CH1 with pis2 opening inside it, reads 7.4 time constants; tg_n30p60 read 6.9
+   * - ph2 to ph4
+     - bus and CH2 to CH4
+     - tg_n20p40 (4 fingers)
+     - 8.4 time constants or more in every window of phases 2 to 4 at ss
+   * - ph5
+     - bus and vcm
+     - tg_n20p40
+     - the reset window is 19 ns long
+   * - pih1 to pih3 of CH1
+     - CH1 and each CIH
+     - tg_n24p48 (4 fingers)
+     - the incremental capacitors of CH1 share with CH1 and the bus through two gates in phase 1
+   * - pih1 to pih3 of CH2 to CH4
+     - each CH and its CIH
+     - tg_n20p40
+     - the window of pih1 on CH2 in phase 2 carries the largest spread (150 mV) and reads 8.4 time constants
+   * - pis1 to pis3
+     - bottom plate of each part and vss
+     - one nMOS of 4 um
+     - the gate has the whole supply, so 4 um settles the part in a fraction of the window, and a smaller device injects less charge when the part opens
+   * - code bits
+     - bottom plate and vss, bottom plate and bus
+     - nMOS of 8 um, pMOS of 1 um (code_bit)
+     - the nMOS carries the bit's sharing current while the bit is on; the pMOS only holds an open bit on the bus
+
+Every pMOS finger is 12 um wide or less, because the kit's pMOS conducts less per um beyond that at mid-rail (the transmission gate datasheet, section Finger width). A 2-finger 32 um / 64 um gate therefore settled more slowly in the settling bench than a 16 um / 32 um one. The layout generator draws a gate with an even finger count of 2 or more, so no switch of the shaper has a single finger.
+
+The parts of Cs are switched at their bottom plates, where the nMOS gate has the whole supply, and the bus stays one node. A part that is opened in the staircase keeps its charge because its bottom plate floats. The plate then follows the bus for 12 ns at most, by the bus's movement in that time. The history and incremental capacitors are switched at their top plates by transmission gates, because a bottom plate that floated for a whole phase would follow its top plate below vss (T2 of the design review).
+
+Open code bits
+~~~~~~~~~~~~~~
+
+A code bit (the code_bit cell) ties its bottom plate to vss through an nMOS while its code input is high. While it is low, a pMOS joins the bottom plate to the bus, so the open bit carries no charge and its bottom plate follows the bus instead of floating. The open-bit bench (benches/shaper_openbit.sp) holds every bit open with CH1 joined to the bus and swings the bus by 0.25 V at 100 kHz, the CH1 peak at full scale, with a 0.1 V jump every 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - ff
+   * - lowest bottom plate
+     - 243 mV
+     - 362 mV
+   * - highest bottom plate
+     - 840 mV
+     - 960 mV
+   * - largest voltage across an open bit
+     - 8.6 mV
+     - 8.0 mV
+   * - charge that it stands for (bit units times 100 fF times that voltage)
+     - 1.15 fC
+     - 0.89 fC
+
+The bottom plates stay 243 mV or more above vss, so no junction or channel of the off nMOS conducts in reverse. The few millivolts across an open bit come from the jumps, which the 1 um pMOS follows within a few nanoseconds. The figures are from ``make shaper-parts`` on commit a59a4c7.
+
+Start and preset
+~~~~~~~~~~~~~~~~
+
+While start is high the drivers of ph2 to ph5 hold their gates on, so the bus, CH2 to CH4 and the reset switch join vcm for the whole of start. ph1 keeps its clock, so CH1 shares with the preset bus once a period and the gm-cell's outputs are not held. The incremental capacitors keep their clocks and so are preset with their history capacitors. The gm-cell keeps its own ph2 and ph4, made by two inverters from the phase inputs, because its reference would short its switched resistor if both were held on. Every bench raises start at time zero from a cold start and never uses .ic.
+
+Drivers
+~~~~~~~
+
+One driver a phase signal makes the gate signals of both halves. The driver of ph1, pih1 to pih3 and pis1 to pis3 is two inverters in series, the first making enb and the second en. The drivers of ph2 to ph5 replace the first inverter by a NOR gate of the phase and start. Each stage has an eighth of the nMOS width that its signal switches in both halves as its nMOS, and a pMOS twice as wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - signals
+     - first stage (nMOS / pMOS)
+     - second stage (nMOS / pMOS)
+   * - driver_history
+     - ph1
+     - 9 um / 18 um
+     - 9 um / 18 um
+   * - driver_preset
+     - ph2 to ph5
+     - NOR, 5 um / 20 um
+     - 5 um / 10 um
+   * - driver_incremental
+     - pih1 to pih3
+     - 21 um / 42 um
+     - 21 um / 42 um
+   * - driver_part
+     - pis1 to pis3
+     - 1 um / 2 um
+     - 1 um / 2 um
+
+Transistor count
+~~~~~~~~~~~~~~~~
+
+``samsha.shaper.inventory`` counts the flattened schematic. The extraction writes every finger as its own device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - transistors
+     - fingers
+   * - signal switches (34 gates and 6 part switches)
+     - 74
+     - 286
+   * - code switches
+     - 12
+     - 12
+   * - drivers (11 drivers, the start inverter and the gm-cell's two clock inverters)
+     - 58
+     - 58
+   * - gm-cell
+     - 60
+     - 97
+   * - block
+     - 204
+     - 453
+
+The block also holds 4 rppd bodies in the gm-cell and 120 nodes between devices.
 
 Capacitor ratios
 ----------------
@@ -35,19 +205,174 @@ The ratios come from the exact charge model of the phase schedule with the capac
 
 At the nominal code, with the switch capacitance of a single-finger 8 um / 16 um transmission gate on every node, the model gives 456.4 kHz against the gain at 50 kHz, 42.3 dB at 3 MHz, 57.4 dB at 4.9 MHz, 40.5 dB of alias rejection at fs + 100 kHz and 19.1 nV/rtHz of input-referred kT/C at 200 kHz. The switch capacitance on the bus and the parts acts as part of Cs and lowers the gain by 1.45 dB. The code re-centres the bandwidth after extraction in both directions, from 349.6 kHz to 527.9 kHz, and moves the gain by +1.41 dB to -3.12 dB with it. The transistor-level tf bench, which is not built yet, will read the bandwidth against the gain at 50 kHz, because the ac-coupled input has no gain at DC.
 
-CH2 and CH3 hold no drawn capacitor, so the charge that their switches inject lands on about 75 fF. The shaper schematic must be checked for the step on those nodes at every edge and its change over the output swing, at ss and ff (Ratio study, section Least history capacitance).
+Settling at ss
+--------------
 
-Output load
------------
+The settling bench (benches/shaper_settle.sp) runs one half behind the block's own drivers (the shaper_network cell, which the layout does not draw) at ss, 1.08 V and 85 C, for 0.6 us with a largest step of 20 ps and a relative tolerance of 1e-5. A current into CH1 only while CH1 is joined to nothing, in the first sub-phase of phases 2 to 5, gives every node its own level without flowing through a closed switch during any window. ``samsha.settling`` splits every period into windows: a window starts at an edge and ends where the group of nodes that it joins splits. Its residual is the largest difference between two nodes of the group just before the split, over the largest difference in the first 0.5 ns after the edge, and windows whose difference stays under 5 mV are not read. A part's bottom plate counts against vss, and the reset switch against vcm. The count of time constants is the log of the residual, and the plan asks for 7 in every window.
 
-outp and outn are the bare top plates of CH4. A next stage that samples an output onto CL and resets it every period takes away part of the output charge, so the low-frequency gain drops by 20 log(1 + CL/Cs), and a static load adds to CH4 and lowers the bandwidth. The port table and the datasheet of the shaper must therefore state the largest static and the largest sampled load capacitance on each output, and every shaper bench must connect that load. Where a row then fails, an output buffer is added.
+.. list-table::
+   :header-rows: 1
 
-gm-cell load
-------------
+   * - window
+     - nodes
+     - time constants at ss
+     - largest difference
+   * - pih1 on CH1 in phase 1, 5.5 to 9.5 ns, with pis2 opening at 8 ns
+     - bus, CH1, CIH1 of CH1
+     - 7.43
+     - 42.3 mV
+   * - pih1 on CH2 in phase 2, 25.5 to 29.5 ns
+     - bus, CH2, CIH1 of CH2
+     - 8.36
+     - 150 mV
+   * - the last pis sub-phase, 16 to 19.5 ns, every part rejoining
+     - bus, CH1, CIH3 of CH1
+     - 8.37
+     - 9.6 mV
+   * - pih2 on CH2 in phase 2, 30.5 to 34.5 ns
+     - bus, CH2, CIH2 of CH2
+     - 9.30
+     - 122 mV
+   * - the gap after pih2 opens in phase 1, 14.5 to 15.5 ns
+     - bus, CH1
+     - 6.38
+     - 13.4 mV
 
-The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings more than the output. Its peak within the period is 1.68 times gm/(Cs fs) at the former ratios with ideal switches, and 1.38 times at the ratios above with the reference switch. The gm-cell is therefore sized and measured on the real CH1 of one half, and its headroom and distortion are read at the peak CH1 voltage. Its benches still carry the former ratios (CH of 5 units, three CIH of 3 units and Cs of 12 units on tg_n4p8 switches), and move to the ratios above with the shaper schematic. The gm-cell datasheet gives its figures. Read at the end of ph1 through the tg_n4p8 switches, CH1 holds its harmonics at -55 dBc at tt and -69 dBc at ff but reaches -31 dBc at ss, while the gm-cell's own output charge stays under -55 dBc there. The switches of the first sizing do not settle in the staircase sub-phases at ss (R4 of the design review), and the switch sizing of the shaper must remove this before thd can be met.
+Every window that begins as a switch closes settles for 7.4 time constants or more. The windows that begin as a switch opens are the 1 ns gaps between the incremental sub-phases, where the charge that the opening gate injects settles for 6.4 to 6.9 time constants before the next sub-phase joins the group again. At ff the slowest window reads 10.6 time constants and the last pis sub-phase 12.1. doc/shaper/settle_ss.csv lists every window at ss, as the bench's post script wrote it. The figures are from ``make shaper-parts`` on commit a59a4c7.
+
+History nodes without a drawn capacitor
+----------------------------------------
+
+CH2 and CH3 hold only the capacitance of their five gates between sub-phases, so each edge of those gates moves them by the charge that it injects. The history bench (benches/shaper_history_low.sp, _mid.sp and _high.sp) holds CH1 and vcm at vdd/2 - 0.2 V, vdd/2 and vdd/2 + 0.2 V with every clock running and no signal, and reads the largest step at any edge of the last period and the mean offset from the level over that period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level from vdd/2
+     - CH2 step, ss / ff
+     - CH2 offset, ss / ff
+     - CH3 step, ss / ff
+     - CH3 offset, ss / ff
+   * - -0.2 V
+     - 35 / 74 mV
+     - 7.1 / -15.8 mV
+     - 128 / 68 mV
+     - 101 / 48.0 mV
+   * - 0 V
+     - 69 / 48 mV
+     - 30.5 / 6.5 mV
+     - 135 / 77 mV
+     - 95.3 / 40.8 mV
+   * - +0.2 V
+     - 104 / 149 mV
+     - 35.9 / 38.4 mV
+     - 106 / 149 mV
+     - 64.0 / 35.3 mV
+
+The steps reach 150 mV and the offsets 101 mV, so the node without a drawn capacitor is not harmless. The offsets are the same in both halves and so are common mode, but they move with the level by up to 0.16 V/V (CH2 at ff and CH3 at ss from 0 V to +0.2 V), which a differential signal sees as a gain error and, through the curvature, as distortion. The thd bench of the block, which is not built yet, will show whether this is within the distortion budget. A drawn CH2 and CH3 or smaller gates on those nodes are the remedies, and both move the ratios (signoff/pending, brief:case:low_history). The figures are from ``make shaper-parts`` on commit a59a4c7.
+
+Long reference run
+------------------
+
+The long multi-tone run at tt (benches/shaper_long.sp, ``make shaper-long``) is the reference against which the short tf bench will be proven. The shaper datasheet describes its stimulus and reading and gives its figures against the exact charge model at the ratios of sizing/shaper.toml. With the output load the schematic reads 10.42 dB at 50 kHz, 416.1 kHz, 44.12 dB at 3 MHz and 208.6 uA, and without it 11.23 dB, 420.5 kHz and 44.56 dB. The model gives 456.4 kHz and 42.30 dB, so the schematic's bandwidth is 8.8 % under the model's, which the bandwidth code must re-centre after extraction. The figures are from ``make shaper-long`` on commit c90269d.
 
 Simulation budget
 -----------------
 
-Every pulse-response run needs a reference run without the pulse, and under mismatch each sample needs its own. The run count of the shaper sign-off must include these reference runs, and before the block is laid out the whole sign-off must fit 70 core-minutes on a netlist with estimated parasitics, so that CI ends within 60 minutes on 2 cores.
+Every run of the block pays its start and then costs its simulated time, and the cost per simulated microsecond grows with the devices that the extraction writes. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit c90269d (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones). The machine has 8 cores, and three ngspice runs of the long run were running on other cores at the time, so the machine was not quiet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - wall time of 3 us, one thread
+     - 114 s
+     - 110 s
+     - 140 s
+   * - cost per simulated us, schematic
+     - 38.1 s
+     - 36.6 s
+     - 46.8 s
+   * - estimated cost per simulated us after extraction
+     - 106 s
+     - 104 s
+     - 116 s
+   * - start S
+     - 1.5 us
+     - 1.5 us
+     - 1.5 us
+   * - supply current over the last microsecond
+     - 209 uA
+     - 187 uA
+     - 235 uA
+   * - vbn and vbp movement after start / vcmfb movement
+     - 0.16 / 2.6 mV
+     - 0.22 / 8.9 mV
+     - 0.09 / 16.6 mV
+
+The start is the gm-cell's 1.5 us, after which its gate lines move 0.22 mV at most, under the 0.5 mV bound, while its common-mode line still settles (G5 of the design review). The extracted estimate adds 0.2 s per simulated microsecond for each of the 249 devices that the extraction adds to the 204 transistors of the schematic (453 fingers), and then 20 % for the wiring, as the switch probe of the kit notes measured.
+
+A whole sign-off of the block runs the benches below. The plan's count was 61 S + 284.5 us, and the review of the ratios (V6) recounted it as 64 S + 302.5 us, which is used here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs at tt / ss / ff
+     - simulated time a run
+     - simulated time at tt / ss / ff
+   * - tf
+     - 43 / 3 / 3 (a corner each, 40 mismatch samples, cs_doubled and gm_halved)
+     - S + 2.5 us
+     - 172 / 12 / 12 us
+   * - thd
+     - 2 / 2 / 2 (clean and cmfb_deleted)
+     - S + 12 us
+     - 27 / 27 / 27 us
+   * - alias
+     - 1 / 1 / 1
+     - S + 24 us
+     - 25.5 / 25.5 / 25.5 us
+   * - codes
+     - 2 / 2 / 2
+     - S + 6 us
+     - 15 / 15 / 15 us
+   * - noise
+     - 1 / 1 / 1
+     - .noise and a kT/C deck without transistor models
+     - not counted
+   * - sign-off at S = 1.5 us
+     - 64 runs
+     -
+     - 239.5 / 79.5 / 79.5 us, 398.5 us in all
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - core-seconds
+     - core-minutes
+     - against the 200 core-minute limit
+     - against the 90 core-minute goal
+   * - schematic, measured cost
+     - 15,760
+     - 263
+     - 1.3 times over
+     - 2.9 times over
+   * - extraction, estimated cost
+     - 42,720
+     - 712
+     - 3.6 times over
+     - 7.9 times over
+
+The block does not fit the budget, even on its schematic. Within 200 core-minutes at 398.5 us the extracted block may cost 30 s per simulated microsecond, about 125 extracted devices with their wiring, while the signal switches alone extract as 286 fingers. No cut within the present circuit closes that gap, so none was made:
+
+- Switches of one finger. The layout generator draws a gate with an even finger count, and a pMOS finger wider than 12 um conducts less (transmission gate datasheet, section Finger width). Gates of 2 fingers everywhere (12 um / 24 um) would remove about 140 devices (about 35 s per simulated microsecond after extraction), but in the settling exploration that chose the sizes the windows of pih1 on CH2 then read 5.5 time constants at ss against the 7 of R4 (runs not kept).
+- Fewer switches. The 18 incremental gates of CH2 to CH4 in each half are 36 transistors and 144 fingers. Removing them changes the filter that the ratios and the specification's attenuation rest on.
+- A shorter start. S = 0.5 us saves 64 us of the 398.5 us, 16 %.
+
+Meeting the budget therefore needs a change to the plan's architecture or to its count of runs, which this page does not make. The miss is listed in signoff/pending (brief:case:sim_budget).
+
