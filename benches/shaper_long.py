@@ -13,8 +13,10 @@ from samsha.benchplan import (LONG_LEAD_US, LONG_RECORD_US, LONG_TONES, PERIOD_N
 GAIN_HZ = 50e3
 STOPBAND_HZ = 3e6
 
-# a cubic in time takes up the coupling's tail and the bias drift, which a plain DFT would spread over every bin
-DRIFT_ORDER = 3
+# a straight line takes up the coupling's tail (about 100 us against the 20 us record) and the bias drift, which a
+# plain DFT would spread over every bin; a higher order would also take up part of the 50 kHz tone, which
+# completes one cycle in the record, and made the step's convergence run read it 0.3 dB apart
+DRIFT_ORDER = 1
 
 
 def tone_fit(instants, values, frequencies_hz, order=DRIFT_ORDER):

@@ -1,4 +1,4 @@
-Shaper at tt: long multi-tone reference run, 20 us record after 3 us, largest step 1 ns
+Shaper at tt: long multi-tone reference run, 20 us record after 3 us, largest step 0.5 ns
 * written by python -m samsha.benches from benches/shaper/long.sp.j2 and samsha.schedule
 
 .param vdd=1.2
@@ -81,7 +81,7 @@ sreset_outn sample_outn cmref ph1 0 sampler
 
 .control
 save v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)
-tran 0.1n 24.5u 1u 1n
+tran 0.1n 24.5u 1u 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata shaper_long.txt v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)

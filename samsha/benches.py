@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from samsha import capacitance, schedule, sim, sizing
-from samsha.benchplan import (FS_HZ, GM_RECORD_US, LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_FINE_STEP_NS, LONG_LEAD_US,
+from samsha.benchplan import (FS_HZ, GM_RECORD_US, LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_FINE_STEP_NS, LONG_LEAD_US, LONG_STEP_NS,
                               LONG_RECORD_US, LONG_TONES, COST_STOP_US, HISTORY_LEVELS_V, HISTORY_STOP_US,
                               OPENBIT_JUMP_PERIOD_NS, OPENBIT_JUMP_V, OPENBIT_STOP_US, OPENBIT_SWING_V, OPENBIT_TONE_HZ,
                               SETTLE_DRIVE_HZ, SETTLE_DRIVE_UA, SETTLE_STEP_NS, SETTLE_STOP_US, LOAD_RECORD_START_US, LOAD_RECORD_US, LOAD_TONE_HZ,
@@ -147,9 +147,9 @@ def shaper_values(gm_params, fs_hz=FS_HZ):
 
 
 SHAPER_DECKS = {
-    "shaper_long.sp": ("shaper/long.sp.j2", {"loaded": True, "step_ns": f"{STEP_NS:g}"}),
+    "shaper_long.sp": ("shaper/long.sp.j2", {"loaded": True, "step_ns": f"{LONG_STEP_NS:g}"}),
     "shaper_long_fine.sp": ("shaper/long.sp.j2", {"loaded": True, "step_ns": f"{LONG_FINE_STEP_NS:g}"}),
-    "shaper_long_bare.sp": ("shaper/long.sp.j2", {"loaded": False, "step_ns": f"{STEP_NS:g}"}),
+    "shaper_long_bare.sp": ("shaper/long.sp.j2", {"loaded": False, "step_ns": f"{LONG_STEP_NS:g}"}),
     "shaper_settle.sp": ("shaper/settle.sp.j2", {"stop_us": f"{SETTLE_STOP_US:g}", "step_ns": f"{SETTLE_STEP_NS:g}"}),
     "shaper_openbit.sp": ("shaper/openbit.sp.j2", {"stop_us": f"{OPENBIT_STOP_US:g}", "step_ns": f"{STEP_NS:g}"}),
     "shaper_cost.sp": ("shaper/long.sp.j2", {"loaded": True, "cost": True, "step_ns": f"{STEP_NS:g}",

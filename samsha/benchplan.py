@@ -54,7 +54,10 @@ LONG_TONES = ((50e3, 6.0), (100e3, 6.0), (200e3, 6.0), (300e3, 6.0), (350e3, 6.0
               (2e6, 6.0), (3e6, 40.0))
 LONG_LEAD_US = 3.0
 LONG_RECORD_US = 20.0
-LONG_FINE_STEP_NS = STEP_NS / 10
+# a 1 ns step read the attenuation at 3 MHz 0.064 dB apart from a 0.1 ns one, over the 0.05 dB that the
+# convergence run allows, so the long run takes half of it
+LONG_STEP_NS = STEP_NS / 2
+LONG_FINE_STEP_NS = LONG_STEP_NS / 10
 
 # settling bench: a drive current into CH1 while it stands alone, read from the third period on
 SETTLE_DRIVE_UA = 6.0

@@ -45,12 +45,13 @@ def long_record(corner_hz=450e3, gain=3.0, drift=0.0, stop_us=START_US + LONG_LE
 
 
 def test_tone_fit_of_known_tones_with_a_tail():
-    instants = numpy.arange(400) * 1e-7 + SHAPER_READ_NS * 1e-9
-    tail = 0.05 * numpy.exp(-instants / 60e-6)
+    # one period of 50 kHz over the 20 us record, on the coupling's tail of about 100 us
+    instants = numpy.arange(200) * 1e-7 + (START_US + LONG_LEAD_US) * 1e-6 + SHAPER_READ_NS * 1e-9
+    tail = 0.05 * numpy.exp(-instants / 100e-6)
     values = tail + 0.01 * numpy.cos(2 * math.pi * 50e3 * instants + 0.3) + 0.002 * numpy.sin(2 * math.pi * 3e6 * instants)
     found = LONG.tone_fit(instants, values, [50e3, 3e6])
-    assert abs(found[0]) == pytest.approx(0.01, rel=1e-3) and numpy.angle(found[0]) == pytest.approx(0.3, abs=1e-3)
-    assert abs(found[1]) == pytest.approx(0.002, rel=1e-2)
+    assert abs(found[0]) == pytest.approx(0.01, rel=2e-3) and numpy.angle(found[0]) == pytest.approx(0.3, abs=2e-2)
+    assert abs(found[1]) == pytest.approx(0.002, rel=1e-4)
 
 
 @pytest.mark.parametrize("corner_hz", [380e3, 456e3, 610e3])
