@@ -81,7 +81,7 @@ sreset_outn sample_outn cmref ph1 0 sampler
 
 .control
 save v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)
-tran 0.1n 24.5u 1u 0.05n
+tran 0.05n 24.5u 1u 0.05n
 set wr_singlescale
 set wr_vecnames
 wrdata shaper_long.txt v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)

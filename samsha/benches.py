@@ -131,6 +131,7 @@ def shaper_values(gm_params, fs_hz=FS_HZ):
         "record_from_us": f"{START_US - 0.5:g}",
         "stop_us": f"{START_US + LONG_LEAD_US + LONG_RECORD_US:g}",
         "cost": False,
+        "print_ns": "0.1",
         "record": "shaper_long.txt",
         "static_ff": f"{LOAD_STATIC_FF:g}",
         "sampled_ff": f"{LOAD_SAMPLED_FF:g}",
@@ -148,7 +149,8 @@ def shaper_values(gm_params, fs_hz=FS_HZ):
 
 SHAPER_DECKS = {
     "shaper_long.sp": ("shaper/long.sp.j2", {"loaded": True, "step_ns": f"{LONG_STEP_NS:g}"}),
-    "shaper_long_fine.sp": ("shaper/long.sp.j2", {"loaded": True, "step_ns": f"{LONG_FINE_STEP_NS:g}"}),
+    "shaper_long_fine.sp": ("shaper/long.sp.j2", {"loaded": True, "step_ns": f"{LONG_FINE_STEP_NS:g}",
+                                                  "print_ns": f"{LONG_FINE_STEP_NS:g}"}),
     "shaper_long_bare.sp": ("shaper/long.sp.j2", {"loaded": False, "step_ns": f"{LONG_STEP_NS:g}"}),
     "shaper_settle.sp": ("shaper/settle.sp.j2", {"stop_us": f"{SETTLE_STOP_US:g}", "step_ns": f"{SETTLE_STEP_NS:g}"}),
     "shaper_openbit.sp": ("shaper/openbit.sp.j2", {"stop_us": f"{OPENBIT_STOP_US:g}", "step_ns": f"{STEP_NS:g}"}),

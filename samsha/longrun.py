@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy
 
-from samsha import measure, ratios
-from samsha.benchplan import LONG_TONES
+from samsha import measure, model, ratios
+from samsha.benchplan import LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_TONES
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("long", "long_fine", "long_bare")
@@ -45,12 +45,37 @@ def tone_gains(figures):
     return gains
 
 
-def model_curve(frequencies_hz):
-    """Response of the exact charge model at the ratios of sizing/shaper.toml, in dB against 50 kHz."""
+def charge_model(loaded=True):
+    """The exact charge model at the ratios of sizing/shaper.toml, with the benches' output load on CH4: a static
+    capacitor, and a sampled one joined in ph5 and reset to the common mode in ph1."""
     chosen, _ = ratios.load_sizing()
-    charge = ratios.charge_model(chosen)
-    values = numpy.abs(charge.response([GAIN_HZ, *frequencies_hz], "h1", "h4"))
+    bare = ratios.charge_model(chosen)
+    if not loaded:
+        return bare
+    capacitors = dict(bare.network.capacitors)
+    capacitors["load_static"] = ("h4", LOAD_STATIC_FF * 1e-15)
+    capacitors["load_sampled"] = ("load", LOAD_SAMPLED_FF * 1e-15)
+    switches = bare.network.switches + (("h4", "load", "ph5"), ("load", bare.network.rail, "ph1"))
+    network = model.Network(capacitors=capacitors, switches=switches, rail=bare.network.rail)
+    return model.ChargeModel(network, bare.schedule, ratios.READ_NS)
+
+
+def model_curve(frequencies_hz, loaded=True):
+    """Response of the exact charge model in dB against 50 kHz."""
+    values = numpy.abs(charge_model(loaded).response([GAIN_HZ, *frequencies_hz], "h1", "h4"))
     return 20 * numpy.log10(values[1:] / values[0])
+
+
+def model_figures(loaded=True):
+    """Bandwidth against the gain at 50 kHz, attenuation at 3 MHz and the gain in dB over gm/(Cs fs) at 12 units."""
+    charge = charge_model(loaded)
+    response = lambda frequency: charge.response([frequency], "h1", "h4")[0]
+    low = abs(response(GAIN_HZ))
+    return {
+        "bw_khz": measure.corner(response, GAIN_HZ, GAIN_HZ, ratios.FS_HZ / 2 - 1e3) / 1e3,
+        "atten_3m_db": 20 * math.log10(low / abs(response(3e6))),
+        "gain_db": 20 * math.log10(low * ratios.REFERENCE_CS * ratios.UNIT_F * ratios.FS_HZ),
+    }
 
 
 def convergence(coarse, fine):
@@ -91,7 +116,7 @@ def plot(path, frequencies, loaded):
 
     fine = numpy.geomspace(20e3, 4.9e6, 200)
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
-    axis.semilogx(fine / 1e3, model_curve(fine), color="0.5", label="exact charge model")
+    axis.semilogx(fine / 1e3, model_curve(fine), color="0.5", label="exact charge model, same load")
     axis.semilogx([frequency / 1e3 for frequency in frequencies],
                   [loaded[frequency] - loaded[GAIN_HZ] for frequency in frequencies], "o", color="C0",
                   label="schematic at tt, long run")

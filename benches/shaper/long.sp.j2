@@ -23,7 +23,7 @@ vinn_dc inn{{ tones | length }} 0 {vdd/2}
 {% endif %}
 .control
 save v(outp) v(outn) v(vdd_dut) i(vdut) {{ common.lines() }}
-tran 0.1n {{ stop_us }}u {{ record_from_us }}u {{ step_ns }}n
+tran {{ print_ns }}n {{ stop_us }}u {{ record_from_us }}u {{ step_ns }}n
 set wr_singlescale
 set wr_vecnames
 wrdata {{ record }} v(outp) v(outn) v(vdd_dut) i(vdut) {{ common.lines() }}
