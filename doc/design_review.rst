@@ -281,10 +281,12 @@ page of the reference manual.
        connect that load. A buffer is added if a row then fails.
      - In part. The shaper page's port table states a static 100 fF and
        a sampled 100 fF on each output, and the long run at tt applies
-       them: 10.42 dB loaded against 11.23 dB bare, a shift of 0.81 dB
-       against 20 log(1 + CL/Cs) = 0.70 dB (shaper datasheet). The
-       benches of the block's sign-off, which must apply the load too,
-       are not built yet. The case is listed in signoff/pending.
+       them: 10.43 dB loaded against 11.35 dB bare, a shift of 0.93 dB
+       against 20 log(1 + CL/Cs) = 0.70 dB and 0.75 dB in the exact
+       charge model with the same load (shaper datasheet), so the shift
+       misses the hand figure by 0.23 dB. The benches of the block's
+       sign-off, which must apply the load too, are not built yet. The
+       case is listed in signoff/pending.
    * - S2
      - At 12 dB of gain and 200 mVpp differential input each output half
        swings +-0.2 V. The gm-cell drives CH1 for the whole period, but Cs
@@ -727,7 +729,7 @@ The ratio study changed the plan's ratios and its bandwidth code (Ratio study pa
 Review of the shaper schematic
 ------------------------------
 
-The decisions taken while drawing the shaper schematic (Cs parts and code bits switched at their bottom plates, the start preset through the drivers of ph2 to ph5, the switch and driver sizes, and the measured count, cost and long run) were reviewed against the requirements and the plan alone. The review worked each case with its own ideal-switch charge model of the schedule at the chosen ratios and short ngspice decks on the kit's models, which are not kept. Its model read 430 kHz and 10.63 dB at code 4 with the output load and 20 fF on every history node, against the schematic's 416 kHz and 10.42 dB.
+The decisions taken while drawing the shaper schematic (Cs parts and code bits switched at their bottom plates, the start preset through the drivers of ph2 to ph5, the switch and driver sizes, and the measured count, cost and long run) were reviewed against the requirements and the plan alone. The review worked each case with its own ideal-switch charge model of the schedule at the chosen ratios and short ngspice decks on the kit's models, which are not kept. Its model read 430 kHz and 10.63 dB at code 4 with the output load and 20 fF on every history node, against the schematic's 417.2 kHz and 10.43 dB in the long run.
 
 .. list-table::
    :header-rows: 1
@@ -758,7 +760,7 @@ The decisions taken while drawing the shaper schematic (Cs parts and code bits s
        311, 430, 458, 485 and 510 kHz at 13.85, 10.63, 9.99, 9.38 and
        8.82 dB in the review's model. One unit of wiring on every history
        node lowers the bandwidth by 5 %, which would put the schematic's
-       416 kHz near 396 kHz, and re-centring by a step costs about 0.6 dB,
+       417 kHz near 396 kHz, and re-centring by a step costs about 0.6 dB,
        eating the plan's 1 dB of gain margin at ss. Code 7 misses 9 dB.
      - medium
      - Put the code on the history capacitors, where the DC gain does not

@@ -58,11 +58,11 @@ Each half holds one caparray_cs, one caparray_ch1, one caparray_ch4 and four cap
    * - ph2 to ph4
      - bus and CH2 to CH4
      - tg_n20p40 (4 fingers)
-     - 8.4 time constants or more in every window of phases 2 to 4 at ss
+     - 8.4 time constants or more at ss in every window of phases 2 to 4 that begins as a switch closes
    * - ph5
      - bus and vcm
      - tg_n20p40
-     - the reset window is 19 ns long
+     - the reset window is 19 ns long and settles for 12.0 time constants at ss
    * - pih1 to pih3 of CH1
      - CH1 and each CIH
      - tg_n24p48 (4 fingers)
@@ -80,7 +80,7 @@ Each half holds one caparray_cs, one caparray_ch1, one caparray_ch4 and four cap
      - nMOS of 8 um, pMOS of 1 um (code_bit)
      - the nMOS carries the bit's sharing current while the bit is on; the pMOS only holds an open bit on the bus
 
-Every pMOS finger is 12 um wide or less, because the kit's pMOS conducts less per um beyond that at mid-rail (the transmission gate datasheet, section Finger width). A 2-finger 32 um / 64 um gate therefore settled more slowly in the settling bench than a 16 um / 32 um one. The layout generator draws a gate with an even finger count of 2 or more, so no switch of the shaper has a single finger.
+Every pMOS finger is 12 um wide or less, because the kit's pMOS conducts less per um beyond that at mid-rail (the transmission gate datasheet, section Finger width). In the settling runs that chose the sizes (not kept), a 2-finger 32 um / 64 um gate therefore settled more slowly than a 16 um / 32 um one. The layout generator draws a gate with an even finger count of 2 or more, so no switch of the shaper has a single finger.
 
 The parts of Cs are switched at their bottom plates, where the nMOS gate has the whole supply, and the bus stays one node. A part that is opened in the staircase keeps its charge because its bottom plate floats. The plate then follows the bus for 12 ns at most, by the bus's movement in that time. The history and incremental capacitors are switched at their top plates by transmission gates, because a bottom plate that floated for a whole phase would follow its top plate below vss (T2 of the design review).
 
@@ -108,12 +108,12 @@ A code bit (the code_bit cell) ties its bottom plate to vss through an nMOS whil
      - 1.15 fC
      - 0.89 fC
 
-The bottom plates stay 243 mV or more above vss, so no junction or channel of the off nMOS conducts in reverse. The few millivolts across an open bit come from the jumps, which the 1 um pMOS follows within a few nanoseconds. The figures are from ``make shaper-parts`` on commit a59a4c7.
+The bottom plates stay 243 mV or more above vss, so no junction or channel of the off nMOS conducts in reverse. The few millivolts across an open bit come from the bus's jumps, which the 1 um pMOS passes on to the bottom plate with a delay. The figures are from ``make shaper-parts`` on commit a59a4c7.
 
 Start and preset
 ~~~~~~~~~~~~~~~~
 
-While start is high the drivers of ph2 to ph5 hold their gates on, so the bus, CH2 to CH4 and the reset switch join vcm for the whole of start. ph1 keeps its clock, so CH1 shares with the preset bus once a period and the gm-cell's outputs are not held. The incremental capacitors keep their clocks and so are preset with their history capacitors. The gm-cell keeps its own ph2 and ph4, made by two inverters from the phase inputs, because its reference would short its switched resistor if both were held on. Every bench raises start at time zero from a cold start and never uses .ic.
+While start is high the drivers of ph2 to ph5 hold their gates on, so the bus and CH2 to CH4 sit on vcm through the reset switch for the whole of start. ph1 keeps its clock, so CH1 shares with the preset bus once a period and the gm-cell's outputs are not held. The incremental capacitors keep their clocks and so are preset with their history capacitors. The gm-cell keeps its own ph2 and ph4, made by two inverters from the phase inputs, because its reference would short its switched resistor if both were held on. Every bench raises start at time zero from a cold start and never uses .ic.
 
 Drivers
 ~~~~~~~
@@ -195,7 +195,7 @@ The ratios come from the exact charge model of the phase schedule with the capac
      - holds the gm-cell's swing to 1.38 gm/(Cs fs) within the period
    * - CH2 and CH3
      - none drawn
-     - their switches alone give the node about 0.75 units, and the attenuation is highest without more
+     - with the ratio study's reference switch their switches alone give the node about 0.75 units, and the attenuation is highest without more
    * - CH4
      - 3
      - without it the kT/C of the output node doubles the input-referred kT/C
@@ -204,6 +204,11 @@ The ratios come from the exact charge model of the phase schedule with the capac
      - one array a half and 12 transistors in the block, 23.4 % down and 15.7 % up in steps of 8.0 % at most
 
 At the nominal code, with the switch capacitance of a single-finger 8 um / 16 um transmission gate on every node, the model gives 456.4 kHz against the gain at 50 kHz, 42.3 dB at 3 MHz, 57.4 dB at 4.9 MHz, 40.5 dB of alias rejection at fs + 100 kHz and 19.1 nV/rtHz of input-referred kT/C at 200 kHz. The switch capacitance on the bus and the parts acts as part of Cs and lowers the gain by 1.45 dB. The code re-centres the bandwidth after extraction in both directions, from 349.6 kHz to 527.9 kHz, and moves the gain by +1.41 dB to -3.12 dB with it. The transistor-level tf bench, which is not built yet, will read the bandwidth against the gain at 50 kHz, because the ac-coupled input has no gain at DC.
+
+gm-cell load
+------------
+
+The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings more than the output. Its peak within the period is 1.38 times gm/(Cs fs) at the ratios above with the reference switch, and the review of the shaper schematic read 1.72 times the output in its own model. The gm-cell is therefore sized and measured on the real CH1 of one half, and its headroom and distortion are read at the peak CH1 voltage. Its benches still carry the former ratios (CH of 5 units, three CIH of 3 units and Cs of 12 units on tg_n4p8 switches), which do not settle in the staircase sub-phases at ss (R4 of the design review). They have not been moved to the schematic's half yet (signoff/pending, brief:case:gmcell_load_ratios). The gm-cell datasheet gives their figures.
 
 Settling at ss
 --------------
@@ -274,12 +279,12 @@ The steps reach 150 mV and the offsets 101 mV, so the node without a drawn capac
 Long reference run
 ------------------
 
-The long multi-tone run at tt (benches/shaper_long.sp, ``make shaper-long``) is the reference against which the short tf bench will be proven. The shaper datasheet describes its stimulus and reading and gives its figures against the exact charge model at the ratios of sizing/shaper.toml. With the output load the schematic reads 10.42 dB at 50 kHz, 416.1 kHz, 44.12 dB at 3 MHz and 208.6 uA, and without it 11.23 dB, 420.5 kHz and 44.56 dB. The model gives 456.4 kHz and 42.30 dB, so the schematic's bandwidth is 8.8 % under the model's, which the bandwidth code must re-centre after extraction. The figures are from ``make shaper-long`` on commit c90269d.
+The long multi-tone run at tt (benches/shaper_long.sp, ``make shaper-long``) is the reference against which the short tf bench will be proven. The shaper datasheet describes its stimulus and reading and gives its figures against the exact charge model at the ratios of sizing/shaper.toml with the same load. With the output load the schematic reads 10.43 dB at 50 kHz, 417.2 kHz, 44.18 dB at 3 MHz and 208.6 uA, and without it 11.35 dB, 412.7 kHz and 44.73 dB. The model with the load gives 460.8 kHz and 41.68 dB, so the schematic's bandwidth is 9.5 % under the model's, which the bandwidth code must re-centre after extraction. The load lowers the gain by 0.93 dB, 0.23 dB more than 20 log(1 + CL/Cs) (signoff/pending, brief:case:load_shift). The figures are from ``make shaper-long`` on commit e3b30fc.
 
 Simulation budget
 -----------------
 
-Every run of the block pays its start and then costs its simulated time, and the cost per simulated microsecond grows with the devices that the extraction writes. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit c90269d (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones). The machine has 8 cores, and three ngspice runs of the long run were running on other cores at the time, so the machine was not quiet.
+Every run of the block pays its start and then costs its simulated time, and the cost per simulated microsecond grows with the devices that the extraction writes. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit c90269d, at the largest step of 1 ns that the gm-cell's benches use (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones). The machine has 8 cores, and three ngspice runs of the long run were running on other cores at the time, so the machine was not quiet.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,6 @@ from samsha import measure, model, ratios
 from samsha.benchplan import LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_TONES
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("long", "long_fine", "long_bare")
 CORNER = "tt"
 GAIN_HZ = 50e3
 
@@ -88,24 +87,26 @@ def convergence(coarse, fine):
 
 
 def write(folder, doc):
-    runs = {bench: read_figures(folder, bench) for bench in BENCHES}
+    """The response table and plot of the loaded run, with the model's curve at the same load."""
+    runs = {bench: read_figures(folder, bench) for bench in ("long", "long_bare")}
     frequencies = [frequency for frequency, _ in LONG_TONES]
     model = model_curve(frequencies)
     loaded = tone_gains(runs["long"])
+    bare = tone_gains(runs["long_bare"])
     rows = []
     for frequency, expected in zip(frequencies, model):
         measured = loaded[frequency] - loaded[GAIN_HZ]
-        rows.append([f"{frequency / 1e3:g}", f"{loaded[frequency]:.3f}", f"{measured:.3f}", f"{expected:.3f}",
-                     f"{measured - expected:.3f}"])
+        rows.append([f"{frequency / 1e3:g}", f"{loaded[frequency]:.3f}", f"{bare[frequency]:.3f}", f"{measured:.3f}",
+                     f"{expected:.3f}", f"{measured - expected:.3f}"])
     doc = Path(doc)
     doc.mkdir(parents=True, exist_ok=True)
     with open(doc / "shaper_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["frequency (kHz)", "gain (dB)", "measured against 50 kHz (dB)", "model against 50 kHz (dB)",
-                         "difference (dB)"])
+        writer.writerow(["frequency (kHz)", "gain with the load (dB)", "gain without it (dB)",
+                         "with the load against 50 kHz (dB)", "model with the load against 50 kHz (dB)", "difference (dB)"])
         writer.writerows(rows)
     plot(doc / "shaper_response.png", frequencies, loaded)
-    return runs, convergence(runs["long"], runs["long_fine"])
+    return runs
 
 
 def plot(path, frequencies, loaded):
@@ -137,12 +138,14 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/datasheets")
     args = parser.parse_args(argv)
     try:
-        runs, steps = write(args.run, args.doc)
+        runs = write(args.run, args.doc)
+        runs["long_fine"] = read_figures(args.run, "long_fine")
     except measure.MeasureError as error:
         print(f"longrun: {error}", file=sys.stderr)
         return 1
     for bench, figures in runs.items():
         print(bench, " ".join(f"{key}={figures[key]:.4g}" for key in ("gain_db", "bw_khz", "atten_3m_db", "idd_ua")))
+    steps = convergence(runs["long"], runs["long_fine"])
     print("step", " ".join(f"{key}={value:.4g}" for key, value in steps.items()))
     return 0
 

@@ -38,6 +38,11 @@ def ratios(root=None):
     return units, code
 
 
+def history_units(units):
+    """Drawn units of CH1 to CH4, none where a stage holds only its switches' capacitance."""
+    return [units["ch1"], units["ch"], units["ch"], units["ch4"]]
+
+
 def _inverter(name, out, source, size):
     return [
         _mos(f"{name}N", out, source, "vss", "vss", "nmos", size["nmos"]),
@@ -59,7 +64,7 @@ def driver_subcircuits(params):
     lines = []
     for kind, stages in params["driver"].items():
         first, second = stages["first"], stages["second"]
-        if kind.startswith("preset"):
+        if kind == "preset":
             lines.append(f".subckt driver_{kind} in start en enb vdd vss")
             lines += _nor("XG", "enb", "in", "start", first)
         else:
@@ -93,7 +98,7 @@ def code_subcircuit(params):
 def half_subcircuit(params, units, code):
     switch = params["switch"]
     history_switches, incremental_switches = per_stage(switch["history"]), per_stage(switch["incremental"])
-    history = [units["ch1"], units["ch"], units["ch"], units["ch4"]]
+    history = history_units(units)
     lines = [f".subckt shaper_half {' '.join(HALF_PORTS)}"]
     nodes = ["h1", "h2", "h3", "out"]
 
@@ -126,7 +131,7 @@ def cells_used(params):
     names = set(per_stage(switch["history"])) | set(per_stage(switch["incremental"])) | {switch["reset"]}
     units, _ = ratios()
     arrays = {"caparray_cs", "caparray_cih"} | {f"caparray_ch{stage}" for stage, count in
-                                                 zip((1, 2, 3, 4), (units["ch1"], units["ch"], units["ch"], units["ch4"])) if count}
+                                                 enumerate(history_units(units), start=1) if count}
     return sorted(names | arrays), params["gmcell"]
 
 

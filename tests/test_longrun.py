@@ -51,3 +51,10 @@ def test_convergence_in_both_orders():
 def test_model_curve_is_zero_at_the_reference_and_falls():
     low, high = longrun.model_curve([50e3, 3e6])
     assert low == pytest.approx(0.0, abs=1e-9) and high < -30
+
+
+def test_the_load_lowers_the_model_gain_about_as_the_hand_formula():
+    bare, loaded = longrun.model_figures(loaded=False), longrun.model_figures()
+    # 20 log(1 + CL/Cs) with CL of 100 fF and Cs of 12 units of 100 fF is 0.70 dB
+    assert bare["gain_db"] - loaded["gain_db"] == pytest.approx(0.695, abs=0.1)
+    assert bare["bw_khz"] == pytest.approx(456.4, abs=0.1)
