@@ -113,7 +113,7 @@ The bottom plates stay 243 mV or more above vss, so no junction or channel of th
 Start and preset
 ~~~~~~~~~~~~~~~~
 
-While start is high the drivers of ph2 to ph5 hold their gates on, so the bus and CH2 to CH4 sit on vcm through the reset switch for the whole of start. ph1 keeps its clock, so CH1 shares with the preset bus once a period and the gm-cell's outputs are not held. The incremental capacitors keep their clocks and so are preset with their history capacitors. The gm-cell keeps its own ph2 and ph4, made by two inverters from the phase inputs, because its reference would short its switched resistor if both were held on. Every bench raises start at time zero from a cold start and never uses .ic.
+While start is high the drivers of ph2 to ph5 hold their gates on, so the bus and CH2 to CH4 sit on vcm through the reset switch for the whole of start. ph1 keeps its clock, so CH1 shares with the preset bus once a period and the gm-cell's outputs are not held. The incremental capacitors keep their clocks and so are preset with their history capacitors. The gm-cell keeps its own ph2 and ph4, made by two inverters from the phase inputs, because its reference would short its switched resistor if both were held on. Every bench of the block raises start at time zero from a cold start and never uses .ic. The benches of the switch network alone (settling, open bits, history nodes) hold no gm-cell and keep start low.
 
 Drivers
 ~~~~~~~
