@@ -368,9 +368,9 @@ Before the shaper is built at transistor level, the benches, the bias start and 
      - In part. The gm-cell's benches are timed in the gm-cell datasheet,
        and its noise comes from .noise of its continuous parts in a command
        bench. The shaper page's timing table holds measured seconds of the
-       schematic (36.6 to 46.8 s per simulated us) and an extracted
-       estimate, and a whole sign-off would take about 263 core-minutes on
-       the schematic and 712 after extraction against 200, so the case is
+       schematic (42.7 to 56.2 s per simulated us) and an extracted
+       estimate, and a whole sign-off would take about 311 core-minutes on
+       the schematic and 771 after extraction against 200, so the case is
        not met. It is listed in signoff/pending.
    * - T2
      - At code 5 bits 1 and 3 of every CH are open, and each open bottom
@@ -719,10 +719,10 @@ The ratio study changed the plan's ratios and its bandwidth code (Ratio study pa
        keeps the count and the corrected run table once the schematic
        exists.
      - In part. The shaper page keeps the corrected run table and the
-       count of the schematic: 204 transistors and 453 fingers, 36.6 to
-       46.8 s per simulated us on the schematic and an estimated 104 to
-       116 s after extraction. A sign-off would take about 263
-       core-minutes on the schematic and 712 after extraction, and no
+       count of the schematic: 204 transistors and 453 fingers, 42.7 to
+       56.2 s per simulated us on the schematic and an estimated 111 to
+       127 s after extraction. A sign-off would take about 311
+       core-minutes on the schematic and 771 after extraction, and no
        cut within the present circuit closes the gap (shaper page,
        section Simulation budget). Listed as brief:case:sim_budget.
 
@@ -742,8 +742,10 @@ The decisions taken while drawing the shaper schematic (Cs parts and code bits s
      - covered by
    * - W1
      - A sign-off of 376 to 398.5 us of simulated time at S = 1.5 us
-       costs 229 to 293 core-minutes on the schematic at 36.6 to 46.8 s
-       per simulated us, and the extraction writes the 204 transistors as
+       costs 229 to 293 core-minutes on the schematic at the 36.6 to 46.8 s
+       per simulated us of the first timing, on a loaded machine (the
+       quiet timing is higher), and the extraction writes the 204
+       transistors as
        453 devices, at least 92 s per simulated us and 577 core-minutes,
        against 200. The block would need about 156 extracted devices, and
        the signal switches alone hold 286 fingers.
@@ -751,8 +753,8 @@ The decisions taken while drawing the shaper schematic (Cs parts and code bits s
      - Plan the device count again before layout: one finger a switch
        device where the pMOS finger limit and the settling allow,
        narrower switches where the settling has margin, a shorter start.
-     - Open. The shaper page's budget table gives 263 core-minutes on the
-       schematic and an estimated 712 after extraction, and names the
+     - Open. The shaper page's budget table gives 311 core-minutes on the
+       schematic and an estimated 771 after extraction, and names the
        cuts that were not made (brief:case:sim_budget).
    * - W2
      - The code sits under Cs and the reference does not follow it, so the

@@ -284,7 +284,7 @@ The long multi-tone run at tt (benches/shaper_long.sp, ``make shaper-long``) is 
 Simulation budget
 -----------------
 
-Every run of the block pays its start and then costs its simulated time, and the cost per simulated microsecond grows with the devices that the extraction writes. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit c90269d, at the largest step of 1 ns that the gm-cell's benches use (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones). The machine has 8 cores, and three ngspice runs of the long run were running on other cores at the time, so the machine was not quiet.
+Every run of the block pays its start and then costs its simulated time, and the cost per simulated microsecond grows with the devices that the extraction writes. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit 96a3f55, at the largest step of 1 ns that the gm-cell's benches use (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones), one corner after another on the 8-core machine with nothing else running. The same runs on commit c90269d, with three ngspice runs of the long run on other cores, took 114, 110 and 140 s, so the timing of this machine moves by up to a quarter from run to run, and the quiet figures are the larger.
 
 .. list-table::
    :header-rows: 1
@@ -294,17 +294,17 @@ Every run of the block pays its start and then costs its simulated time, and the
      - ss
      - ff
    * - wall time of 3 us, one thread
-     - 114 s
-     - 110 s
-     - 140 s
+     - 128 s
+     - 151 s
+     - 169 s
    * - cost per simulated us, schematic
-     - 38.1 s
-     - 36.6 s
-     - 46.8 s
+     - 42.7 s
+     - 50.2 s
+     - 56.2 s
    * - estimated cost per simulated us after extraction
-     - 106 s
-     - 104 s
-     - 116 s
+     - 111 s
+     - 120 s
+     - 127 s
    * - start S
      - 1.5 us
      - 1.5 us
@@ -363,15 +363,15 @@ A whole sign-off of the block runs the benches below. The plan's count was 61 S 
      - against the 200 core-minute limit
      - against the 90 core-minute goal
    * - schematic, measured cost
-     - 15,760
-     - 263
-     - 1.3 times over
-     - 2.9 times over
+     - 18,680
+     - 311
+     - 1.6 times over
+     - 3.5 times over
    * - extraction, estimated cost
-     - 42,720
-     - 712
-     - 3.6 times over
-     - 7.9 times over
+     - 46,240
+     - 771
+     - 3.9 times over
+     - 8.6 times over
 
 The block does not fit the budget, even on its schematic. Within 200 core-minutes at 398.5 us the extracted block may cost 30 s per simulated microsecond, about 125 extracted devices with their wiring, while the signal switches alone extract as 286 fingers. No cut within the present circuit closes that gap, so none was made:
 
