@@ -745,9 +745,8 @@ The decisions taken while drawing the shaper schematic (Cs parts and code bits s
        costs 229 to 293 core-minutes on the schematic at the 36.6 to 46.8 s
        per simulated us of the first timing, on a loaded machine (the
        quiet timing is higher), and the extraction writes the 204
-       transistors as
-       453 devices, at least 92 s per simulated us and 577 core-minutes,
-       against 200. The block would need about 156 extracted devices, and
+       transistors as 453 devices, at least 92 s per simulated us and 577
+       core-minutes, against 200. The block would need about 156 extracted devices, and
        the signal switches alone hold 286 fingers.
      - high
      - Plan the device count again before layout: one finger a switch
