@@ -3,11 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from samsha import measure, post, schedule, settling  # noqa: E402
+from samsha import measure, post, settling  # noqa: E402
 
 # the last pis sub-phase: every part of Cs rejoins the bus at 16 ns, and CH1 holds its third incremental capacitor
 PIS_WINDOW_NS = 16.0
