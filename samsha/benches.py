@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from samsha import capacitance, schedule, sim, sizing
+from samsha import capacitance, schedule, settling, sim, sizing
 from samsha.benchplan import (FS_HZ, GM_RECORD_US, LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_FINE_STEP_NS, LONG_LEAD_US, LONG_STEP_NS,
                               LONG_RECORD_US, LONG_TONES, COST_STOP_US, HISTORY_LEVELS_V, HISTORY_STOP_US,
                               OPENBIT_JUMP_PERIOD_NS, OPENBIT_JUMP_V, OPENBIT_STOP_US, OPENBIT_SWING_V, OPENBIT_TONE_HZ,
@@ -98,8 +98,6 @@ def code_levels(code, value):
 
 def half_nodes():
     """Voltages of one half's nodes, named as the settling measure names them, in the benches' save form."""
-    from samsha import settling
-
     return [settling.probe(node) for node in settling.nodes()]
 
 

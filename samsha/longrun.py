@@ -9,7 +9,6 @@ import numpy
 from samsha import measure, model, ratios
 from samsha.benchplan import LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_TONES
 
-ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt"
 GAIN_HZ = 50e3
 

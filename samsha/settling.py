@@ -3,10 +3,9 @@ import math
 import numpy
 
 from samsha import measure, schedule
+from samsha.shaper import INCREMENTAL, PARTS, PHASES
 
-PARTS = 3
-STAGES = 4
-INCREMENTAL = 3
+STAGES = PHASES - 1
 
 # fixed levels of the half's network
 RAILS = ("vss", "vcm")
