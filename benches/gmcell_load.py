@@ -6,42 +6,33 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from samsha import measure, post  # noqa: E402
-from samsha.benchplan import (LOAD_RECORD_START_US, LOAD_RECORD_US, PERIOD_NS, SAMPLE_NS,  # noqa: E402
-                              TONE_MVPP)
+from samsha.benchplan import LOAD_RECORD_US, LOAD_TAIL_US, PERIOD_NS, START_US  # noqa: E402
 
-FITTED_HARMONICS = 10
 SATURATION = (("outp", "xmnp", "xmpp"), ("outn", "xmnn", "xmpn"))
 
 
 def figures(data):
     column = post.column
     time = column(data, "time")
-    end = (LOAD_RECORD_START_US + LOAD_RECORD_US) * 1e-6
-    if time.size < 2 or time[-1] < end * (1 - 1e-9):
+    end_us = START_US + LOAD_RECORD_US
+    if time.size < 2 or time[-1] < end_us * 1e-6 * (1 - 1e-9):
         raise measure.MeasureError("the run ends before the record does")
-    periods = int(round(LOAD_RECORD_US * 1e3 / PERIOD_NS))
-    first = LOAD_RECORD_START_US * 1e-6
-    instants = first + numpy.arange(periods) * PERIOD_NS * 1e-9 + SAMPLE_NS * 1e-9
 
-    high = numpy.interp(instants, time, column(data, "v(outp)"))
-    low = numpy.interp(instants, time, column(data, "v(outn)"))
-    offset, drift, amplitudes = measure.fit_tone(high - low, 1, FITTED_HARMONICS)
-    common, common_drift, _ = measure.fit_tone((high + low) / 2, 1, FITTED_HARMONICS)
+    # common mode and current over whole clock periods at the end of the record
+    period = PERIOD_NS * 1e-9
+    ends = (end_us - numpy.arange(int(round(LOAD_TAIL_US * 1e3 / PERIOD_NS)))[::-1] * PERIOD_NS * 1e-3) * 1e-6
+    common = measure.period_means(time, (column(data, "v(outp)") + column(data, "v(outn)")) / 2, ends, period)
+    supply = measure.period_means(time, column(data, "v(vdd_dut)"), ends, period)
 
-    inside = (time >= first) & (time <= end)
-    if numpy.count_nonzero(inside) < 2:
-        raise measure.MeasureError("the record holds no time point")
-    supply = column(data, "v(vdd_dut)")[inside]
-
+    after = (time >= START_US * 1e-6) & (time <= end_us * 1e-6)
+    tail = (time >= ends[0] - period) & (time <= end_us * 1e-6)
+    if numpy.count_nonzero(tail) < 2:
+        raise measure.MeasureError("the record holds no time point in its last periods")
     return {
-        "gain_db": 20 * numpy.log10(abs(amplitudes[0]) / (TONE_MVPP / 2000)),
-        "cm_mv": 1e3 * abs(common - float(numpy.mean(supply)) / 2),
-        "sat_margin_mv": post.saturation_margin_mv(data, inside, SATURATION),
-        "idd_ua": post.supply_current_ua(data, inside),
-        "offset_mv": 1e3 * offset,
-        "drift_mv": 1e3 * abs(drift),
-        "cm_drift_mv": 1e3 * abs(common_drift),
-        **post.line_figures(data, "xdut", end * 1e6),
+        "cm_mv": 1e3 * abs(float(numpy.mean(common - supply / 2))),
+        "sat_margin_mv": post.saturation_margin_mv(data, after, SATURATION),
+        "idd_ua": post.supply_current_ua(data, tail),
+        **post.line_figures(data, "xdut", end_us),
     }
 
 

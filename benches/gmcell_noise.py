@@ -37,6 +37,7 @@ set num_threads=1
 tran 0.1n {stop}u 0 1n
 meas tran gate_n avg v(xdut.gnp) from={start_end}u to={stop}u
 meas tran gate_p avg v(xdut.gpp) from={start_end}u to={stop}u
+meas tran sink avg v(xdut.vcmfb) from={start_end}u to={stop}u
 meas tran vbn_first avg v(xdut.vbn) from={first_start}u to={start}u
 meas tran vbn_last avg v(xdut.vbn) from={last_start}u to={stop}u
 meas tran vbp_first avg v(xdut.vbp) from={first_start}u to={start}u
@@ -55,6 +56,7 @@ einp inp cm sig 0 0.5
 einn inn cm sig 0 -0.5
 vbn bn 0 {gate_n}
 vbp bp 0 {gate_p}
+vcmfb cmfb 0 {sink}
 {halves}
 bout out 0 v=1e6*(i(voutp)-i(voutn))
 .control
@@ -103,6 +105,7 @@ rn{half} bn gn{half} {resistance}
 rp{half} bp gp{half} {resistance}
 xmn{half} out{half} gn{half} 0 0 sg13_lv_nmos w={width_n}u l={length_n}u ng=1 m=1
 xmp{half} out{half} gp{half} vdd vdd sg13_lv_pmos w={width_p}u l={length_p}u ng=1 m=1
+xmc{half} out{half} cmfb 0 0 sg13_lv_nmos w={width_s}u l={length_n}u ng=1 m=1
 vout{half} out{half} cm 0
 """
 
@@ -158,7 +161,7 @@ def phase_sources(vdd):
 def line_move_mv(log):
     """The larger move of vbn and vbp in the bias run, from the period before start falls to its last period.
 
-    The outputs are held there, so the common-mode loop is open and vcmfb is left out.
+    vcmfb is judged by the held benches that run longer.
     """
     names = [f"{line}_{end}" for line in LINES for end in ("first", "last")]
     values = measure.figures(log, names)
@@ -189,7 +192,7 @@ def figures(folder, header, netlist, corner, vdd, params):
                                    start=START_US, start_end=START_US + 0.001, stop=stop,
                                    first_start=START_US - period_us, last_start=stop - period_us),
                   folder, "bias")
-    gate_n, gate_p = measured(log, "gate_n"), measured(log, "gate_p")
+    gate_n, gate_p, sink = measured(log, "gate_n"), measured(log, "gate_p"), measured(log, "sink")
     moved = line_move_mv(log)
 
     inverter = params["inverter"]
@@ -198,10 +201,12 @@ def figures(folder, header, netlist, corner, vdd, params):
     unit = params["unit"]
     sizes = {"width_n": unit["nmos"]["width"] * inverter["nmos_units"], "length_n": unit["nmos"]["length"],
              "width_p": unit["pmos"]["width"] * inverter["pmos_units"], "length_p": unit["pmos"]["length"]}
-    halves = "".join(HALF.format(half=side, coupling=params["coupling"]["side"],
+    sink_width = unit["nmos"]["width"] * params["cmfb"]["sink_units"]
+    # the sinks' channel noise reaches the outputs like the inverters', so they are part of the continuous parts
+    halves = "".join(HALF.format(half=side, coupling=params["coupling"]["side"], width_s=sink_width,
                                  resistance=f"{1 / (switched * FS_HZ):.6g}", **sizes) for side in ("p", "n"))
-    ngspice(NOISE_DECK.format(header=header, vdd=vdd, half=half, gate_n=gate_n, gate_p=gate_p, halves=halves),
-            folder, "noise")
+    ngspice(NOISE_DECK.format(header=header, vdd=vdd, half=half, gate_n=gate_n, gate_p=gate_p, sink=sink,
+                              halves=halves), folder, "noise")
     devices = "".join(DEVICES.format(half=side, **sizes) for side in ("p", "n"))
     ngspice(STATIC_DECK.format(header=header, vdd=vdd, half=half, gate_n=gate_n, gate_p=gate_p, devices=devices,
                                span=STATIC_SPAN_V, step=STATIC_STEP_V), folder, "static")

@@ -1,80 +1,60 @@
-gm-cell start-up from a supply ramp on the real CH1 load, against a cell on a steady supply
+gm-cell start-up from a supply ramp on the real CH1 load, with start held for 20.0 us
 * written by python -m samsha.benches from benches/gmcell/start.sp.j2 and samsha.schedule
 
 .param vdd=1.2
 
-* the ramped cell and its load take their supply from vramp, which rises from 0 V in 0.2 us
+* the cell and its load take their supply from vramp, which rises from 0 V in 0.2 us, and start rises
+* with it
 vramp vdd_ramp 0 pwl(0 0 0.2u {vdd})
-vsteady vdd_steady 0 {vdd}
 
 * phase sources, from samsha.schedule
 vph1 ph1 0 pulse(0 {vdd} 0.475n 0.05n 0.05n 18.95n 100n)
-vph1b ph1b 0 pulse({vdd} 0 0.475n 0.05n 0.05n 18.95n 100n)
-vph5 ph5 0 pulse(0 {vdd} 80.475n 0.05n 0.05n 18.95n 100n)
-vph5b ph5b 0 pulse({vdd} 0 80.475n 0.05n 0.05n 18.95n 100n)
-vpih1 pih1 0 pulse(0 {vdd} 5.475n 0.05n 0.05n 3.95n 20n)
-vpih1b pih1b 0 pulse({vdd} 0 5.475n 0.05n 0.05n 3.95n 20n)
-vpih2 pih2 0 pulse(0 {vdd} 10.475n 0.05n 0.05n 3.95n 20n)
-vpih2b pih2b 0 pulse({vdd} 0 10.475n 0.05n 0.05n 3.95n 20n)
-vpih3 pih3 0 pulse(0 {vdd} 15.475n 0.05n 0.05n 3.95n 20n)
-vpih3b pih3b 0 pulse({vdd} 0 15.475n 0.05n 0.05n 3.95n 20n)
-vpis1 pis1 0 pulse({vdd} 0 3.975n 0.05n 0.05n 11.95n 100n)
-vpis1b pis1b 0 pulse(0 {vdd} 3.975n 0.05n 0.05n 11.95n 100n)
-vpis2 pis2 0 pulse({vdd} 0 7.975n 0.05n 0.05n 3.95n 100n)
-vpis2b pis2b 0 pulse(0 {vdd} 7.975n 0.05n 0.05n 3.95n 100n)
-vpis3 pis3 0 pulse({vdd} 0 3.975n 0.05n 0.05n 11.95n 100n)
-vpis3b pis3b 0 pulse(0 {vdd} 3.975n 0.05n 0.05n 11.95n 100n)
 vph2 ph2 0 pulse(0 {vdd} 20.475n 0.05n 0.05n 18.95n 100n)
-vph2b ph2b 0 pulse({vdd} 0 20.475n 0.05n 0.05n 18.95n 100n)
+vph3 ph3 0 pulse(0 {vdd} 40.475n 0.05n 0.05n 18.95n 100n)
 vph4 ph4 0 pulse(0 {vdd} 60.475n 0.05n 0.05n 18.95n 100n)
+vph5 ph5 0 pulse(0 {vdd} 80.475n 0.05n 0.05n 18.95n 100n)
+vpis1 pis1 0 pulse({vdd} 0 3.975n 0.05n 0.05n 11.95n 100n)
+vpis2 pis2 0 pulse({vdd} 0 7.975n 0.05n 0.05n 3.95n 100n)
+vpis3 pis3 0 pulse({vdd} 0 3.975n 0.05n 0.05n 11.95n 100n)
+vpih1 pih1 0 pulse(0 {vdd} 5.475n 0.05n 0.05n 3.95n 20n)
+vpih2 pih2 0 pulse(0 {vdd} 10.475n 0.05n 0.05n 3.95n 20n)
+vpih3 pih3 0 pulse(0 {vdd} 15.475n 0.05n 0.05n 3.95n 20n)
+vph2b ph2b 0 pulse({vdd} 0 20.475n 0.05n 0.05n 18.95n 100n)
 vph4b ph4b 0 pulse({vdd} 0 60.475n 0.05n 0.05n 18.95n 100n)
 
-vstart start 0 pwl(0 0 0.2u {vdd} 1.5u {vdd} 1.501u 0)
-vstartsteady start_steady 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vstart start 0 pwl(0 0 0.2u {vdd} 20.0u {vdd} 20.001u 0)
 
 vin in 0 {vdd/2}
 
-* the CH1 load of one half at the former ratios: CH of 5 units, three CIH of 3 units on pih1 to pih3, and Cs of 12 units
-* in parts of 4, 2, 2 and 4 on pis1 to pis3, joined to CH1 in ph1 and reset to vcm in ph5; every switch
-* is a tg_n4p8 of kit devices
-.subckt ch1_switch a b en enb vdd vss
-xn a en b vss sg13_lv_nmos w=4u l=0.13u ng=4 m=1
-xp a enb b vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-.ends
+.model sampler sw vt={vdd/2} vh=0 ron=10 roff=1e12
+vcmref cmref 0 {vdd/2}
 
-.subckt ch1_load h vcm vdd vss ph1 ph1b ph5 ph5b pih1 pih1b pih2 pih2b pih3 pih3b pis1 pis1b pis2 pis2b pis3 pis3b
-xch h vss cap_cmim w=8.11u l=8.11u m=5
-xcih1 i1 vss cap_cmim w=8.11u l=8.11u m=3
-xsih1 h i1 pih1 pih1b vdd vss ch1_switch
-xcih2 i2 vss cap_cmim w=8.11u l=8.11u m=3
-xsih2 h i2 pih2 pih2b vdd vss ch1_switch
-xcih3 i3 vss cap_cmim w=8.11u l=8.11u m=3
-xsih3 h i3 pih3 pih3b vdd vss ch1_switch
-xcs1 s1 vss cap_cmim w=8.11u l=8.11u m=4
-xsis1 s1 bus pis1 pis1b vdd vss ch1_switch
-xcs2 s2 vss cap_cmim w=8.11u l=8.11u m=2
-xsis2 s2 bus pis2 pis2b vdd vss ch1_switch
-xcs3 s3 vss cap_cmim w=8.11u l=8.11u m=2
-xsis3 s3 bus pis3 pis3b vdd vss ch1_switch
-xcs4 bus vss cap_cmim w=8.11u l=8.11u m=4
-xsph1 bus h ph1 ph1b vdd vss ch1_switch
-xsph5 bus vcm ph5 ph5b vdd vss ch1_switch
-.ends
+* bandwidth code
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 {vdd}
+
 
 xramp in in outp outn vcm start ph2 ph2b ph4 ph4b vdd_ramp 0 gmcell
-xloadp outp vcm vdd_ramp 0 ph1 ph1b ph5 ph5b pih1 pih1b pih2 pih2b pih3 pih3b pis1 pis1b pis2 pis2b pis3 pis3b ch1_load
-xloadn outn vcm vdd_ramp 0 ph1 ph1b ph5 ph5b pih1 pih1b pih2 pih2b pih3 pih3b pis1 pis1b pis2 pis2b pis3 pis3b ch1_load
-
-xsteady in in heldp heldn vcm_steady start_steady ph2 ph2b ph4 ph4b vdd_steady 0 gmcell
-vheldp heldp 0 {vdd/2}
-vheldn heldn 0 {vdd/2}
+* CH1 of both halves as drawn in the shaper: the shaper without its gm-cell, at the nominal code
+xload outp outn out4p out4n vcm vdd_ramp 0 ph1 ph2 ph3 ph4 ph5 pis1 pis2 pis3 pih1 pih2 pih3 code0 code1 code2 start shaper_load
+* the shaper's output load on each output: a static capacitor, and a sampled one that takes the output
+* in ph5 and is reset to the common mode in ph1
+cstaticp out4p 0 100f
+csampledp samplep 0 100f
+stakep out4p samplep ph5 0 sampler
+sresetp samplep cmref ph1 0 sampler
+cstaticn out4n 0 100f
+csampledn samplen 0 100f
+staken out4n samplen ph5 0 sampler
+sresetn samplen cmref ph1 0 sampler
 
 .control
-save v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vcmfb) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vcmfb) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
-tran 0.1n 7.5u 0 1.0n
+save v(outp) v(outn) v(out4p) v(out4n) v(vdd_ramp) v(xramp.vgr) v(xramp.vbp) v(xramp.vbn) v(xramp.vcmfb)
+tran 0.1n 22u 0 1.0n
 set wr_singlescale
 set wr_vecnames
-wrdata gmcell_start.txt v(outp) v(outn) v(vdd_ramp) v(xramp.vbp) v(xramp.vbn) v(xramp.vcmfb) v(xramp.vgr) v(xramp.gnp) v(xramp.gpp) v(xramp.gnn) v(xramp.gpn) v(xsteady.vbp) v(xsteady.vbn) v(xsteady.vcmfb) v(xsteady.vgr) v(xsteady.gnp) v(xsteady.gpp) v(xsteady.gnn) v(xsteady.gpn)
+wrdata gmcell_start.txt v(outp) v(outn) v(out4p) v(out4n) v(vdd_ramp) v(xramp.vgr) v(xramp.vbp) v(xramp.vbn) v(xramp.vcmfb)
 .endc
 
 .end

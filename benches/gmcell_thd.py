@@ -42,7 +42,7 @@ def figures(data):
     # harmonics up to the 20th are fitted, because at ss CH1 carries enough of them above the 5th to pull the
     # drift term of a shorter fit by several mV
     offset, drift, amplitudes = measure.fit_tone(differential, cycles, FITTED_HARMONICS)
-    _, common_drift, _ = measure.fit_tone((high + low) / 2, cycles, FITTED_HARMONICS)
+    common, common_drift, _ = measure.fit_tone((high + low) / 2, cycles, FITTED_HARMONICS)
     input_amplitude = TONE_MVPP / 2000
 
     # charge into the load, and into the held outputs, over each clock period
@@ -67,6 +67,7 @@ def figures(data):
         "ch1_min_v": min(numpy.min(values) for values in swing.values()),
         "sat_margin_mv": post.saturation_margin_mv(data, inside, (("hp", "xmnp", "xmpp"), ("hn", "xmnn", "xmpn"))),
         "idd_ua": post.supply_current_ua(data, inside),
+        "cm_mv": 1e3 * abs(common - float(numpy.mean(column(data, "v(vdd_dut)")[inside])) / 2),
         "offset_mv": 1e3 * offset,
         "drift_mv": 1e3 * abs(drift),
         "cm_drift_mv": 1e3 * abs(common_drift),

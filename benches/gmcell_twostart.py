@@ -42,7 +42,17 @@ def figures(data):
     (short_gain, short_offset, short_common), (long_gain, long_offset, long_common) = (
         window(data, high, low, released) for _, high, low, released in CELLS)
     gates = gate_means(data, "xdut", START_US) - gate_means(data, "xlong", LONG_START_US)
+
+    # the long start from cold, and the lines of the short one as it falls against those of the long one
+    start = post.start_figures(data, "xlong", {"ch1": ("longp", "longn"), "out": ("out4longp", "out4longn")},
+                               LONG_START_US)
+    period = PERIOD_NS * 1e-9
+    apart = [abs(measure.period_means(time, post.column(data, f"v(xdut.{line})"), [START_US * 1e-6], period)[0]
+                 - measure.period_means(time, post.column(data, f"v(xlong.{line})"), [LONG_START_US * 1e-6], period)[0])
+             for line in post.START_LINES]
     return {
+        "s_us": start["s_us"],
+        "line_diff_mv": 1e3 * max(apart),
         "gain_diff_db": abs(short_gain - long_gain),
         "gate_diff_mv": 1e3 * float(numpy.max(numpy.abs(gates))),
         "offset_diff_mv": 1e3 * abs(short_offset - long_offset),

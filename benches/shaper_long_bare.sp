@@ -19,8 +19,8 @@ vpih1 pih1 0 pulse(0 {vdd} 5.475n 0.05n 0.05n 3.95n 20n)
 vpih2 pih2 0 pulse(0 {vdd} 10.475n 0.05n 0.05n 3.95n 20n)
 vpih3 pih3 0 pulse(0 {vdd} 15.475n 0.05n 0.05n 3.95n 20n)
 
-* start is high for the first 1.5 us, as in every bench of the block
-vstart start 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+* start is high for the first 1.0 us, as in every bench of the block
+vstart start 0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
 
 * bandwidth code
 vcode0 code0 0 0
@@ -28,38 +28,38 @@ vcode1 code1 0 0
 vcode2 code2 0 {vdd}
 
 * differential tones, each a whole bin of the record and started at the coupling's steady-state phase
-vinp0 inp inp1 sin(0 0.003 50000 0 0 -28.9933)
-vinn0 inn inn1 sin(0 -0.003 50000 0 0 -28.9933)
-vinp1 inp1 inp2 sin(0 0.003 100000 0 0 -54.9969)
-vinn1 inn1 inn2 sin(0 -0.003 100000 0 0 -54.9969)
-vinp2 inp2 inp3 sin(0 0.003 200000 0 0 -108.4985)
-vinn2 inn2 inn3 sin(0 -0.003 200000 0 0 -108.4985)
-vinp3 inp3 inp4 sin(0 0.003 300000 0 0 -162.3323)
-vinn3 inn3 inn4 sin(0 -0.003 300000 0 0 -162.3323)
-vinp4 inp4 inp5 sin(0 0.003 350000 0 0 170.7151)
-vinn4 inn4 inn5 sin(0 -0.003 350000 0 0 170.7151)
-vinp5 inp5 inp6 sin(0 0.003 400000 0 0 143.7507)
-vinn5 inn5 inn6 sin(0 -0.003 400000 0 0 143.7507)
-vinp6 inp6 inp7 sin(0 0.003 450000 0 0 116.7784)
-vinn6 inn6 inn7 sin(0 -0.003 450000 0 0 116.7784)
-vinp7 inp7 inp8 sin(0 0.003 500000 0 0 89.8006)
-vinn7 inn7 inn8 sin(0 -0.003 500000 0 0 89.8006)
-vinp8 inp8 inp9 sin(0 0.003 550000 0 0 62.8187)
-vinn8 inn8 inn9 sin(0 -0.003 550000 0 0 62.8187)
-vinp9 inp9 inp10 sin(0 0.003 600000 0 0 35.8338)
-vinn9 inn9 inn10 sin(0 -0.003 600000 0 0 35.8338)
-vinp10 inp10 inp11 sin(0 0.003 650000 0 0 8.8466)
-vinn10 inn10 inn11 sin(0 -0.003 650000 0 0 8.8466)
-vinp11 inp11 inp12 sin(0 0.003 700000 0 0 -18.1424)
-vinn11 inn11 inn12 sin(0 -0.003 700000 0 0 -18.1424)
-vinp12 inp12 inp13 sin(0 0.003 1e+06 0 0 179.9003)
-vinn12 inn12 inn13 sin(0 -0.003 1e+06 0 0 179.9003)
-vinp13 inp13 inp14 sin(0 0.003 1.5e+06 0 0 -90.0665)
-vinn13 inn13 inn14 sin(0 -0.003 1.5e+06 0 0 -90.0665)
+vinp0 inp inp1 sin(0 0.003 50000 0 0 -19.9933)
+vinn0 inn inn1 sin(0 -0.003 50000 0 0 -19.9933)
+vinp1 inp1 inp2 sin(0 0.003 100000 0 0 -36.9969)
+vinn1 inn1 inn2 sin(0 -0.003 100000 0 0 -36.9969)
+vinp2 inp2 inp3 sin(0 0.003 200000 0 0 -72.4985)
+vinn2 inn2 inn3 sin(0 -0.003 200000 0 0 -72.4985)
+vinp3 inp3 inp4 sin(0 0.003 300000 0 0 -108.3323)
+vinn3 inn3 inn4 sin(0 -0.003 300000 0 0 -108.3323)
+vinp4 inp4 inp5 sin(0 0.003 350000 0 0 -126.2849)
+vinn4 inn4 inn5 sin(0 -0.003 350000 0 0 -126.2849)
+vinp5 inp5 inp6 sin(0 0.003 400000 0 0 -144.2493)
+vinn5 inn5 inn6 sin(0 -0.003 400000 0 0 -144.2493)
+vinp6 inp6 inp7 sin(0 0.003 450000 0 0 -162.2216)
+vinn6 inn6 inn7 sin(0 -0.003 450000 0 0 -162.2216)
+vinp7 inp7 inp8 sin(0 0.003 500000 0 0 179.8006)
+vinn7 inn7 inn8 sin(0 -0.003 500000 0 0 179.8006)
+vinp8 inp8 inp9 sin(0 0.003 550000 0 0 161.8187)
+vinn8 inn8 inn9 sin(0 -0.003 550000 0 0 161.8187)
+vinp9 inp9 inp10 sin(0 0.003 600000 0 0 143.8338)
+vinn9 inn9 inn10 sin(0 -0.003 600000 0 0 143.8338)
+vinp10 inp10 inp11 sin(0 0.003 650000 0 0 125.8466)
+vinn10 inn10 inn11 sin(0 -0.003 650000 0 0 125.8466)
+vinp11 inp11 inp12 sin(0 0.003 700000 0 0 107.8576)
+vinn11 inn11 inn12 sin(0 -0.003 700000 0 0 107.8576)
+vinp12 inp12 inp13 sin(0 0.003 1e+06 0 0 -0.0997)
+vinn12 inn12 inn13 sin(0 -0.003 1e+06 0 0 -0.0997)
+vinp13 inp13 inp14 sin(0 0.003 1.5e+06 0 0 179.9335)
+vinn13 inn13 inn14 sin(0 -0.003 1.5e+06 0 0 179.9335)
 vinp14 inp14 inp15 sin(0 0.003 2e+06 0 0 -0.0499)
 vinn14 inn14 inn15 sin(0 -0.003 2e+06 0 0 -0.0499)
-vinp15 inp15 inp16 sin(0 0.02 3e+06 0 0 179.9668)
-vinn15 inn15 inn16 sin(0 -0.02 3e+06 0 0 179.9668)
+vinp15 inp15 inp16 sin(0 0.02 3e+06 0 0 -0.0332)
+vinn15 inn15 inn16 sin(0 -0.02 3e+06 0 0 -0.0332)
 vinp_dc inp16 0 {vdd/2}
 vinn_dc inn16 0 {vdd/2}
 
@@ -67,7 +67,7 @@ xdut inp inn outp outn vdd_dut 0 ph1 ph2 ph3 ph4 ph5 pis1 pis2 pis3 pih1 pih2 pi
 
 .control
 save v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)
-tran 0.1n 24.5u 1u 0.5n
+tran 0.1n 24u 0.5u 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata shaper_long.txt v(outp) v(outn) v(vdd_dut) i(vdut) v(xdut.xgm.vbn) v(xdut.xgm.vbp) v(xdut.xgm.vcmfb)

@@ -40,7 +40,7 @@ XMR1 vgr vgr vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMR2 vbr vgr rs vss sg13_lv_nmos w=14u l=4u ng=4 m=1
 XMR3 vbr vbr vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
 XMR4 vgr vbr vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-XCRH rs vss cap_cmim w=8.11u l=8.11u m=1
+XCRH rs vss cap_cmim w=8.11u l=8.11u m=3
 XCRA ra vss cap_cmim w=8.11u l=8.11u m=3
 XMRSA rs ph2 ra vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMRDA ra ph4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -48,33 +48,23 @@ XCRB rb vss cap_cmim w=8.11u l=8.11u m=3
 XMRSB rs ph4 rb vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMRDB rb ph2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMSU1 vgr su vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-XMSU2 su vbr vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
+XMSU2 su vbr vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSU3 su vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 m=1
 XMBPN vbp vgr vss vss sg13_lv_nmos w=8u l=4u ng=8 m=1
 XMBPP vbp vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=8 m=1
 XMBNP vbn vbp vdd vdd sg13_lv_pmos w=24u l=4u ng=6 m=1
 XMBNN vbn vbn vss vss sg13_lv_nmos w=8u l=4u ng=8 m=1
-XCMP csp vss cap_cmim w=4u l=4u m=1
-XSMPAN outp ph4 csp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XSMPAP outp ph4b csp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XSMPBN csp ph2 cms vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XSMPBP csp ph2b cms vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XCMN csn vss cap_cmim w=4u l=4u m=1
-XSMNAN outn ph4 csn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XSMNAP outn ph4b csn vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XSMNBN csn ph2 cms vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XSMNBP csn ph2b cms vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XCMH cms vss cap_cmim w=4u l=4u m=1
-XMCT ct vgr vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMC1 cd cms ct vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
-XMC2 va vcmr ct vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
-XMC3 cd cd vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
-XMCMFB va cd vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
-XSCO va startb vcmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCCMFB vcmfb vss cap_cmim w=36u l=36u m=1
-XSCS vcmfb start vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMNCP outp vcmfb vss vss sg13_lv_nmos w=1u l=6u ng=1 m=1
-XMNCN outn vcmfb vss vss sg13_lv_nmos w=1u l=6u ng=1 m=1
+XMQP q vbp vdd vdd sg13_lv_pmos w=12u l=4u ng=3 m=1
+XMQN q vbn vss vss sg13_lv_nmos w=3u l=4u ng=3 m=1
+XMQS q vcmfb vss vss sg13_lv_nmos w=3u l=4u ng=3 m=1
+XRQ q vcmr vss rppd w=0.5u l=190u b=0 m=1
+XMCT ct vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 m=1
+XMC1 cd q ct vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMC2 vcmfb vcmr ct vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMC3 cd cd vss vss sg13_lv_nmos w=2u l=4u ng=2 m=1
+XMCMFB vcmfb cd vss vss sg13_lv_nmos w=2u l=4u ng=2 m=1
+XMNCP outp vcmfb vss vss sg13_lv_nmos w=3u l=4u ng=3 m=1
+XMNCN outn vcmfb vss vss sg13_lv_nmos w=3u l=4u ng=3 m=1
 XRVCMRH vdd vcmr vss rppd w=0.5u l=390u b=0 m=1
 XRVCMRL vcmr vss vss rppd w=0.5u l=390u b=0 m=1
 XCVCMR vcmr vss cap_cmim w=8.11u l=8.11u m=2

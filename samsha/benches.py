@@ -7,18 +7,18 @@ from samsha import capacitance, schedule, settling, sim, sizing
 from samsha.benchplan import (FS_HZ, GM_RECORD_US, LOAD_SAMPLED_FF, LOAD_STATIC_FF, LONG_FINE_STEP_NS, LONG_LEAD_US, LONG_STEP_NS,
                               LONG_RECORD_US, LONG_TONES, COST_STOP_US, HISTORY_LEVELS_V, HISTORY_STOP_US,
                               OPENBIT_JUMP_PERIOD_NS, OPENBIT_JUMP_V, OPENBIT_STOP_US, OPENBIT_SWING_V, OPENBIT_TONE_HZ,
-                              SETTLE_DRIVE_HZ, SETTLE_DRIVE_UA, SETTLE_STEP_NS, SETTLE_STOP_US, LOAD_RECORD_START_US, LOAD_RECORD_US, LOAD_TONE_HZ,
+                              SETTLE_DRIVE_HZ, SETTLE_DRIVE_UA, SETTLE_STEP_NS, SETTLE_STOP_US, LOAD_RECORD_US, LOAD_TONE_HZ,
                               LONG_START_US, RAMP_US, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_TONE_MVPP,
-                              SETTLE_WINDOW_US, SETTLE_WINDOWS, START_RECORD_US, START_US, STEP_NS, TONE_HZ,
+                              SETTLE_WINDOW_US, SETTLE_WINDOWS, START_US, STEP_NS, TONE_HZ,
                               TONE_MVPP, TWOSTART_WINDOW_US)
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LOAD_SIGNALS = ("ph1", "ph5", "pih1", "pih2", "pih3", "pis1", "pis2", "pis3")
 CELL_SIGNALS = ("ph2", "ph4")
+SHAPER_SIGNALS = ("ph1", "ph2", "ph3", "ph4", "ph5", "pis1", "pis2", "pis3", "pih1", "pih2", "pih3")
 
-# bias lines and gates that the start bench compares between the ramped cell and the steady one
-START_NODES = ("vbp", "vbn", "vcmfb", "vgr", "gnp", "gpp", "gnn", "gpn")
+# the reference and the bias lines, whose settling sets the start
+START_NODES = ("vgr", "vbp", "vbn", "vcmfb")
 
 # signal gates that the two-start bench compares between its two cells
 GATES = ("gnp", "gpp", "gnn", "gpn")
@@ -53,14 +53,22 @@ def tone_phase_deg(tone_hz, start_us, corner_hz):
 def values(params, fs_hz=FS_HZ):
     plan = schedule.shaper(fs_mhz=fs_hz / 1e6)
     corner_hz = coupling_corner_hz(params, fs_hz)
+    code = sizing.load("shaper")["code"]
     return {
-        "sources": sources(plan, LOAD_SIGNALS + CELL_SIGNALS),
+        # the load takes every phase of the shaper and makes its own gate signals; the cell takes ph2 and ph4
+        # with their complements
+        "sources": ([(name, schedule.source(plan, name, 0, "{vdd}")) for name in SHAPER_SIGNALS]
+                    + [(f"{name}b", schedule.source(plan, name, 0, "{vdd}", invert=True)) for name in CELL_SIGNALS]),
+        "code_bits": code_levels(code, code["nominal"]),
+        "static_ff": f"{LOAD_STATIC_FF:g}",
+        "sampled_ff": f"{LOAD_SAMPLED_FF:g}",
         "cell_sources": sources(plan, CELL_SIGNALS),
         "settle_khz": f"{SETTLE_TONE_HZ / 1e3:g}",
         "settle_stop_us": f"{START_US + SETTLE_WINDOWS * SETTLE_WINDOW_US:g}",
         "ramp_us": f"{RAMP_US:g}",
-        "start_stop_us": f"{START_US + START_RECORD_US:g}",
-        "start_nodes": [f"v({cell}.{node})" for cell in ("xramp", "xsteady") for node in START_NODES],
+        "start_stop_us": f"{LONG_START_US + TWOSTART_WINDOW_US:g}",
+        "start_nodes": [f"v(xramp.{node})" for node in START_NODES],
+        "twostart_lines": [f"v({cell}.{node})" for cell in ("xdut", "xlong") for node in START_NODES],
         "start_us": START_US,
         "step_ns": STEP_NS,
         "tone_hz": f"{TONE_HZ:g}",
@@ -73,7 +81,7 @@ def values(params, fs_hz=FS_HZ):
         "load_hz": f"{LOAD_TONE_HZ:g}",
         "load_khz": f"{LOAD_TONE_HZ / 1e3:g}",
         "load_phase": f"{tone_phase_deg(LOAD_TONE_HZ, START_US, corner_hz):.4f}",
-        "load_stop_us": f"{LOAD_RECORD_START_US + LOAD_RECORD_US:g}",
+        "load_stop_us": f"{START_US + LOAD_RECORD_US:g}",
         "gm_stop_us": f"{START_US + GM_RECORD_US:g}",
         "long_start_us": LONG_START_US,
         "twostart_stop_us": f"{LONG_START_US + TWOSTART_WINDOW_US:g}",
@@ -85,8 +93,6 @@ def values(params, fs_hz=FS_HZ):
                        for device in SATURATION],
     }
 
-
-SHAPER_SIGNALS = ("ph1", "ph2", "ph3", "ph4", "ph5", "pis1", "pis2", "pis3", "pih1", "pih2", "pih3")
 
 
 def code_levels(code, value):

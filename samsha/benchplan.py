@@ -7,7 +7,7 @@ PERIOD_NS = 1e9 / FS_HZ
 # ph1 falls
 SAMPLE_NS = 19.4
 
-START_US = 1.5
+START_US = 1.0
 STEP_NS = 1.0
 
 # the start that the two-start bench compares with falls 19 periods of the settle tone after the short one,
@@ -29,13 +29,17 @@ SETTLE_WINDOWS = 8
 SETTLE_BAND_DB = 0.05
 
 RAMP_US = 0.2
-START_RECORD_US = 6.0
 
-# the short real-load bench reads one period of its tone, after CH1 has followed the tone for LOAD_LEAD_US
-LOAD_TONE_HZ = 200e3
-LOAD_LEAD_US = 1.0
-LOAD_RECORD_START_US = START_US + LOAD_LEAD_US
-LOAD_RECORD_US = 1e6 / LOAD_TONE_HZ
+# the start S is judged against a start of LONG_START_US: the reference and every bias line within
+# S_LINE_BAND_MV of their values then, and the CH1 and output common modes within S_CM_BAND_MV
+S_LINE_BAND_MV = 0.5
+S_CM_BAND_MV = 2.0
+
+# the short real-load bench runs its tone for LOAD_RECORD_US after start falls and reads the common mode and the
+# current over the last LOAD_TAIL_US; the gain and distortion on the real load are the thd bench's
+LOAD_TONE_HZ = 400e3
+LOAD_RECORD_US = 1.0
+LOAD_TAIL_US = 0.5
 
 # the held transconductance is read over GM_RECORD_US of the settle tone from the fall of start, and the two
 # starts are compared over TWOSTART_WINDOW_US from the fall of each

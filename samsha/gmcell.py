@@ -106,35 +106,27 @@ def subcircuit(name, params):
     lines.append(_unit("XMBNP", "vbn", "vbp", "vdd", "pmos", params, bias["share_units"]))
     lines.append(_unit("XMBNN", "vbn", "vbn", "vss", "nmos", params, bias["diode_units"]))
 
-    # common-mode sense: each output on a small MIM in ph4, both shared onto cms in ph2
-    sense = cmfb["sense_side"]
-    for half in ("P", "N"):
-        node = f"cs{half.lower()}"
-        lines.append(_cap(f"XCM{half}", node, "vss", sense))
-        lines += _switch(f"XSM{half}A", f"out{half.lower()}", node, "ph4", "ph4b", params)
-        lines += _switch(f"XSM{half}B", node, "cms", "ph2", "ph2b", params)
-    lines.append(_cap("XCMH", "cms", "vss", sense))
+    # common-mode bias: a replica of one half whose drain q is held at vcmr, so that the gate which balances
+    # its currents there is the sinks' gate. The outputs themselves are not sensed, because their CH1 load
+    # settles the common mode too slowly for a 1 us start (see the datasheet).
+    replica = cmfb["replica"]
+    lines.append(_unit("XMQP", "q", "vbp", "vdd", "pmos", params, inverter["pmos_units"]))
+    lines.append(_unit("XMQN", "q", "vbn", "vss", "nmos", params, inverter["nmos_units"]))
+    lines.append(_unit("XMQS", "q", "vcmfb", "vss", "nmos", params, cmfb["sink_units"]))
+    lines.append(_rppd("XRQ", "q", "vcmr", replica))
 
-    # common-mode amplifier and the sinks that it drives on each output
-    lines.append(_unit("XMCT", "ct", "vgr", "vss", "nmos", params, cmfb["tail_units"]))
-    lines.append(_mos("XMC1", "cd", "cms", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
-    lines.append(_mos("XMC2", "va", "vcmr", "ct", "vss", "nmos", cmfb["pair_width"], cmfb["pair_length"]))
-    lines.append(_mos("XMC3", "cd", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
+    # amplifier: pMOS pair on a tail of the pMOS line, nMOS mirror load, so that its output reaches down to
+    # the sinks' gate at every corner
+    lines.append(_unit("XMCT", "ct", "vbp", "vdd", "pmos", params, cmfb["tail_units"]))
+    lines.append(_mos("XMC1", "cd", "q", "ct", "vdd", "pmos", cmfb["pair_width"], cmfb["pair_length"]))
+    lines.append(_mos("XMC2", "vcmfb", "vcmr", "ct", "vdd", "pmos", cmfb["pair_width"], cmfb["pair_length"]))
+    lines.append(_unit("XMC3", "cd", "cd", "vss", "nmos", params, cmfb["load_units"]))
 
     # cmfb output device
-    lines.append(_mos("XMCMFB", "va", "cd", "vdd", "vdd", "pmos", cmfb["load_width"], cmfb["load_length"]))
+    lines.append(_unit("XMCMFB", "vcmfb", "cd", "vss", "nmos", params, cmfb["load_units"]))
 
-    # the amplifier's output joins vcmfb only once start has fallen, because while vcmfb is preset from vbn
-    # its current would pull the nMOS line and leave that error on the nMOS gates
-    lines.append(_mos("XSCO", "va", "startb", "vcmfb", "vss", "nmos", params["switch"]["start"]["nmos"], SWITCH_LENGTH))
-
-    lines.append(_cap("XCCMFB", "vcmfb", "vss", cmfb["compensation_side"]))
-
-    # the sinks start from the nMOS line, so that the amplifier only trims
-    lines.append(_mos("XSCS", "vcmfb", "start", "vbn", "vss", "nmos", params["switch"]["start"]["nmos"], SWITCH_LENGTH))
     for half in ("P", "N"):
-        lines.append(_mos(f"XMNC{half}", f"out{half.lower()}", "vcmfb", "vss", "vss", "nmos", cmfb["sink_width"], cmfb["sink_length"]))
-    lines.append(_cap("XCBP", "vdd", "vbp", unit, reference["decouple_units"]))
+        lines.append(_unit(f"XMNC{half}", f"out{half.lower()}", "vcmfb", "vss", "nmos", params, cmfb["sink_units"]))
 
     # vdd/2 dividers: one for the amplifier alone, and a stiffer one for the reset of the load
     for middle in ("vcmr", "vcm"):

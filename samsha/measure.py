@@ -294,3 +294,40 @@ def line_movement(time, lines, released_s, end_s, period_s):
                        for start in (released_s - period_s, end_s - period_s))
         moves.append(abs(last - first))
     return max(moves)
+
+
+def period_means(time, values, ends, period_s):
+    """Mean of values over each clock period that ends at one of ends."""
+    return numpy.array([charge_per_period(time, values, [end - period_s], period_s)[0] / period_s for end in ends])
+
+
+def start_time(time, columns, end_s, period_s, bands):
+    """The earliest period end after which the period mean of every column stays within its band of the mean over
+    the period that ends at end_s, in seconds from the start of the record.
+
+    columns maps each name to its samples and bands each name to its band in the columns' unit. A column that
+    has not settled by the period before end_s fails, because its settled value is not known.
+    """
+    time = _finite_record(time, "time")
+    if not columns or set(columns) != set(bands):
+        raise MeasureError("every column needs a band, and at least one column is needed")
+    if not (math.isfinite(period_s) and period_s > 0) or end_s < 2 * period_s:
+        raise MeasureError(f"no two whole periods of {period_s:g} s end by {end_s:g} s")
+    if time[0] > 0 or time[-1] < end_s * (1 - 1e-9):
+        raise MeasureError(f"the record does not cover 0 s to {end_s:g} s")
+    ends = numpy.arange(1, int(round(end_s / period_s)) + 1) * period_s
+    latest = 0.0
+    for name, values in columns.items():
+        values = _finite_record(values, f"column {name}")
+        if values.size != time.size:
+            raise MeasureError(f"column {name} has {values.size} samples for {time.size} instants")
+        if not (math.isfinite(bands[name]) and bands[name] > 0):
+            raise MeasureError(f"the band of {name} is not a positive number")
+        means = period_means(time, values, ends, period_s)
+        outside = numpy.flatnonzero(numpy.abs(means - means[-1]) > bands[name])
+        if outside.size and outside[-1] >= ends.size - 2:
+            raise MeasureError(f"{name} is still outside its band one period before {end_s:g} s")
+        settled = 0.0 if outside.size == 0 else ends[outside[-1] + 1]
+        latest = max(latest, settled)
+    # the period ends are whole multiples of the period, so float rounding is removed
+    return float(numpy.round(latest, 12))

@@ -93,6 +93,9 @@ def main(argv=None):
             path = folder / f"{name}_network.spice"
             path.write_text(shaper.network_netlist(f"{name}_network", params))
             print(path)
+            path = folder / f"{name}_load.spice"
+            path.write_text(shaper.load_netlist(f"{name}_load", params))
+            print(path)
     return 0
 
 

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy
 
 from samsha import measure
-from samsha.benchplan import PERIOD_NS, START_US
+from samsha.benchplan import PERIOD_NS, S_CM_BAND_MV, S_LINE_BAND_MV, START_US
+
+START_LINES = ("vgr", "vbp", "vbn", "vcmfb")
 
 
 def print_figures(name, values):
@@ -38,17 +40,17 @@ def column(data, name):
         raise measure.MeasureError(f"the record has no column {name}") from None
 
 
-def line_move_mv(data, cell, end_us, lines=("vbn", "vbp", "vcmfb")):
-    """How far the bias lines of cell move from the fall of start to end_us, in mV."""
+def line_move_mv(data, cell, end_us, lines=("vbn", "vbp", "vcmfb"), released_us=START_US):
+    """How far the bias lines of cell move from the fall of start at released_us to end_us, in mV."""
     columns = {line: column(data, f"v({cell}.{line})") for line in lines}
-    return 1e3 * measure.line_movement(column(data, "time"), columns, START_US * 1e-6, end_us * 1e-6,
+    return 1e3 * measure.line_movement(column(data, "time"), columns, released_us * 1e-6, end_us * 1e-6,
                                        PERIOD_NS * 1e-9)
 
 
-def line_figures(data, cell, end_us):
+def line_figures(data, cell, end_us, released_us=START_US):
     """The movement of vbn and vbp together, and of vcmfb apart, from the fall of start to end_us, in mV."""
-    return {"line_move_mv": line_move_mv(data, cell, end_us, lines=("vbn", "vbp")),
-            "vcmfb_move_mv": line_move_mv(data, cell, end_us, lines=("vcmfb",))}
+    return {"line_move_mv": line_move_mv(data, cell, end_us, ("vbn", "vbp"), released_us),
+            "vcmfb_move_mv": line_move_mv(data, cell, end_us, ("vcmfb",), released_us)}
 
 
 def saturation_margin_mv(data, inside, sides):
@@ -71,3 +73,29 @@ def supply_current_ua(data, inside):
     """The mean current that the cell draws from vdut over the samples that inside picks, in uA."""
     time = column(data, "time")[inside]
     return -1e6 * numpy.trapezoid(column(data, "i(vdut)")[inside], time) / (time[-1] - time[0])
+
+
+def start_figures(data, cell, nodes, released_us):
+    """The start of cell from the record's beginning to released_us, when its start falls: the time from which its
+    reference, bias lines and common modes stay within their bands of their values then, and how far each stands
+    from those values at the start S of the other benches, in us and mV.
+
+    nodes maps a name to the (p, n) nodes of each common mode.
+    """
+    time = column(data, "time")
+    columns = {line: column(data, f"v({cell}.{line})") for line in START_LINES}
+    bands = {line: S_LINE_BAND_MV * 1e-3 for line in START_LINES}
+    for name, (high, low) in nodes.items():
+        columns[name] = (column(data, f"v({high})") + column(data, f"v({low})")) / 2
+        bands[name] = S_CM_BAND_MV * 1e-3
+    period = PERIOD_NS * 1e-9
+    start = measure.start_time(time, columns, released_us * 1e-6, period, bands)
+    apart = {}
+    for name, values in columns.items():
+        at_s, at_release = measure.period_means(time, values, [START_US * 1e-6, released_us * 1e-6], period)
+        apart[name] = abs(at_s - at_release)
+    return {
+        "s_us": 1e6 * start,
+        "line_at_s_mv": 1e3 * max(apart[line] for line in START_LINES),
+        "cm_at_s_mv": 1e3 * max(apart[name] for name in nodes),
+    }

@@ -191,31 +191,54 @@ def network_netlist(name, params):
     return "\n".join(lines) + "\n" + dependencies(params, with_gmcell=False)
 
 
-def own_subcircuits(name, params):
-    units, code = ratios()
-    if code["bits"] != 3:
-        raise ShaperError(f"the ports carry three code bits, not {code['bits']}")
-    lines = [f"* {name}: written by samsha.netlist from sizing/shaper_cell.toml, sizing/shaper.toml and sizing/gmcell.toml"]
-    lines += driver_subcircuits(params)
-    lines += code_subcircuit(params)
-    lines += half_subcircuit(params, units, code)
-    lines.append(f".subckt {name} {' '.join(PORTS)}")
+LOAD_PORTS = ["h1p", "h1n", "outp", "outn", "vcm", "vdd", "vss", "ph1", "ph2", "ph3", "ph4", "ph5", "pis1", "pis2",
+              "pis3", "pih1", "pih2", "pih3", "code0", "code1", "code2", "start"]
 
-    # drivers
-    lines.append(_mos("XMSTN", "startb", "start", "vss", "vss", "nmos", 0.15))
-    lines.append(_mos("XMSTP", "startb", "start", "vdd", "vdd", "pmos", 0.3))
+
+def _block(params, with_gmcell):
+    """Instances of the shaper's top cell: the phase drivers and both halves, with the gm-cell and its
+    clock inverters or with CH1 of each half and vcm left as ports."""
+    lines = [_mos("XMSTN", "startb", "start", "vss", "vss", "nmos", 0.15),
+             _mos("XMSTP", "startb", "start", "vdd", "vdd", "pmos", 0.3)]
     lines += _drivers(params)
 
     # the gm-cell keeps its own clocks through start
-    for signal in ("ph2", "ph4"):
-        lines += _inverter(f"XM{signal.upper()}B", f"{signal}b", signal, params["clock_inverter"])
-    lines.append(f"XGM inp inn h1p h1n vcm start ph2 ph2b ph4 ph4b vdd vss {params['gmcell']}")
+    if with_gmcell:
+        for signal in ("ph2", "ph4"):
+            lines += _inverter(f"XM{signal.upper()}B", f"{signal}b", signal, params["clock_inverter"])
+        lines.append(f"XGM inp inn h1p h1n vcm start ph2 ph2b ph4 ph4b vdd vss {params['gmcell']}")
 
     # halves
     for half, out in (("p", "outp"), ("n", "outn")):
         lines.append(f"XH{half.upper()} h1{half} {out} vcm vdd vss {' '.join(_enables())} shaper_half")
+    return lines
+
+
+def _header(params):
+    units, code = ratios()
+    if code["bits"] != 3:
+        raise ShaperError(f"the ports carry three code bits, not {code['bits']}")
+    return driver_subcircuits(params) + code_subcircuit(params) + half_subcircuit(params, units, code)
+
+
+def own_subcircuits(name, params):
+    lines = [f"* {name}: written by samsha.netlist from sizing/shaper_cell.toml, sizing/shaper.toml and sizing/gmcell.toml"]
+    lines += _header(params)
+    lines.append(f".subckt {name} {' '.join(PORTS)}")
+    lines += _block(params, with_gmcell=True)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def load_netlist(name, params):
+    """The shaper's top cell without its gm-cell, CH1 of each half and vcm being ports: the load of the
+    gm-cell's benches, which the layout does not draw."""
+    lines = [f"* {name}: written by samsha.netlist from sizing/shaper_cell.toml and sizing/shaper.toml"]
+    lines += _header(params)
+    lines.append(f".subckt {name} {' '.join(LOAD_PORTS)}")
+    lines += _block(params, with_gmcell=False)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n" + dependencies(params, with_gmcell=False)
 
 
 # inventory

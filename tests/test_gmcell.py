@@ -57,7 +57,7 @@ def test_ports_follow_the_port_list():
 def test_signal_inverters_and_bias_copies_are_made_of_the_unit_finger():
     values = params()
     for words in instances(gmcell.subcircuit("gmcell", values)):
-        if words[0].startswith(("XMR", "XMB", "XMN", "XMP", "XMCT")) and not words[0].startswith(("XMNC", "XMRS", "XMRD")):
+        if words[0].startswith(("XMR", "XMB", "XMN", "XMP", "XMQ", "XMCT", "XMC3", "XMCMFB")) and not words[0].startswith(("XMRS", "XMRD")):
             kind = "nmos" if words[5] == "sg13_lv_nmos" else "pmos"
             size = dict(word.split("=") for word in words[6:])
             assert size["l"] == f"{values['unit'][kind]['length']:g}u", words[0]
@@ -75,7 +75,7 @@ def test_transistor_and_resistor_counts():
     transistors = [line for line in words if line[5:6] and line[5].startswith("sg13_lv_")]
     fingers = sum(int(dict(word.split("=") for word in line[6:])["ng"]) for line in transistors)
     resistors = [line for line in words if "rppd" in line]
-    assert (len(transistors), fingers, len(resistors)) == (60, 97, 4)
+    assert (len(transistors), fingers, len(resistors)) == (53, 103, 5)
 
 
 def test_n_gates_bypass_through_one_nmos_and_p_gates_through_a_transmission_gate():
@@ -87,15 +87,27 @@ def test_n_gates_bypass_through_one_nmos_and_p_gates_through_a_transmission_gate
 
 def test_zero_count_capacitor_is_left_out():
     values = copy.deepcopy(params())
-    values["reference"]["decouple_units"] = 0
-    assert "XCBP" not in gmcell.subcircuit("gmcell", values)
-    values["reference"]["decouple_units"] = 2
-    assert "XCBP vdd vbp cap_cmim" in gmcell.subcircuit("gmcell", values)
+    values["divider"]["vcmr"]["decouple_units"] = 0
+    assert "XCVCMR" not in gmcell.subcircuit("gmcell", values)
+    values["divider"]["vcmr"]["decouple_units"] = 2
+    assert "XCVCMR vcmr vss cap_cmim" in gmcell.subcircuit("gmcell", values)
+
+
+def test_replica_is_one_half_with_its_drain_on_vcmr():
+    values = params()
+    names = {line[0]: line for line in instances(gmcell.subcircuit("gmcell", values))}
+    for replica, signal, gate in (("XMQP", "XMPP", "vbp"), ("XMQN", "XMNP", "vbn"), ("XMQS", "XMNCP", "vcmfb")):
+        assert names[replica][5:] == names[signal][5:], replica
+        assert names[replica][1:3] == ["q", gate]
+    assert names["XRQ"][1:3] == ["q", "vcmr"]
+    # the amplifier holds q at vcmr and drives the gate of every sink
+    assert names["XMC1"][2] == "q" and names["XMC2"][2] == "vcmr"
+    assert names["XMC2"][1] == names["XMCMFB"][1] == "vcmfb"
 
 
 def test_missing_size_fails():
     values = copy.deepcopy(params())
-    del values["cmfb"]["sink_width"]
+    del values["cmfb"]["sink_units"]
     with pytest.raises(KeyError):
         gmcell.subcircuit("gmcell", values)
 

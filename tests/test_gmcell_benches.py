@@ -6,8 +6,8 @@ import pytest
 
 from bench_records import script, write
 from samsha import measure
-from samsha.benchplan import (PERIOD_NS, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_WINDOW_US, SETTLE_WINDOWS,
-                              START_RECORD_US, START_US, TONE_HZ)
+from samsha.benchplan import (LONG_START_US, PERIOD_NS, RECORD_START_US, RECORD_US, SETTLE_TONE_HZ, SETTLE_WINDOW_US,
+                              SETTLE_WINDOWS, START_US, TONE_HZ, TWOSTART_WINDOW_US)
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 2.5e-9
@@ -126,31 +126,52 @@ def test_settling_too_late_to_read_the_drift_fails():
 
 # start bench
 
-def start_record(gate_error=0.0, line_error=0.0, common=0.6):
-    stop = START_US + START_RECORD_US
-    time = numpy.linspace(0, stop * 1e-6, 2001)
-    columns = {"time": time, "v(outp)": numpy.full(time.size, common), "v(outn)": numpy.full(time.size, common),
-               "v(vdd_ramp)": numpy.full(time.size, 1.2)}
-    for node, value, error in (("vbp", 0.75, line_error), ("vbn", 0.3, -line_error), ("vcmfb", 0.3, 0.0), ("vgr", 0.33, 0.0),
-                               ("gnp", 0.3, gate_error), ("gpp", 0.75, 0.0), ("gnn", 0.3, 0.0),
-                               ("gpn", 0.75, -2 * gate_error)):
-        columns[f"v(xramp.{node})"] = numpy.full(time.size, value + error)
-        columns[f"v(xsteady.{node})"] = numpy.full(time.size, value)
+def start_record(steps=None, common=0.6, late_common=0.0, stop_us=LONG_START_US + TWOSTART_WINDOW_US):
+    """A cell on a supply that ramps in 0.2 us, whose lines fall from 50 mV off with 0.1 us, or from steps."""
+    time = numpy.arange(0, stop_us * 1e-6 + STEP / 2, STEP)
+    supply = numpy.clip(time / 0.2e-6, 0, 1) * 1.2
+    late = late_common * (time < 0.75e-6)
+    columns = {"time": time, "v(vdd_ramp)": supply}
+    for name in ("outp", "outn", "out4p", "out4n"):
+        columns[f"v({name})"] = numpy.full(time.size, common) + late
+    wobble = 2e-3 * numpy.sin(2 * math.pi * time / (PERIOD_NS * 1e-9))
+    for line, level in (("vgr", 0.35), ("vbp", 0.6), ("vbn", 0.39), ("vcmfb", 0.39)):
+        step = (steps or {}).get(line, 0.05)
+        columns[f"v(xramp.{line})"] = level + wobble + step * numpy.exp(-time / 0.1e-6)
     return columns
 
 
-def test_start_figures_take_the_largest_difference():
-    values = START.figures(start_record(gate_error=0.4e-3, line_error=0.3e-3, common=0.61))
-    assert values["start_gate_mv"] == pytest.approx(0.8)
-    assert values["start_bias_mv"] == pytest.approx(0.3)
+def test_start_figures_of_a_known_record():
+    values = START.figures(start_record(common=0.61))
+    # the period that ends at t holds 50 mV (e - 1) exp(-t / 0.1 us) on its mean, under 0.5 mV from 0.6 us
+    assert values["s_us"] == pytest.approx(0.6)
+    assert values["line_at_s_mv"] == pytest.approx(1e3 * 0.05 * (math.e - 1) * math.exp(-10), abs=1e-4)
+    assert values["cm_at_s_mv"] < 1e-6
     assert values["start_cm_mv"] == pytest.approx(10.0)
+    assert values["line_move_mv"] < 1e-3
 
 
-def test_start_record_without_a_gate_fails():
+@pytest.mark.parametrize("late, expected", [(2.1e-3, 0.8), (1.9e-3, 0.6)])
+def test_start_waits_for_a_common_mode_outside_its_band(late, expected):
+    assert START.figures(start_record(late_common=late))["s_us"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("steps", [{"vgr": 0.3, "vbn": 0.01}, {"vgr": 0.01, "vbn": 0.3}])
+def test_start_takes_the_latest_line(steps):
+    # 0.3 V (e - 1) exp(-t / 0.1 us) falls under 0.5 mV after 0.69 us
+    assert START.figures(start_record(steps=steps))["s_us"] == pytest.approx(0.7)
+
+
+def test_start_record_without_a_line_fails():
     record = start_record()
-    del record["v(xsteady.gpn)"]
+    del record["v(xramp.vgr)"]
     with pytest.raises(measure.MeasureError):
         START.figures(record)
+
+
+def test_start_record_that_ends_early_fails():
+    with pytest.raises(measure.MeasureError):
+        START.figures(start_record(stop_us=LONG_START_US + 0.5))
 
 
 def test_charge_per_period_of_a_constant_current():

@@ -9,8 +9,8 @@ import pytest
 
 from bench_records import script, write
 from samsha import measure, post
-from samsha.benchplan import (GM_RECORD_US, LOAD_RECORD_START_US, LOAD_RECORD_US, LOAD_TONE_HZ, LONG_START_US,
-                              PERIOD_NS, SETTLE_TONE_HZ, START_US, TWOSTART_WINDOW_US)
+from samsha.benchplan import (GM_RECORD_US, LOAD_RECORD_US, LOAD_TONE_HZ, LONG_START_US, PERIOD_NS, SETTLE_TONE_HZ,
+                              START_US, TWOSTART_WINDOW_US)
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 2.5e-9
@@ -133,7 +133,7 @@ def test_line_movement_of_a_garbled_line_fails():
 
 # short real-load bench
 
-def load_record(stop_us=LOAD_RECORD_START_US + LOAD_RECORD_US, swing=0.3, common=0.6, margins=(0.1, 0.1), moves=(0, 0, 0)):
+def load_record(stop_us=START_US + LOAD_RECORD_US, swing=0.3, common=0.6, margins=(0.1, 0.1), moves=(0, 0, 0)):
     time = numpy.arange(0, stop_us * 1e-6 + STEP / 2, STEP)
     signal = numpy.sin(2 * math.pi * LOAD_TONE_HZ * time)
     columns = {
@@ -152,16 +152,24 @@ def load_record(stop_us=LOAD_RECORD_START_US + LOAD_RECORD_US, swing=0.3, common
 
 def test_load_figures_of_a_known_record():
     values = LOAD.figures(load_record(common=0.61))
-    assert values["gain_db"] == pytest.approx(20 * math.log10(0.6 / 0.1), abs=0.01)
     assert values["cm_mv"] == pytest.approx(10.0, abs=0.01)
     assert values["idd_ua"] == pytest.approx(50.0)
-    assert values["drift_mv"] < 1e-3
     assert values["line_move_mv"] < 1e-3
 
 
 @pytest.mark.parametrize("common, expected", [(0.579, 21.0), (0.621, 21.0), (0.619, 19.0)])
 def test_common_mode_is_read_from_either_side(common, expected):
-    assert LOAD.figures(load_record(common=common))["cm_mv"] == pytest.approx(expected, abs=0.01)
+    reading = LOAD.figures(load_record(common=common))["cm_mv"]
+    assert reading == pytest.approx(expected, abs=0.01)
+    assert (reading > row_limit("gmcell.toml", "cm")["max"]) == (expected > 20)
+
+
+def test_common_mode_is_read_over_the_last_periods_only():
+    record = load_record()
+    early = record["time"] < (START_US + LOAD_RECORD_US / 2 - 0.05) * 1e-6
+    record["v(outp)"] = record["v(outp)"] + 0.05 * early
+    record["v(outn)"] = record["v(outn)"] + 0.05 * early
+    assert LOAD.figures(record)["cm_mv"] < 1e-3
 
 
 @pytest.mark.parametrize("margins, least", [((0.05, 0.08), 50.0), ((0.08, 0.05), 50.0), ((-0.001, 0.2), -1.0)])
@@ -171,7 +179,7 @@ def test_load_headroom_is_the_least_margin(margins, least):
 
 def test_load_record_that_ends_early_fails():
     with pytest.raises(measure.MeasureError):
-        LOAD.figures(load_record(stop_us=LOAD_RECORD_START_US + LOAD_RECORD_US - 0.2))
+        LOAD.figures(load_record(stop_us=START_US + LOAD_RECORD_US - 0.2))
 
 
 @pytest.mark.parametrize("column", ["v(outn)", "v(xdut.vbp)", "@n.xdut.xmpn.nsg13_lv_pmos[vdss]"])
@@ -191,11 +199,12 @@ def test_garbled_load_record_fails(tmp_path):
 
 
 def test_load_script_prints_every_row_figure(tmp_path, capsys):
-    write(tmp_path / "gmcell_load.txt", load_record(moves=(0.2e-3, 0, 0)))
+    write(tmp_path / "gmcell_load.txt", load_record(moves=(0.2e-3, 0, 0.3e-3)))
     assert LOAD.main([str(tmp_path)]) == 0
-    names = ["gain_db", "cm_mv", "sat_margin_mv", "idd_ua", "drift_mv", "cm_drift_mv", "line_move_mv"]
+    names = ["cm_mv", "sat_margin_mv", "idd_ua", "line_move_mv", "vcmfb_move_mv"]
     printed = measure.figures(capsys.readouterr().out, names)
     assert printed["line_move_mv"] == pytest.approx(0.2, abs=0.01)
+    assert printed["vcmfb_move_mv"] == pytest.approx(0.3, abs=0.01)
 
 
 # held transconductance bench
@@ -255,8 +264,23 @@ def test_gm_record_that_ends_early_fails():
 
 # two-start bench
 
+START_LEVELS = (("vgr", 0.35), ("vbp", 0.6), ("vbn", 0.39), ("vcmfb", 0.39))
+
+
+def start_lines(columns, cell, steps=None, tau_us=0.1, errors=None):
+    """The reference and bias lines of cell: each approaches its level from steps[line] volts away with tau_us,
+    under a clock ripple that averages out over each period, and stands errors[line] volts off its level."""
+    time = columns["time"]
+    wobble = 2e-3 * numpy.sin(2 * math.pi * time / (PERIOD_NS * 1e-9))
+    for line, level in START_LEVELS:
+        step = (steps or {}).get(line, 0.05)
+        columns[f"v({cell}.{line})"] = (level + (errors or {}).get(line, 0.0) + wobble
+                                        + step * numpy.exp(-time / (tau_us * 1e-6)))
+    return columns
+
+
 def twostart_record(gain_ratio=1.0, gate_errors=(0.0, 0.0, 0.0, 0.0), common_error=0.0, offset_error=0.0,
-                    stop_us=LONG_START_US + TWOSTART_WINDOW_US):
+                    stop_us=LONG_START_US + TWOSTART_WINDOW_US, steps=None, line_errors=None, tau_us=0.1):
     time = numpy.arange(0, stop_us * 1e-6 + STEP / 2, STEP)
     signal = 0.03 * numpy.sin(2 * math.pi * SETTLE_TONE_HZ * time)
     short = signal * gain_ratio
@@ -267,15 +291,56 @@ def twostart_record(gain_ratio=1.0, gate_errors=(0.0, 0.0, 0.0, 0.0), common_err
         "v(longp)": 0.6 + signal / 2,
         "v(longn)": 0.6 - signal / 2,
     }
+    for name in ("out4p", "out4n", "out4longp", "out4longn"):
+        columns[f"v({name})"] = numpy.full(time.size, 0.6)
     for gate, level, error in zip(("gnp", "gpp", "gnn", "gpn"), (0.39, 0.6, 0.39, 0.6), gate_errors):
         columns[f"v(xdut.{gate})"] = level + error + 0.005 * numpy.sin(2 * math.pi * SETTLE_TONE_HZ * time)
         columns[f"v(xlong.{gate})"] = level + 0.005 * numpy.sin(2 * math.pi * SETTLE_TONE_HZ * time)
-    return lines(columns, "xdut", (0, 0, 0))
+    start_lines(columns, "xlong", steps, tau_us)
+    return start_lines(columns, "xdut", steps, tau_us, errors=line_errors)
 
 
 def test_two_starts_that_agree_read_nothing():
     values = TWOSTART.figures(twostart_record())
-    assert all(abs(value) < 1e-6 for value in values.values())
+    # the lines of both cells still hold 4 uV of their start as the short one falls
+    assert all(abs(value) < 0.01 for name, value in values.items() if name != "s_us")
+    # 50 mV falling with 0.1 us: the period that ends at t holds 50 mV (e - 1) exp(-t / 0.1 us) on its mean
+    assert values["s_us"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("step, expected, fails", [(62.9e-3, 1.1, True), (51.5e-3, 1.0, False)])
+def test_start_either_side_of_its_row(step, expected, fails):
+    # falling with 0.2 us, the period that ends at 1.0 us holds 0.8743 % of the step on its mean, 0.55 and 0.45 mV
+    reading = TWOSTART.figures(twostart_record(steps={"vbn": step}, tau_us=0.2))["s_us"]
+    assert reading == pytest.approx(expected)
+    assert (reading > row_limit("gmcell_char.toml", "s_cold")["max"]) == fails
+
+
+@pytest.mark.parametrize("steps", [{"vgr": 62.9e-3, "vcmfb": 5e-3}, {"vgr": 5e-3, "vcmfb": 62.9e-3}])
+def test_start_takes_the_latest_line(steps):
+    assert TWOSTART.figures(twostart_record(steps=steps, tau_us=0.2))["s_us"] == pytest.approx(1.1)
+
+
+def test_start_waits_for_the_common_mode():
+    record = twostart_record()
+    # the output common mode of the long start settles 2.5 mV a period late
+    late = (record["time"] < 1.45e-6).astype(float) * 2.5e-3
+    record["v(out4longp)"] = record["v(out4longp)"] + late
+    record["v(out4longn)"] = record["v(out4longn)"] + late
+    assert TWOSTART.figures(record)["s_us"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("errors, expected", [({"vbn": 0.6e-3}, 0.6), ({"vgr": -0.4e-3, "vbp": 0.3e-3}, 0.4)])
+def test_line_difference_at_the_fall_of_start_takes_the_largest_line(errors, expected):
+    reading = TWOSTART.figures(twostart_record(line_errors=errors))["line_diff_mv"]
+    assert reading == pytest.approx(expected, abs=0.01)
+
+
+def test_a_line_still_moving_as_the_long_start_falls_fails():
+    record = twostart_record()
+    record["v(xlong.vbp)"] = record["v(xlong.vbp)"] + 1e-3 * (record["time"] > (LONG_START_US - 0.15) * 1e-6)
+    with pytest.raises(measure.MeasureError):
+        TWOSTART.figures(record)
 
 
 @pytest.mark.parametrize("decibels", [0.06, -0.06, 0.04])
@@ -304,9 +369,10 @@ def test_twostart_record_that_ends_early_fails():
         TWOSTART.figures(twostart_record(stop_us=LONG_START_US + 1.0))
 
 
-def test_twostart_record_without_a_gate_fails(tmp_path):
+@pytest.mark.parametrize("column", ["v(xlong.gpn)", "v(xlong.vgr)", "v(out4longn)"])
+def test_twostart_record_without_a_column_fails(tmp_path, column):
     record = twostart_record()
-    del record["v(xlong.gpn)"]
+    del record[column]
     write(tmp_path / "gmcell_twostart.txt", record)
     assert TWOSTART.main([str(tmp_path)]) == 1
 

@@ -4,6 +4,7 @@ import math
 import numpy
 import pytest
 
+from samsha import measure
 from samsha.measure import (MeasureError, corner, corner_from_points, dtft, figures, fit_time_constant,
                             largest_difference_db, relative_difference, tones, waveform)
 
@@ -468,3 +469,42 @@ def test_largest_difference_complex_and_equal():
 def test_largest_difference_refuses(first, second):
     with pytest.raises(MeasureError):
         largest_difference_db(first, second)
+
+
+# start time
+
+def settling_columns(size=4001, period=1e-7, end=2e-6):
+    time = numpy.linspace(0, end, size)
+    return time, {"a": 0.4 + 0.05 * numpy.exp(-time / 1e-7), "b": numpy.full(size, 0.6)}
+
+
+def test_start_time_of_a_settling_line():
+    time, columns = settling_columns()
+    reading = measure.start_time(time, columns, 2e-6, 1e-7, {"a": 0.5e-3, "b": 0.5e-3})
+    # the period that ends at t holds 50 mV (e - 1) exp(-t / 0.1 us) on its mean, under 0.5 mV from 0.6 us
+    assert reading == pytest.approx(0.6e-6)
+
+
+@pytest.mark.parametrize("bands", [{"a": 0.5e-3}, {"a": 0.5e-3, "b": 0.5e-3, "c": 1.0}, {"a": 0.5e-3, "b": -1.0},
+                                   {"a": 0.5e-3, "b": float("nan")}])
+def test_start_time_needs_one_positive_band_a_column(bands):
+    time, columns = settling_columns()
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(time, columns, 2e-6, 1e-7, bands)
+
+
+def test_start_time_of_a_garbled_column_fails():
+    time, columns = settling_columns()
+    columns["b"][200] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(time, columns, 2e-6, 1e-7, {"a": 0.5e-3, "b": 0.5e-3})
+    columns["b"] = columns["a"][:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(time, columns, 2e-6, 1e-7, {"a": 0.5e-3, "b": 0.5e-3})
+
+
+@pytest.mark.parametrize("end_s, period_s", [(3e-6, 1e-7), (2e-6, 0.0), (1.5e-7, 1e-7)])
+def test_start_time_outside_the_record_fails(end_s, period_s):
+    time, columns = settling_columns()
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(time, columns, end_s, period_s, {"a": 0.5e-3, "b": 0.5e-3})

@@ -1,6 +1,6 @@
 gm-cell transconductance with the outputs held at vdd/2, short record at {{ settle_khz }} kHz
 * written by python -m samsha.benches from benches/gmcell/gm.sp.j2 and samsha.schedule
-{% import "gmcell/common.j2" as common %}
+{% import "gmcell/common.j2" as common with context %}
 .param vdd=1.2
 
 vdut vdd_dut 0 {vdd}

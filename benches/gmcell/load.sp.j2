@@ -1,6 +1,6 @@
 gm-cell on the real CH1 load, short record: gain, CH1 common mode, headroom, current and bias line movement at {{ load_khz }} kHz, {{ tone_mvpp }} mVpp differential
 * written by python -m samsha.benches from benches/gmcell/load.sp.j2 and samsha.schedule
-{% import "gmcell/common.j2" as common %}
+{% import "gmcell/common.j2" as common with context %}
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -13,11 +13,10 @@ vstart start 0 pwl(0 {vdd} {{ start_us }}u {vdd} {{ start_us + 0.001 }}u 0)
 vinp inp 0 dc {vdd/2} sin({vdd/2} {{ tone_amplitude }} {{ load_hz }} 0 0 {{ load_phase }})
 vinn inn 0 dc {vdd/2} sin({vdd/2} -{{ tone_amplitude }} {{ load_hz }} 0 0 {{ load_phase }})
 
-{{ common.load() }}
+{{ common.load_common(code_bits) }}
 
 xdut inp inn outp outn vcm start ph2 ph2b ph4 ph4b vdd_dut 0 gmcell
-xloadp outp vcm vdd 0 {{ common.load_pins() }} ch1_load
-xloadn outn vcm vdd 0 {{ common.load_pins() }} ch1_load
+{{ common.load("", "outp", "outn", "vcm", "vdd", "start") }}
 
 .control
 save v(outp) v(outn) v(vdd_dut) i(vdut) {{ common.lines("xdut") }} {{ saturation | join(" ") }}

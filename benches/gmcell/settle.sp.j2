@@ -1,6 +1,6 @@
 gm-cell settling after start falls: transconductance at {{ settle_khz }} kHz, window by window, with the outputs held at vdd/2
 * written by python -m samsha.benches from benches/gmcell/settle.sp.j2 and samsha.schedule
-{% import "gmcell/common.j2" as common %}
+{% import "gmcell/common.j2" as common with context %}
 .param vdd=1.2
 
 vdut vdd_dut 0 {vdd}

@@ -1,6 +1,6 @@
 gm-cell on the real CH1 load: gain, distortion, CH1 swing and current at {{ tone_khz }} kHz, {{ tone_mvpp }} mVpp differential
 * written by python -m samsha.benches from benches/gmcell/thd.sp.j2 and samsha.schedule
-{% import "gmcell/common.j2" as common %}
+{% import "gmcell/common.j2" as common with context %}
 .param vdd=1.2
 
 vsupply vdd 0 {vdd}
@@ -16,13 +16,12 @@ vstart start 0 pwl(0 {vdd} {{ start_us }}u {vdd} {{ start_us + 0.001 }}u 0)
 vinp inp 0 dc {vdd/2} sin({vdd/2} {{ tone_amplitude }} {{ tone_hz }} 0 0 {{ tone_phase }})
 vinn inn 0 dc {vdd/2} sin({vdd/2} -{{ tone_amplitude }} {{ tone_hz }} 0 0 {{ tone_phase }})
 
-{{ common.load() }}
+{{ common.load_common(code_bits) }}
 
 xdut inp inn outp outn vcm start ph2 ph2b ph4 ph4b vdd_dut 0 gmcell
 vsensep outp hp 0
 vsensen outn hn 0
-xloadp hp vcm vdd 0 {{ common.load_pins() }} ch1_load
-xloadn hn vcm vdd 0 {{ common.load_pins() }} ch1_load
+{{ common.load("", "hp", "hn", "vcm", "vdd", "start") }}
 
 * a second cell with its outputs held at vdd/2 gives the transconductance alone
 xheld inp inn heldp heldn vcm_held start ph2 ph2b ph4 ph4b vdd_held 0 gmcell
