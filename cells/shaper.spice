@@ -152,8 +152,8 @@ XMP a enb b vdd sg13_lv_pmos w=72u l=0.13u ng=6 m=1
 .ends
 * gmcell: written by samsha.netlist from sizing/gmcell.toml
 .subckt gmcell inp inn outp outn vcm start ph2 ph2b ph4 ph4b vdd vss
-XMSTN startb start vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMSTP startb start vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMSTN startb start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMSTP startb start vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNP outp gnp vss vss sg13_lv_nmos w=3u l=4u ng=3 m=1
 XMPP outp gpp vdd vdd sg13_lv_pmos w=12u l=4u ng=3 m=1
 XCCNP inp gnp cap_cmim w=36u l=36u m=1
@@ -223,4 +223,8 @@ XCVCMR vcmr vss cap_cmim w=8.11u l=8.11u m=2
 XRVCMH vdd vcm vss rppd w=0.5u l=38u b=0 m=1
 XRVCML vcm vss vss rppd w=0.5u l=38u b=0 m=1
 XCVCM vcm vss cap_cmim w=8.11u l=8.11u m=10
+XMVBP vbt startb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=1
+XRVBH vbt vcm vss rppd w=0.5u l=19u b=0 m=1
+XRVBL vcm vbb vss rppd w=0.5u l=19u b=0 m=1
+XMVBN vbb start vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 .ends

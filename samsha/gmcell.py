@@ -61,8 +61,9 @@ def subcircuit(name, params):
     lines = [f"* {name}: written by samsha.netlist from sizing/gmcell.toml", f".subckt {name} {' '.join(PORTS)}"]
 
     # start inverter
-    lines.append(_mos("XMSTN", "startb", "start", "vss", "vss", "nmos", 0.15, SWITCH_LENGTH))
-    lines.append(_mos("XMSTP", "startb", "start", "vdd", "vdd", "pmos", 0.3, SWITCH_LENGTH))
+    start_inverter = params["switch"]["start_inverter"]
+    lines.append(_mos("XMSTN", "startb", "start", "vss", "vss", "nmos", start_inverter["nmos"], SWITCH_LENGTH))
+    lines.append(_mos("XMSTP", "startb", "start", "vdd", "vdd", "pmos", start_inverter["pmos"], SWITCH_LENGTH))
 
     # signal inverters
     coupling = params["coupling"]["side"]
@@ -134,5 +135,14 @@ def subcircuit(name, params):
         lines.append(_rppd(f"XR{middle.upper()}H", "vdd", middle, divider))
         lines.append(_rppd(f"XR{middle.upper()}L", middle, "vss", divider))
         lines.append(_cap(f"XC{middle.upper()}", middle, "vss", unit, divider["decouple_units"]))
+
+    # a second divider joins vcm while start is high, because the load's capacitors all charge from vcm at
+    # power-up; its switches sit at the rails, where each conducts fully, and are wide so that their
+    # difference moves vcm by well under a millivolt when start falls
+    boost = params["divider"]["boost"]
+    lines.append(_mos("XMVBP", "vbt", "startb", "vdd", "vdd", "pmos", boost["switch_pmos"], SWITCH_LENGTH, 2))
+    lines.append(_rppd("XRVBH", "vbt", "vcm", boost))
+    lines.append(_rppd("XRVBL", "vcm", "vbb", boost))
+    lines.append(_mos("XMVBN", "vbb", "start", "vss", "vss", "nmos", boost["switch_nmos"], SWITCH_LENGTH, 2))
     lines.append(".ends")
     return "\n".join(line for line in lines if line) + "\n"

@@ -75,7 +75,7 @@ def test_transistor_and_resistor_counts():
     transistors = [line for line in words if line[5:6] and line[5].startswith("sg13_lv_")]
     fingers = sum(int(dict(word.split("=") for word in line[6:])["ng"]) for line in transistors)
     resistors = [line for line in words if "rppd" in line]
-    assert (len(transistors), fingers, len(resistors)) == (53, 103, 5)
+    assert (len(transistors), fingers, len(resistors)) == (55, 107, 7)
 
 
 def test_n_gates_bypass_through_one_nmos_and_p_gates_through_a_transmission_gate():
@@ -186,3 +186,11 @@ def test_third_harmonic_just_either_side_of_minus_60_dbc(level, expected):
 def test_fit_refuses_a_garbled_request(record, cycles, highest):
     with pytest.raises(measure.MeasureError):
         measure.fit_tone(record, cycles, highest)
+
+
+def test_start_divider_is_on_vcm_only_while_start_is_high():
+    names = {line[0]: line for line in instances(gmcell.subcircuit("gmcell", params()))}
+    # the pMOS switch at vdd takes startb, the nMOS switch at vss takes start, and both halves meet at vcm
+    assert names["XMVBP"][2:4] == ["startb", "vdd"] and names["XMVBN"][2:4] == ["start", "vss"]
+    assert {names["XRVBH"][2], names["XRVBL"][1]} == {"vcm"}
+    assert names["XRVBH"][3:] == names["XRVBL"][3:]

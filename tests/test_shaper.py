@@ -37,7 +37,7 @@ def test_counts_by_kind():
     # two halves of 17 gates and three part switches, one driver a phase signal, two code devices a bit a half
     assert counts["signal switches"]["transistors"] == 2 * (2 * 17 + 3)
     assert counts["code switches"]["transistors"] == 2 * 2 * 3
-    assert counts["gm-cell"]["transistors"] == 53
+    assert counts["gm-cell"]["transistors"] == 55
     assert counts["drivers"]["transistors"] == 4 + 4 * 6 + 3 * 4 + 3 * 4 + 2 + 4
     assert nodes > 100
 
