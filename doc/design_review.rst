@@ -497,11 +497,12 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a si
        output, widen the pair or move it into weak inversion for tail
        headroom, and hold the replica diodes at the signal devices' drain
        voltage.
-     - The start_cm row of the start-up bench and the cm row of the short
-       real-load bench. In part: the sink is 1 um / 6 um, which lifts its
-       balance by 12 to 25 mV, and the amplifier's output now joins vcmfb
-       only after start. The common mode at ff still settles 30 to 31 mV under
-       vdd/2.
+     - The cm rows of the short real-load bench, the thd bench and the
+       supply-ramp bench. Closed on the schematic: the common-mode loop
+       now holds a replica of one half at vcmr with a pMOS-input
+       amplifier whose output reaches the sinks' gate at every corner
+       (0.23 to 0.28 V), and the CH1 common mode lies within 15 mV of
+       vdd/2 at every corner (gm-cell datasheet).
    * - G4
      - From a supply ramp at ss the start-up stops injecting when the
        reference is still 169 mV low on vgr, and the reference then climbs
@@ -522,12 +523,10 @@ The gm-cell departs from the plan in its common-mode feedback, which drives a si
      - medium
      - Release the tie earlier, or precharge vcmfb to a replica of its
        balance, and give the drift a bound that is checked at ss.
-     - The cm_drift rows and the vcmfb_move rows of the real-load benches.
-       In part: the common mode drifts 4.9, 4.9 and 0.4 mV over the 5 us
-       record of the short bench, and 5.1, 5.8 and 0.7 mV over the 10 us
-       record of the long one, where tt and ss miss the 5 mV row. vcmfb
-       moves 1 to 18 mV after start falls at every corner against the
-       0.5 mV of the line rows.
+     - The cm_drift rows and the vcmfb_move rows of every bench. Closed on
+       the schematic: vcmfb is no longer preset, it follows the replica
+       from power-up, and it moves 0.38 mV at most after start falls in
+       every bench at every corner (gm-cell datasheet).
 
 Fourth review of the plan
 -------------------------
@@ -555,13 +554,16 @@ The gm-cell's sign-off took 53 minutes of a 2-core CI run, so the plan was chang
      - The start S is a budget figure traded against the cost per simulated
        microsecond. The clocks run through start. The bias is preset first
        and the gates are released only once the lines have settled.
-     - The twostart rows of signoff/gmcell_char.toml (gain within 0.05 dB
-       and gates within 1 mV of a 20.5 us start at tt, ss and ff) and the
-       line movement rows of every bench. The cell keeps ph2 and ph4
-       running, its start-up branch stops injecting on its own once the
-       reference conducts, and the gates follow their lines until start
-       falls at 1.5 us. The preset of Cs and the history capacitors waits
-       for the shaper.
+     - The s_ramp, s_cold and twostart rows of signoff/gmcell_char.toml
+       (every line within 0.5 mV, the common modes within 2 mV and the
+       gain within 0.02 dB of a 20 us start, from a supply ramp and from a
+       cold start at tt, ss and ff) and the line movement rows of every
+       bench. The cell keeps ph2 and ph4 running, its start-up branch
+       stops injecting on its own once the reference conducts, and the
+       gates follow their lines until start falls at 1.0 us. The shaper
+       presets Cs and the history capacitors to vcm through its own
+       switches, and a start divider on vcm charges them. The goal of
+       0.5 us is not reached (gm-cell datasheet, section Start).
    * - U2
      - The filter starts from rest at S while the tone runs, so the first
        100 samples of a zero-phase start read -23.1 dBc in a charge model of
@@ -604,12 +606,10 @@ The gm-cell's sign-off took 53 minutes of a 2-core CI run, so the plan was chang
      - medium
      - Every bench prints how far vbn, vbp and vcmfb move between the fall
        of start and the end of its record and fails above 0.5 mV.
-     - In part. The line_move rows of every bench of the gm-cell hold vbn
-       and vbp within 0.5 mV at every corner but one, the quiescent run of
-       the noise bench at ss (0.51 mV). vcmfb is judged apart, and its rows
-       miss at every corner because the common-mode loop is still settling
-       after start falls (G5). The held benches leave vcmfb out, because
-       their common-mode loop is open.
+     - The line_move and vcmfb_move rows of every bench of the gm-cell,
+       which are met at every corner, the held benches included (gm-cell
+       datasheet). The shaper's cost bench prints the same movement. The
+       shaper's sign-off benches are not built yet.
 
 Review of the ratios
 --------------------
@@ -808,3 +808,147 @@ The decisions taken while drawing the shaper schematic (Cs parts and code bits s
      - Answered by the locked corners, which hold ff at -40 C only. The
        thd bench, which is not built yet, is to print the lowest bottom
        plate of the parts.
+
+Fifth review of the plan
+------------------------
+
+The shaper schematic measured 311 core-minutes for one sign-off on its schematic and an estimated 771 after extraction, so the plan was changed: the sign-off simulates the project's own Magic Tcl extraction with each device's fingers merged into one instance, and the runs were shortened. The changed plan was reviewed against the requirements in ordinary operation, at limits and mode changes, and against the budgets, with the project's exact charge model and the budget's arithmetic (no ngspice runs). The plan was changed for each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A tf record of S + 1.5 us rested on poles of 0.51 to 0.53 a
+       period, which belong to the first ratios. The chosen ratios' slowest
+       poles are 0.565 at the nominal code and 0.656 at code 0, so such a
+       record reads the gain 0.26 dB low, the bandwidth 9.8 % high and
+       the attenuation 11.9 dB low at the nominal code, and at code 2 a
+       clean block fails the attenuation row.
+     - high
+     - tf keeps S + 2.5 us and codes S + 3 us. A shorter record is taken
+       only where it agrees with a 4 us record at the lowest, nominal and
+       highest codes and with Cs doubled.
+     - Open. The tf and codes benches are not built yet.
+   * - X2
+     - The budget fitted only at a 0.5 us start, which nothing measured
+       reached. From a supply ramp at ss the gm-cell's lines were 4.55 mV
+       off at 1.0 us, the shortest start that met every start row was
+       1.5 us at ss, and vcmfb still moved 2.6 to 16.6 mV after 1.5 us in
+       the shaper.
+     - high
+     - S is budgeted at its measured value until a supply-ramp start at
+       three corners measures a shorter one. The limit is 1.0 us and the
+       goal 0.5 us.
+     - The s_ramp and s_cold rows of signoff/gmcell_char.toml (the gm-cell
+       datasheet, section Start) and the cost table of the shaper page,
+       both at S = 1.0 us. The goal of 0.5 us is not reached.
+   * - X3
+     - 200 core-minutes for the shaper, 20 for the gm-cell and 15 for the
+       rest add to 117.5 minutes on 2 cores even if perfectly packed, the
+       build and tests run one after another, and nothing counted the
+       block's DRC, LVS and extractions for the block and the fault copies.
+       Two machines of the same kind differ by 2.3 times.
+     - high
+     - The shaper's simulations get 150 core-minutes (goal 75), and the
+       extracted block a cost of 29 s per simulated us at most.
+     - In part. The CI time of each landing is given in its closing note
+       and the gm-cell datasheet. The shaper's sign-off benches are not
+       built yet (brief:case:sim_budget).
+   * - X4
+     - The code sits under Cs, so re-centring the bandwidth after
+       extraction costs gain: 20 to 30 fF of wiring on the history nodes
+       and 30 to 50 fF on the bus put code 4 at 409 kHz and 10.1 to
+       10.25 dB, code 6 at 452 kHz and 9.0 to 9.1 dB.
+     - high
+     - The code scheme is chosen before the layout, with the ratio study
+       run again on the primitives' extracted plate capacitances.
+     - Open. Listed with W2 in signoff/pending.
+   * - X5
+     - The project's extraction was to be written to build/extracted/,
+       where the command's own extraction also writes, and the command
+       asks only for half of Magic's capacitance, so a merge that dropped
+       the incremental capacitors' coupling would pass.
+     - medium
+     - The merged netlist lives under build/pex/, and a test on every
+       build holds it to Magic's per-finger netlist net pair by net pair.
+     - Open. The merged extraction is not built yet.
+
+Review of the gm-cell's start and common-mode loop
+--------------------------------------------------
+
+The gm-cell's switched-capacitor common-mode feedback settled too slowly for a short start, so it was replaced by a common-mode loop around a replica of one half, and the start was cut to 1.0 us (gm-cell datasheet, sections Circuit and Start). The change was reviewed against the requirements and the plan alone, with the changed schematic. The review ran the gm-cell on a load equivalent to CH1 (1.8 pF, and a 1.2 pF Cs joined in ph1 and reset to vcm in ph5), broke the replica loop for its loop gain, and worked the mismatch by hand from the kit's parameters. Its shaper runs did not end within its 30 minute bound on a loaded machine. The start divider on vcm was added after the review, from the project's own supply-ramp runs, and was not reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - At ss with 200 mVpp differential at 100 kHz into the CH1
+       equivalent, each output swings 0.342 to 0.745 V and the
+       differential output reads -50.3 dBc (HD3 -50.5 dBc), at the THD
+       row before the shaper's switches add anything. With the outputs
+       held the third harmonic is -68.9 dBc, so the output side
+       distorts. Ideal sinks in place of the new ones read -49.8 dBc.
+     - high
+     - Measure the R6 terms at the real CH1 swing at ss on the shaper's
+       own half, and recover headroom in the inverter until the
+       output-conductance term is under -62 dBc.
+     - In part. The thd bench of the gm-cell now runs on the shaper's
+       own half (gm-cell datasheet): the charge into the load reads
+       -60.7 dBc and CH1 -54.9 dBc at ss, and the output-conductance
+       term misses -62 dBc at every corner (listed with R6, G1 and
+       brief:case:ch1_swing). The block's thd bench is not built yet.
+   * - Y2
+     - Without a compensation MIM the replica loop crosses over at 10.5
+       to 12 MHz, near fs, and vcmfb ripples 24.9 mV p-p at ss within
+       each period. A line read at one instant that lies 10 ns off the
+       phase of the fall of start moves 8 mV on settled lines.
+     - low
+     - Read the lines as means over whole clock periods, and test a
+       record that ends off phase.
+     - Answered. measure.line_movement reads each end as the mean over
+       one whole clock period, and tests/test_gmcell_short.py holds a
+       line with a 2 mV ripple at fs to its period means and to
+       ngspice's own averages.
+   * - Y3
+     - S = 1.0 us holds from a 0.2 us supply ramp with 0.1 us to spare at
+       ss. From a 1.0 us ramp the lines settle at 1.39 to 1.59 us, and
+       the plan does not say which ramp S is counted from.
+     - low
+     - State the ramp with S, or count S from the supply reaching its
+       final value.
+     - Answered in the gm-cell datasheet, section Start: S is counted
+       from the start of a 0.2 us ramp, and a slower ramp adds its
+       excess length.
+   * - Y4
+     - The replica loop's phase margin is 54, 47 and 60 degrees at tt,
+       ss and ff, and 20 to 100 fF of wiring on q lowers it to 42 to 34
+       degrees at ss.
+     - low
+     - Measure the margin again on the extracted netlist, and add a
+       compensation MIM on vcmfb if it falls under 45 degrees.
+     - Open until the gm-cell is drawn and extracted (brief:review:Y4).
+   * - Y5
+     - The replica does not see its own mismatch against the halves.
+       By hand, a half and the replica differ by about 47 nA rms, 3.9 mV
+       rms of output common mode, and the amplifier's offset adds about
+       1.9 mV rms, so three sigma reach about 13 mV on top of the 9 to
+       15 mV that the common mode shows at full scale.
+     - medium
+     - Run the common-mode row over mismatch samples, and sense the
+       outputs for a slow trim if three sigma passes 20 mV.
+     - Open. No mismatch sample of the gm-cell was run
+       (brief:review:Y5).
+
+The review also ran the start-up from 0.2 us and 1.0 us ramps at every corner, the fault that deletes XMCMFB (the outputs collapse to 40 mV at ss and 36 mV at ff) and the cell's current (59.5 uA at ss and 61.0 uA at ff), and found each sound. It did not run the shaper's thd bench, a supply-ramp run of the whole block, mismatch samples, the sf and fs corners, or any extraction.

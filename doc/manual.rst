@@ -164,7 +164,7 @@ gm-cell
 
 The gm-cell has a schematic only. ``samsha.gmcell`` writes it from sizing/gmcell.toml, and ``python -m samsha.netlist --sizing gmcell`` writes cells/gmcell.spice. Its circuit, sizes and figures are given in the gm-cell datasheet. Every device is a kit device (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd). The signal inverters and every bias copy of the reference are made of one unit finger a device type, so that each copy is scaled by its finger count alone. The degenerated device of the reference (XMR2) is the one exception. It sets the current only through the log of its width ratio, so it is drawn with 4 fingers of 3.5 um. Every rppd is one straight body. The fault patch of the transconductance row halves the width of the signal inverters and leaves the unit, because halving both would leave the transconductance where the constant-gm reference puts it.
 
-The benches of the gm-cell (benches/gmcell_load.sp, gmcell_gm.sp, gmcell_thd.sp, gmcell_settle.sp, gmcell_start.sp and gmcell_twostart.sp) are written by ``python -m samsha.benches`` from the templates in benches/gmcell/, with the phase sources of ``samsha.schedule``, and ``make`` writes them again. Each has a post script of the same name that reads the record the deck wrote and prints its figures. The constants that a deck and its post script share (start length, tones, records and read instant) are kept in ``samsha.benchplan``. The noise bench (benches/gmcell_noise.py) is a command bench. It reads the quiescent gate voltages from a run of the cell and then runs .noise and .ac on the continuous parts alone, with each switched MIM taken as a resistor 1/(C fs).
+The benches of the gm-cell (benches/gmcell_load.sp, gmcell_gm.sp, gmcell_thd.sp, gmcell_settle.sp, gmcell_start.sp and gmcell_twostart.sp) are written by ``python -m samsha.benches`` from the templates in benches/gmcell/, with the phase sources of ``samsha.schedule``, and ``make`` writes them again. The real-load benches load CH1 with the shaper as drawn, less its gm-cell: cells/shaper_load.spice, which ``python -m samsha.netlist --sizing shaper_cell`` writes beside the shaper from the same code, holds both halves and the phase drivers at the nominal code, and each bench adds the shaper's output load. Each has a post script of the same name that reads the record the deck wrote and prints its figures. The constants that a deck and its post script share (start length, tones, records and read instant) are kept in ``samsha.benchplan``. The noise bench (benches/gmcell_noise.py) is a command bench. It reads the quiescent gate voltages from a run of the cell and then runs .noise and .ac on the continuous parts alone, with each switched MIM taken as a resistor 1/(C fs).
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +174,16 @@ The benches of the gm-cell (benches/gmcell_load.sp, gmcell_gm.sp, gmcell_thd.sp,
      - benches
    * - signoff/gmcell.toml
      - ``make check`` and CI
-     - gmcell_load (7.5 us, real load, 200 kHz) and gmcell_gm (3.5 us, outputs held, 1 MHz), with the faults gm_halved and cmfb_deleted
+     - gmcell_load (2 us, real load, 400 kHz) and gmcell_gm (3 us, outputs held, 1 MHz), with the faults gm_halved and cmfb_deleted
    * - signoff/gmcell_char.toml
      - ``make gmcell-char``
-     - gmcell_thd (12.5 us, real load and a held copy, 100 kHz), gmcell_settle, gmcell_start, gmcell_noise and gmcell_twostart (22.5 us)
+     - gmcell_thd (12 us, real load and a held copy, 100 kHz), gmcell_settle, gmcell_start (22 us, supply ramp, a 20 us start), gmcell_noise and gmcell_twostart (22 us)
 
-Every bench raises start at time zero for 1.5 us and starts from the operating point that ngspice finds, never from .ic. That operating point converges only through ngspice's transient fallback, because the nodes of the switched MIMs float at DC, and the sign-off run notes it. Each tone is started at the phase at which the coupling network's steady-state response crosses zero as start falls (``benches.tone_phase_deg``), so the coupling capacitors hold no decaying term. The real-load benches read CH1 0.1 ns before ph1 falls, when every part of Cs is joined to it, and every output current is read as its charge over each clock period. A tone near fs loses sinc(f T) of its amplitude in that charge, and ``measure.current_amplitude`` restores it. ``measure.fit_tone`` fits an offset, a straight drift and the harmonics of the tone together over whole tone periods, so a slow settling is printed as the drift and does not spread into the harmonics.
+Every bench raises start at time zero for 1.0 us (the start S, ``benchplan.START_US``) and starts from the operating point that ngspice finds, never from .ic. That operating point converges only through ngspice's transient fallback, because the nodes of the switched MIMs float at DC, and the sign-off run notes it. Each tone is started at the phase at which the coupling network's steady-state response crosses zero as start falls (``benches.tone_phase_deg``), so the coupling capacitors hold no decaying term. The real-load benches read CH1 0.1 ns before ph1 falls, when every part of Cs is joined to it, and every output current is read as its charge over each clock period. A tone near fs loses sinc(f T) of its amplitude in that charge, and ``measure.current_amplitude`` restores it. ``measure.fit_tone`` fits an offset, a straight drift and the harmonics of the tone together over whole tone periods, so a slow settling is printed as the drift and does not spread into the harmonics.
 
-Every bench prints how far the bias lines move after start falls (``measure.line_movement``). The level of each line is its mean over the clock period that ends as start falls, which is what the gates take with them, and over the last clock period of the record. The charge that the falling start injects into the lines is gone within a few periods and does not count. The benches with a real load print vbn and vbp as line_move_mv and vcmfb apart as vcmfb_move_mv. With the outputs held the common-mode loop is open and vcmfb drifts to a rail, so the held benches judge vbn and vbp alone.
+Every bench prints how far the bias lines move after start falls (``measure.line_movement``). The level of each line is its mean over the clock period that ends as start falls, which is what the gates take with them, and over the last clock period of the record. The charge that the falling start injects into the lines is gone within a few periods and does not count. Every bench prints vbn and vbp as line_move_mv and vcmfb apart as vcmfb_move_mv. vcmfb is set by a replica of one half, which does not see the outputs, so the held benches judge it too.
+
+The start S is judged against a start of 20 us (``benchplan.LONG_START_US``). ``measure.start_time`` takes the mean of each line over every clock period and returns the end of the first period after which every later mean lies within its band of the mean over the period that ends as the long start falls: 0.5 mV for the reference (vgr), vbp, vbn and vcmfb, and 2 mV for the CH1 and output common modes. A line that is still outside its band one period before the long start falls fails the run. The supply-ramp bench (gmcell_start) reads it from a cell whose supply and start rise together in 0.2 us, and the two-start bench (gmcell_twostart) from the cell of its long start on a steady supply, beside the gain, gates, common mode and lines of the 1 us start against the long one.
 
 Views
 -----
@@ -303,7 +305,7 @@ Phase schedule and charge model
 Shaper schematic
 ----------------
 
-``samsha.shaper`` writes cells/shaper.spice from sizing/shaper.toml (capacitor ratios and code), sizing/shaper_cell.toml (switches, drivers) and sizing/gmcell.toml, with the subcircuit of every primitive that it instantiates, so the file holds the whole block. It also writes cells/shaper_network.spice, one half behind the block's drivers without the gm-cell, which the settling, open-bit and history benches instantiate and the layout does not draw. ``samsha.shaper.inventory`` counts the transistors and fingers of the flattened block by kind. ``samsha.settling`` reads the residual of every window of the schedule from the node voltages of one half, and ``samsha.longrun`` writes the long run's response table and plot from the folder of ``make shaper-long``. The shaper page gives the circuit and its figures.
+``samsha.shaper`` writes cells/shaper.spice from sizing/shaper.toml (capacitor ratios and code), sizing/shaper_cell.toml (switches, drivers) and sizing/gmcell.toml, with the subcircuit of every primitive that it instantiates, so the file holds the whole block. It also writes cells/shaper_network.spice, one half behind the block's drivers without the gm-cell, which the settling, open-bit and history benches instantiate and the layout does not draw, and cells/shaper_load.spice, the whole block less its gm-cell and the gm-cell's clock inverters, with CH1 of each half and vcm as ports, which the gm-cell's real-load benches instantiate and the layout does not draw either. ``samsha.shaper.inventory`` counts the transistors and fingers of the flattened block by kind. ``samsha.settling`` reads the residual of every window of the schedule from the node voltages of one half, and ``samsha.longrun`` writes the long run's response table and plot from the folder of ``make shaper-long``. The shaper page gives the circuit and its figures.
 
 Sign-off
 --------

@@ -35,7 +35,7 @@ Ports
      - bandwidth code, bits of 1, 2 and 4 units under the fourth part of Cs, nominal code 4 (code2 high)
    * - start
      - digital input
-     - high for the first 1.5 us after power-up
+     - high for the first 1.0 us after power-up (the start S)
 
 The phase inputs take CMOS levels from ngspice sources rendered from ``samsha.schedule``. The block's drivers make the gate signals from them, so the drivers' current is part of the supply current.
 
@@ -165,13 +165,13 @@ Transistor count
      - 58
      - 58
    * - gm-cell
-     - 60
-     - 97
+     - 53
+     - 103
    * - block
-     - 204
-     - 453
+     - 197
+     - 459
 
-The block also holds 4 rppd bodies in the gm-cell and 120 nodes between devices.
+The block also holds 5 rppd bodies in the gm-cell and 117 nodes between devices.
 
 Capacitor ratios
 ----------------
@@ -208,7 +208,7 @@ At the nominal code, with the switch capacitance of a single-finger 8 um / 16 um
 gm-cell load
 ------------
 
-The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings more than the output. Its peak within the period is 1.38 times gm/(Cs fs) at the ratios above with the reference switch, and the review of the shaper schematic read 1.72 times the output in its own model. The gm-cell is therefore sized and measured on the real CH1 of one half, and its headroom and distortion are read at the peak CH1 voltage. Its benches still carry the former ratios (CH of 5 units, three CIH of 3 units and Cs of 12 units on tg_n4p8 switches), which do not settle in the staircase sub-phases at ss (R4 of the design review). They have not been moved to the schematic's half yet (signoff/pending, brief:case:gmcell_load_ratios). The gm-cell datasheet gives their figures.
+The gm-cell drives CH1 for the whole period, while Cs loads it only in phase 1, so CH1 swings more than the output. Its peak within the period is 1.38 times gm/(Cs fs) at the ratios above with the reference switch, and the review of the shaper schematic read 1.72 times the output in its own model. The gm-cell is therefore measured on the real CH1 of both halves, and its headroom and distortion are read at the peak CH1 voltage. Its real-load benches instantiate cells/shaper_load.spice, the block as drawn less its gm-cell (both halves, the phase drivers and the nominal code), with the output load of the ports table. The gm-cell datasheet gives their figures.
 
 Settling at ss
 --------------
@@ -284,7 +284,7 @@ The long multi-tone run at tt (benches/shaper_long.sp, ``make shaper-long``) is 
 Simulation budget
 -----------------
 
-Every run of the block pays its start and then costs its simulated time, and the cost per simulated microsecond grows with the devices that the extraction writes. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit 96a3f55, at the largest step of 1 ns that the gm-cell's benches use (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones), one corner after another on the 8-core machine with nothing else running. The same runs on commit c90269d, with three ngspice runs of the long run on other cores, took 114, 110 and 140 s, so the timing of this machine moves by up to a quarter from run to run, and the quiet figures are the larger.
+Every run of the block pays its start and then costs its simulated time. The sign-off is to simulate the project's own extraction with each device's fingers merged into one instance, so a transistor instance costs time whatever its finger count, and the cost per simulated microsecond of the schematic is the measure of the extracted block too, with some wiring added. The seconds below are wall time of one run on one thread from ``make shaper-cost`` on commit 4acb4cc (benches/shaper_cost.sp, 3 us of the loaded block from a cold start with the long run's tones and a start of 1.0 us, at a largest step of 1 ns), one corner after another on the 8-core machine with nothing else running.
 
 .. list-table::
    :header-rows: 1
@@ -294,33 +294,33 @@ Every run of the block pays its start and then costs its simulated time, and the
      - ss
      - ff
    * - wall time of 3 us, one thread
-     - 128 s
-     - 151 s
-     - 169 s
+     - 216 s
+     - 220 s
+     - 273 s
    * - cost per simulated us, schematic
-     - 42.7 s
-     - 50.2 s
-     - 56.2 s
-   * - estimated cost per simulated us after extraction
-     - 111 s
-     - 120 s
-     - 127 s
+     - 71.9 s
+     - 73.4 s
+     - 90.9 s
+   * - estimated cost per simulated us after the merged extraction
+     - 77.1 s
+     - 78.8 s
+     - 97.5 s
    * - start S
-     - 1.5 us
-     - 1.5 us
-     - 1.5 us
+     - 1.0 us
+     - 1.0 us
+     - 1.0 us
    * - supply current over the last microsecond
-     - 209 uA
-     - 187 uA
-     - 235 uA
+     - 213 uA
+     - 192 uA
+     - 238 uA
    * - vbn and vbp movement after start / vcmfb movement
-     - 0.16 / 2.6 mV
-     - 0.22 / 8.9 mV
-     - 0.09 / 16.6 mV
+     - 0.04 / 0.14 mV
+     - 0.08 / 0.14 mV
+     - 0.03 / 0.01 mV
 
-The start is the gm-cell's 1.5 us, after which its gate lines move 0.22 mV at most, under the 0.5 mV bound, while its common-mode line still settles (G5 of the design review). The extracted estimate adds 0.2 s per simulated microsecond for each of the 249 devices that the extraction adds to the 204 transistors of the schematic (453 fingers), and then 20 % for the wiring, as the switch probe of the kit notes measured.
+The block holds 199 transistor instances (459 fingers) and 7 rppd bodies. The estimate after extraction adds 7 %, which is what the merged extraction of twelve six-finger switches added over their schematic in the probe of the kit notes (16.2 s against 15.1 s).
 
-A whole sign-off of the block runs the benches below. The plan's count was 61 S + 284.5 us, and the review of the ratios (V6) recounted it as 64 S + 302.5 us, which is used here.
+A whole sign-off of the block runs the benches of the plan's table (architecture, section Simulation budget), 64 runs of 64 S + 248.5 us, which is 312.5 us at S = 1.0 us.
 
 .. list-table::
    :header-rows: 1
@@ -332,27 +332,27 @@ A whole sign-off of the block runs the benches below. The plan's count was 61 S 
    * - tf
      - 43 / 3 / 3 (a corner each, 40 mismatch samples, cs_doubled and gm_halved)
      - S + 2.5 us
-     - 172 / 12 / 12 us
+     - 150.5 / 10.5 / 10.5 us
    * - thd
      - 2 / 2 / 2 (clean and cmfb_deleted)
      - S + 12 us
-     - 27 / 27 / 27 us
+     - 26 / 26 / 26 us
    * - alias
      - 1 / 1 / 1
-     - S + 24 us
-     - 25.5 / 25.5 / 25.5 us
+     - S + 12 us at most
+     - 13 / 13 / 13 us
    * - codes
      - 2 / 2 / 2
-     - S + 6 us
-     - 15 / 15 / 15 us
+     - S + 3 us
+     - 8 / 8 / 8 us
    * - noise
      - 1 / 1 / 1
      - .noise and a kT/C deck without transistor models
      - not counted
-   * - sign-off at S = 1.5 us
+   * - sign-off at S = 1.0 us
      - 64 runs
      -
-     - 239.5 / 79.5 / 79.5 us, 398.5 us in all
+     - 197.5 / 57.5 / 57.5 us, 312.5 us in all
 
 .. list-table::
    :header-rows: 1
@@ -360,24 +360,19 @@ A whole sign-off of the block runs the benches below. The plan's count was 61 S 
    * - netlist
      - core-seconds
      - core-minutes
-     - against the 200 core-minute limit
-     - against the 90 core-minute goal
+     - against the 150 core-minute limit
+     - against the 75 core-minute goal
    * - schematic, measured cost
-     - 18,680
-     - 311
-     - 1.6 times over
-     - 3.5 times over
-   * - extraction, estimated cost
-     - 46,240
-     - 771
-     - 3.9 times over
-     - 8.6 times over
+     - 23,643
+     - 394
+     - 2.6 times over
+     - 5.3 times over
+   * - merged extraction, estimated cost
+     - 25,369
+     - 423
+     - 2.8 times over
+     - 5.6 times over
 
-The block does not fit the budget, even on its schematic. Within 200 core-minutes at 398.5 us the extracted block may cost 30 s per simulated microsecond, about 125 extracted devices with their wiring, while the signal switches alone extract as 286 fingers. No cut within the present circuit closes that gap, so none was made:
+The block does not fit the budget on this machine. The same deck of commit 8d58a81, with the former gm-cell and a start of 1.5 us, took 243 s at tt here, against 128 s on the machine that measured it first (128, 151 and 169 s at tt, ss and ff on commit 96a3f55), so this machine is 1.9 times slower, and the cell as built saves 11 % of the time at tt. Scaled to that machine the sign-off would take about 223 core-minutes on the merged extraction, still over the 150 of the plan.
 
-- Switches of one finger. The layout generator draws a gate with an even finger count, and a pMOS finger wider than 12 um conducts less (transmission gate datasheet, section Finger width). Gates of 2 fingers everywhere (12 um / 24 um) would remove about 140 devices (about 35 s per simulated microsecond after extraction), but in the settling exploration that chose the sizes the windows of pih1 on CH2 then read 5.5 time constants at ss against the 7 of R4 (runs not kept).
-- Fewer switches. The 18 incremental gates of CH2 to CH4 in each half are 36 transistors and 144 fingers. Removing them changes the filter that the ratios and the specification's attenuation rest on.
-- A shorter start. S = 0.5 us saves 64 us of the 398.5 us, 16 %.
-
-Meeting the budget therefore needs a change to the plan's architecture or to its count of runs, which this page does not make. The miss is listed in signoff/pending (brief:case:sim_budget).
-
+The start no longer sets the gap. S fell from 1.5 us to 1.0 us, which takes 32 us off the 344.5 us that the plan counted at 1.5 us, and the goal of 0.5 us would take another 32 us, 10 % of the rest. The cost per simulated microsecond is the lever that is left: the plan's limit for the extracted block is 29 s per simulated microsecond at tt, against 77.1 s estimated here, or about 41 s on the faster machine. The cuts that the plan names for it (a tolerance and step proven by convergence runs, fewer transistor instances and shorter records where each is proven) belong to the tf bench and the extraction, which are not built yet. The miss is listed in signoff/pending (brief:case:sim_budget).
