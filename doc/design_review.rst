@@ -882,7 +882,7 @@ The shaper schematic measured 311 core-minutes for one sign-off on its schematic
 Review of the gm-cell's start and common-mode loop
 --------------------------------------------------
 
-The gm-cell's switched-capacitor common-mode feedback settled too slowly for a short start, so it was replaced by a common-mode loop around a replica of one half, and the start was cut to 1.0 us (gm-cell datasheet, sections Circuit and Start). The change was reviewed against the requirements and the plan alone, with the changed schematic. The review ran the gm-cell on a load equivalent to CH1 (1.8 pF, and a 1.2 pF Cs joined in ph1 and reset to vcm in ph5), broke the replica loop for its loop gain, and worked the mismatch by hand from the kit's parameters. Its shaper runs did not end within its 30 minute bound on a loaded machine. The start divider on vcm was added after the review, from the project's own supply-ramp runs, and was not reviewed.
+The gm-cell's switched-capacitor common-mode feedback settled too slowly for a short start, so it was replaced by a common-mode loop around a replica of one half, and the start was cut to 1.0 us (gm-cell datasheet, sections Circuit and Start). The change was reviewed against the requirements and the plan alone, with the changed schematic. The review ran the gm-cell on a load equivalent to CH1 (1.8 pF, and a 1.2 pF Cs joined in ph1 and reset to vcm in ph5), broke the replica loop for its loop gain, and worked the mismatch by hand from the kit's parameters. Its shaper runs did not end within its 30 minute bound on a loaded machine. The start divider on vcm was added after this review, from the project's own supply-ramp runs, and its own review follows the table (Z1 and Z2).
 
 .. list-table::
    :header-rows: 1
@@ -952,3 +952,39 @@ The gm-cell's switched-capacitor common-mode feedback settled too slowly for a s
        (brief:review:Y5).
 
 The review also ran the start-up from 0.2 us and 1.0 us ramps at every corner, the fault that deletes XMCMFB (the outputs collapse to 40 mV at ss and 36 mV at ff) and the cell's current (59.5 uA at ss and 61.0 uA at ff), and found each sound. It did not run the shaper's thd bench, a supply-ramp run of the whole block, mismatch samples, the sf and fs corners, or any extraction.
+
+The start divider was then given to one more reviewer with the requirements and the plan alone, with the changed schematic, in runs of the gm-cell alone and of its vcm network with 17 pF on vcm, with resistor mismatch in 40 to 60 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - While start is high vcm lies about 0.66 of the way from the first
+       divider's level to the start divider's, and the two dividers'
+       bodies mismatch apart. Over resistor mismatch vcm steps 2.5 mV rms
+       (up to 6.2 mV at tt) as start falls, and returns through the first
+       divider with 175 to 196 ns, so a three-sigma step needs about
+       0.5 us to come within 0.5 mV, and the output common mode follows
+       it. The corner runs see none of this.
+     - medium
+     - Widen both dividers' bodies (2 um at four times the length gave
+       0.52 mV rms in 60 samples at tt), and measure S over the
+       mismatch samples.
+     - Open (brief:review:Z1). The start rows run at the corners only.
+   * - Z2
+     - The start divider draws 61, 49 and 75 uA at tt, ss and ff while
+       start is high, about twice the figure given with the change, so
+       the cell draws about 110 to 135 uA during start.
+     - low
+     - Give the figure in the datasheet, and read every current row
+       after start falls.
+     - Answered. The gm-cell datasheet gives the start divider's current,
+       and the current rows read the supply after start falls.
+
+The review also ran the step that the two switches' on-resistance leaves on vcm at nominal resistors (0.24, 0.36 and 0.11 mV at tt, ss and ff one period after the fall), the switch nodes at the fall, the new start inverter against its load, supply ramps with start rising with the supply and at full level from the first instant, a start raised again while the block runs, and the switches' leakage, and found each sound. It did not run the shaper, MOS or MIM mismatch, the ff corner under resistor mismatch, the widened bodies beyond 60 samples at tt, a supply with source impedance, or the rppd current-density rule.

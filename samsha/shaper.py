@@ -181,9 +181,8 @@ def _enables():
 def network_netlist(name, params):
     """One half behind the block's phase drivers, without the gm-cell: the cell of the switch-network benches,
     which the layout does not draw."""
-    units, code = ratios()
     lines = [f"* {name}: written by samsha.netlist from sizing/shaper_cell.toml and sizing/shaper.toml"]
-    lines += driver_subcircuits(params) + code_subcircuit(params) + half_subcircuit(params, units, code)
+    lines += _header(params)
     lines.append(f".subckt {name} {' '.join(NETWORK_PORTS)}")
     lines += _drivers(params)
     lines.append(f"XH h1 out vcm vdd vss {' '.join(_enables())} shaper_half")

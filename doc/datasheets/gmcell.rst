@@ -38,11 +38,11 @@ Each half is an inverter of 3 nMOS fingers of 1 um / 4 um and 3 pMOS fingers of 
 
 The reference is a beta multiplier: a diode-connected nMOS of one unit finger (XMR1), a nMOS 14 units wide (XMR2) whose source node rs holds 3 MIM units, and a pMOS mirror of one unit finger a side (XMR3, XMR4). Two groups of 3 MIM units of 8.11 um, the shaper's unit, join rs in turn, one in ph2 and the other in ph4, and each is discharged in the other phase, so the resistor is made of the same unit as Cs. XMR2 is drawn as 4 fingers of 3.5 um, because it sets the current only through the log of its width ratio. Every other copy of the reference is made of the unit fingers, so that it is scaled by its finger count alone. The pMOS line vbp is a diode of 8 pMOS fingers fed by 8 nMOS fingers at vgr. The nMOS line vbn is a diode of 8 nMOS fingers fed by 6 pMOS fingers at vbp, so the nMOS of the inverter carries 3/4 of the pMOS current. A start-up pMOS of 1 um / 4 um (XMSU1) injects into vgr while its gate su is low, a pMOS of 3 um / 1 um at the mirror's gate (XMSU2) lifts su once the reference conducts, and an nMOS of 0.15 um / 40 um holds su low before that.
 
-Each output carries a sink of 3 nMOS unit fingers (XMNCP, XMNCN), which takes the remaining quarter of the pMOS current. Their common gate vcmfb is set by a replica of one half: a pMOS of 3 unit fingers on vbp (XMQP), an nMOS of 3 unit fingers on vbn (XMQN) and a sink of 3 unit fingers on vcmfb (XMQS), whose drains meet at q. q is tied to vcmr through an rppd body of 0.5 um by 190 um (about 97 kohm). An amplifier with a pMOS pair of 4 um / 1 um (XMC1 on q, XMC2 on vcmr), a tail of 2 pMOS unit fingers on vbp and an nMOS mirror load of 2 unit fingers drives vcmfb, so that no current flows in the body and q sits at vcmr. vcmfb is then the gate voltage at which a sink carries the difference of the half's pMOS and nMOS currents at an output voltage of vdd/2. The output device of the amplifier is XMCMFB, the mirror's nMOS on vcmfb. The body gives q a low impedance, so the loop needs no compensation MIM. vcmr is a separate 2 x 200 kohm rppd divider, so that the charge that the load's resets return to vcm does not move it. Every rppd is one straight body.
+Each output carries a sink of 3 nMOS unit fingers (XMNCP, XMNCN), which takes the remaining quarter of the pMOS current. Their common gate vcmfb is set by a replica of one half: a pMOS of 3 unit fingers on vbp (XMQP), an nMOS of 3 unit fingers on vbn (XMQN) and a sink of 3 unit fingers on vcmfb (XMQS), whose drains meet at q. q is tied to vcmr through an rppd body of 0.5 um by 190 um (about 97 kohm). An amplifier with a pMOS pair of 4 um / 1 um (XMC1 on q, XMC2 on vcmr), a tail of 2 pMOS unit fingers on vbp and an nMOS mirror load of 2 unit fingers drives vcmfb, so that no current flows in the body and q sits at vcmr. vcmfb is then the gate voltage at which a sink carries the difference of the half's pMOS and nMOS currents at an output voltage of vdd/2. The output device of the amplifier is XMCMFB, the mirror's nMOS on vcmfb. The body gives q a low impedance, so the loop needs no compensation MIM. It crosses over at 10.5 to 12 MHz with 47 to 60 degrees of phase margin over the corners, and vcmfb carries 11 to 25 mV p-p of ripple at fs, which every bench reads as a mean over whole periods (design review, Y2 and Y4). vcmr is a separate 2 x 200 kohm rppd divider, so that the charge that the load's resets return to vcm does not move it. Every rppd is one straight body.
 
 The outputs themselves are not sensed. Their common mode is held by the load, whose Cs is reset to vcm every period (about 12 uS a side), and the sinks remove the DC difference that would otherwise flow into it. What the replica cannot see moves the common mode by that difference over 12 uS: the halves' mismatch against the replica, the charge that the shaper's switches inject into CH1, the signal's even-order terms and the gates' own bias after start. These give the 1 to 15 mV of the common-mode rows below.
 
-The start divider is two rppd bodies of 0.5 um by 19 um (about 10 kohm each), joined to vdd by a pMOS of 20 um on startb and to vss by an nMOS of 10 um on start. Its switches sit at the rails, where each conducts fully, and they are wide, so their difference moves vcm by a fraction of a millivolt when start falls.
+The start divider is two rppd bodies of 0.5 um by 19 um (about 10 kohm each), joined to vdd by a pMOS of 20 um on startb and to vss by an nMOS of 10 um on start. Its switches sit at the rails, where each conducts fully, and they are wide, so their difference moves vcm by a fraction of a millivolt when start falls. It draws 61, 49 and 75 uA at tt, ss and ff while start is high, so the cell draws about 110 to 135 uA during start, and every current row reads the supply after start falls. The two dividers' bodies mismatch apart, so over resistor mismatch vcm steps by 2.5 mV rms as start falls and returns with about 0.2 us (review of the start divider, Z1).
 
 The sizes are set in sizing/gmcell.toml, and the schematic cells/gmcell.spice is written from them by ``python -m samsha.netlist --sizing gmcell``.
 
@@ -468,7 +468,7 @@ Cost and timing
 
 Every transistor and every rppd device (an OSDI model) costs time at every time point, whether it switches or not. The cell as built holds 55 transistor instances (107 fingers) and 7 rppd bodies, against 60, 97 and 4 with the switched-capacitor sense. On the real load a bench of the cell costs about what the whole shaper costs: 3 us of the shaper's cost bench took 216, 220 and 273 s at tt, ss and ff on one thread of this machine with nothing else running (shaper page, section Simulation budget), where the deck with the former cell took 243 s at tt.
 
-In CI, signoff/gmcell.toml runs gmcell_load (2 us) and gmcell_gm (3 us) at the three corners and each fault on its row's bench at the three corners, twelve simulations in all. @CI@
+In CI, signoff/gmcell.toml runs gmcell_load (2 us) and gmcell_gm (3 us) at the three corners and each fault on its row's bench at the three corners, twelve simulations in all. On a clean clone of commit d2de0fc with an empty HOME, .ci/run took 565 s on the 8-core machine, of which the gm-cell's sign-off took 290 s (170 s for its rows and 120 s for its faults), while a review's short runs of the gm-cell used one more core. On two of its cores (taskset -c 0,1) .ci/run took 858 s, of which the gm-cell's sign-off took 586 s (263 s and 323 s), 19.5 core-minutes against the 20 core-minutes of the plan's budget. A bench of the cell on the shaper's load costs what the block costs, so the short real-load bench reads 1 us after start, and its gain and distortion moved to gmcell_thd. The sign-off run of signoff/gmcell_char.toml named above took 90 minutes on the 8-core machine with 16 simulations beside each other, most of it the two-start bench (two cells on the real load for 22 us).
 
 Bench timing and step
 ---------------------

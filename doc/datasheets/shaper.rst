@@ -47,7 +47,7 @@ The long run drives the block with 16 differential tones at once, each a whole b
      -
      -
 
-The figures are from ``make shaper-long`` (``signoff sim signoff/shaper_char.toml long long_fine long_bare --corner tt --schematic``) on commit e3b30fc, on one thread a run with a largest step of 0.5 ns. Each run of 24.5 us took about 25 minutes with two others beside it on the 8-core machine. ngspice finds the block's operating point at time zero by its transient start after gmin and source stepping fail, as it does for a cold start with every capacitor node behind an open switch. The exact charge model is that of the ratio study at the ratios of sizing/shaper.toml, with 18.8 fF of switch capacitance a side on every node and the benches' output load on CH4 where stated (``samsha.longrun``). Its gain is gm/(Cs fs) at the gm-cell's gm of 54.5 uS a half with its outputs held at tt (gm-cell datasheet) and Cs fs of 12.0 uS, less 1.45 dB without the load and 2.20 dB with it.
+The figures are from ``make shaper-long`` (``signoff sim signoff/shaper_char.toml long long_fine long_bare --corner tt --schematic``) on commit e3b30fc, with the gm-cell of that commit and its switched-capacitor common-mode feedback, and were not run again with the gm-cell of the 1.0 us start, on one thread a run with a largest step of 0.5 ns. Each run of 24.5 us took about 25 minutes with two others beside it on the 8-core machine. ngspice finds the block's operating point at time zero by its transient start after gmin and source stepping fail, as it does for a cold start with every capacitor node behind an open switch. The exact charge model is that of the ratio study at the ratios of sizing/shaper.toml, with 18.8 fF of switch capacitance a side on every node and the benches' output load on CH4 where stated (``samsha.longrun``). Its gain is gm/(Cs fs) at the gm-cell's gm of 54.5 uS a half with its outputs held at tt (gm-cell datasheet) and Cs fs of 12.0 uS, less 1.45 dB without the load and 2.20 dB with it.
 
 The schematic's response falls faster than the model's: 0.57 dB under it at 450 kHz, 1.7 dB at 1 MHz and 2.5 dB at 3 MHz (doc/datasheets/shaper_response.csv). Its bandwidth is 9.5 % under the model's and its attenuation at 3 MHz 2.5 dB higher, and its gain reads 0.51 dB under the model with the load and 0.34 dB without it. The model carries the capacitance of a single-finger 8 um / 16 um gate on every node and no on-resistance, while the schematic's gates are 20 um / 40 um to 36 um / 72 um in 4 to 6 fingers. This difference is what the bandwidth code must re-centre after extraction. The code sits under Cs, so a step up raises the bandwidth by about 6 % and costs about 0.6 dB of gain (design review, W2), and the nominal code 4 leaves 17 kHz over the 400 kHz row at tt before extraction.
 
