@@ -290,15 +290,14 @@ def line_movement(time, lines, released_s, end_s, period_s):
         values = _finite_record(values, f"line {name}")
         if values.size != time.size:
             raise MeasureError(f"line {name} has {values.size} samples for {time.size} instants")
-        first, last = (charge_per_period(time, values, [start], period_s)[0] / period_s
-                       for start in (released_s - period_s, end_s - period_s))
+        first, last = period_means(time, values, [released_s, end_s], period_s)
         moves.append(abs(last - first))
     return max(moves)
 
 
 def period_means(time, values, ends, period_s):
     """Mean of values over each clock period that ends at one of ends."""
-    return numpy.array([charge_per_period(time, values, [end - period_s], period_s)[0] / period_s for end in ends])
+    return charge_per_period(time, values, numpy.asarray(ends, dtype=float) - period_s, period_s) / period_s
 
 
 def start_time(time, columns, end_s, period_s, bands):
