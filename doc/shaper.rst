@@ -17,7 +17,7 @@ Ports
      - ac-coupled, 200 mVpp differential full scale
    * - outp, outn
      - analog output
-     - top plates of CH4, read once a period after ph5 falls; rated for a static 100 fF and a sampled 100 fF on each output
+     - top plates of CH4, read once a period after ph5 falls; rated for a static 100 fF and a sampled 100 fF on each output that takes the output in ph5 and is reset to the common mode in ph1; a load that samples after ph5 falls lowers the gain under the 9 dB row
    * - vdd, vss
      - supply
      - 1.2 V nominal
@@ -35,7 +35,7 @@ Ports
      - bandwidth code, bits of 1, 2 and 4 units under the fourth part of Cs, nominal code 4 (code2 high)
    * - start
      - digital input
-     - high for the first 1.0 us after power-up (the start S)
+     - high for the first 1.0 us after power-up (the start S), counted from the start of a supply ramp of 0.2 us; a slower ramp adds its excess length, and a start that ends before the ramp does leaves the gm-cell's gates off their lines
 
 The phase inputs take CMOS levels from ngspice sources rendered from ``samsha.schedule``. The block's drivers make the gate signals from them, so the drivers' current is part of the supply current.
 
